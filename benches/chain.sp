@@ -1,0 +1,33 @@
+chain: section chain with coils and gate drivers, reference state
+* ----------------------------------------------------------------------------
+* chain.sp  section chain insertion loss, 50 Ohm ports
+* ----------------------------------------------------------------------------
+.include ../cells/ocatten.sp
+
+* supply and control
+vdd      vdd    0   {vdd}
+vatt     code   0   0
+ratt     code   att 100
+
+* chain, coils and drivers
+xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 0 att_chain
+xl8      l8   n8    coil l=0.070n
+xl16     l16  n16   coil l=3.70n
+xgd5     att  gs5 gp5 vdd 0 gate_drv
+xgd4     att  gs4 gp4 vdd 0 gate_drv
+xgd3     att  gs3 gp3 vdd 0 gate_drv
+xgd2     att  gs2 gp2 vdd 0 gate_drv
+xgd1     att  gs1 gp1 vdd 0 gate_drv
+xgd0     att  gs0 gp0 vdd 0 gate_drv
+
+* 50 Ohm ports
+vin      rfin   0   dc 0 ac 1 portnum 1 z0 50
+vout     rfout  0   dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+sp lin 31 1G 4G
+let Rbase = 50
+wrs2p chain.s2p
+.endc
+.end

@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------------
+* ocatten.sp  transmit channel top
+* ----------------------------------------------------------------------------
+.include att_chain.sp
+.include coil.sp
+.include gate_drv.sp
+.include drv_amp.sp
+.include bias.sp
+
+.subckt ocatten rfin rfout att5 att4 att3 att2 att1 att0 bias_en vdd vss
+
+* section chain, drawn core
+XCHAIN rfin  chain l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 vss att_chain
+
+* phase coils, 0.070 and 3.70 nH from the sizer
+XL8    l8    n8    coil l=0.070n
+XL16   l16   n16   coil l=3.70n
+
+* gate drivers, bit 0 is 0.5 dB
+XGD5   att5  gs5   gp5  vdd vss gate_drv
+XGD4   att4  gs4   gp4  vdd vss gate_drv
+XGD3   att3  gs3   gp3  vdd vss gate_drv
+XGD2   att2  gs2   gp2  vdd vss gate_drv
+XGD1   att1  gs1   gp1  vdd vss gate_drv
+XGD0   att0  gs0   gp0  vdd vss gate_drv
+
+* driver and its bias
+XAMP   chain rfout vbp  vdd vss drv_amp
+XBIAS  bias_en vbp vdd  vss bias
+.ends ocatten
