@@ -307,10 +307,10 @@ def _finite(figures, label):
     return figures
 
 
-def _gain_check(gain_db, sp_gain_db, label):
-    if abs(gain_db - sp_gain_db) > GAIN_MATCH_DB:
+def _gain_check(gain_db, reference_gain_db, label):
+    if abs(gain_db - reference_gain_db) > GAIN_MATCH_DB:
         raise MeasureError(f"{label}: transient gain {gain_db:.3f} dB and "
-                           f"small-signal gain {sp_gain_db:.3f} dB differ by more "
+                           f"reference gain {reference_gain_db:.3f} dB differ by more "
                            f"than {GAIN_MATCH_DB} dB")
 
 
@@ -428,7 +428,7 @@ def measure_function(path, facts_path):
     table = read_plain(path, ["code", "amplitude_v"])
     facts = read_facts(facts_path)
     source_emf = _fact(facts, "source_emf_v", facts_path)
-    sp_gain_db = _fact(facts, "sp_gain_db", facts_path)
+    reference_gain_db = _fact(facts, "reference_gain_db", facts_path)
     codes = _codes(table[:, 0], path)
     amplitude = table[:, 1]
     if 0 not in codes:
@@ -440,7 +440,7 @@ def measure_function(path, facts_path):
 
     reference = amplitude[codes == 0][0]
     tran_gain_db = 20 * math.log10(2 * reference / source_emf)
-    _gain_check(tran_gain_db, sp_gain_db, path)
+    _gain_check(tran_gain_db, reference_gain_db, path)
     error = np.abs(20 * np.log10(reference / amplitude) - LSB_DB * codes)
     return _finite({
         "code_err_db":  float(error.max()),
@@ -511,7 +511,7 @@ def measure_wake(path, facts_path):
     facts = read_facts(facts_path)
     tone_hz = _fact(facts, "tone_hz", facts_path)
     source_emf = _fact(facts, "source_emf_v", facts_path)
-    sp_gain_db = _fact(facts, "sp_gain_db", facts_path)
+    reference_gain_db = _fact(facts, "reference_gain_db", facts_path)
     windows = _windows(facts, facts_path)
     if tone_hz <= 0 or source_emf <= 0:
         raise MeasureError(f"{facts_path}: tone_hz and source_emf_v must be positive")
@@ -531,7 +531,7 @@ def measure_wake(path, facts_path):
     for number, (enable, end) in enumerate(windows, start=1):
         label = f"{path} window {number}"
         settle, final = settling_time(centre, envelope, enable, end, label)
-        _gain_check(20 * math.log10(2 * final / source_emf), sp_gain_db, label)
+        _gain_check(20 * math.log10(2 * final / source_emf), reference_gain_db, label)
         figures[f"wake{number}_ns"] = settle * 1e9
     result = {"wake_ns": max(figures.values())}
     result.update(figures)

@@ -281,7 +281,7 @@ def test_codes_wrong_header_fails(tmp_path):
         measure.measure_codes(path)
 
 
-FUNCTION_FACTS = {"source_emf_v": 0.2, "sp_gain_db": -5.0}
+FUNCTION_FACTS = {"source_emf_v": 0.2, "reference_gain_db": -5.0}
 
 
 def function_rows(error, gain_db=-5.0):
@@ -319,7 +319,7 @@ def test_function_needs_code_zero_and_facts(tmp_path):
     table = write_table(tmp_path / "function.txt", ["code", "amplitude_v"],
                         function_rows({}))
     short = write_facts(tmp_path / "short.txt", {"source_emf_v": 0.2})
-    with pytest.raises(MeasureError, match="missing key 'sp_gain_db'"):
+    with pytest.raises(MeasureError, match="missing key 'reference_gain_db'"):
         measure.measure_function(table, short)
 
 
@@ -329,7 +329,7 @@ def test_function_needs_code_zero_and_facts(tmp_path):
 
 TONE_HZ = 2.4e9
 EMF_V = 0.0632
-SP_GAIN_DB = -4.0
+REFERENCE_GAIN_DB = -4.0
 WINDOWS_NS = [(100.0, 600.0), (650.0, 1150.0)]
 
 
@@ -337,7 +337,7 @@ def settle_ns(tau_ns, depth):
     return tau_ns * math.log(depth / (1 - 10 ** (-0.5 / 20)))
 
 
-def write_wake(folder, taus_ns, gain_db=SP_GAIN_DB, end_ns=1160.0):
+def write_wake(folder, taus_ns, gain_db=REFERENCE_GAIN_DB, end_ns=1160.0):
     final = EMF_V / 2 * 10 ** (gain_db / 20)
     muted = final * 10 ** (-31.5 / 20)
     depth = 1 - muted / final
@@ -356,7 +356,7 @@ def write_wake(folder, taus_ns, gain_db=SP_GAIN_DB, end_ns=1160.0):
     voltage = 0.01 + envelope * np.sin(2 * np.pi * TONE_HZ * time + 0.3)
     table = write_table(folder / "wake.txt", ["time", "v(out)"],
                         np.column_stack([time, voltage]))
-    facts = {"tone_hz": TONE_HZ, "source_emf_v": EMF_V, "sp_gain_db": SP_GAIN_DB}
+    facts = {"tone_hz": TONE_HZ, "source_emf_v": EMF_V, "reference_gain_db": REFERENCE_GAIN_DB}
     for number, (enable, end) in enumerate(WINDOWS_NS, start=1):
         facts[f"enable{number}_ns"] = enable
         facts[f"end{number}_ns"] = end
@@ -374,7 +374,7 @@ def test_wake_settling_of_exponential_envelope(tmp_path, taus_ns):
 
 
 def test_wake_lost_gain_fails(tmp_path):
-    table, facts, _ = write_wake(tmp_path, (20.0, 20.0), gain_db=SP_GAIN_DB - 1.0)
+    table, facts, _ = write_wake(tmp_path, (20.0, 20.0), gain_db=REFERENCE_GAIN_DB - 1.0)
     with pytest.raises(MeasureError, match=r"-5\.000 dB.*-4\.000 dB"):
         measure.measure_wake(table, facts)
 

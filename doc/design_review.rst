@@ -1,0 +1,108 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+====================
+ocatten design review
+====================
+
+1 Plan review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. Status gives the state of this landing, and every open point is also a row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR-1
+     - Coils sized as R2 squared times Coff leave the reference state lagging by the off shunt arms and series junctions, about 6 to 7.5 deg RMS at 4 GHz.
+     - serious
+     - The sizer solves each coil and the 2 and 4 dB phase capacitors for equal insertion phase with every capacitance included, and then refines them in the chain into the driver's input impedance.
+     - states rms_phase_deg at every corner (3.8 deg at tt, schematic). tests/test_sizer.py holds each bit's relative phase within 1 deg from 1 to 4 GHz by an independent ABCD cascade.
+   * - DR-2
+     - Weights sized at typical Ron all read low when Ron rises 1.5 times at ss_hot, 0.55 dB RMS.
+     - serious
+     - Sizing at the middle of the Ron spread from the kit bench (778 Ohm um between tt and ss_hot), Pi shunt Ron at 5 to 7 % of its arm, and the sizer's report of the RMS error with Ron at 0.75 and 1.5 times typical.
+     - states rms_amp_db at every corner. The sizer's report (make size) gives 0.64 dB at 0.75 times and 0.46 dB at 1.5 times typical, over the 0.3 dB that the plan asks, so the point stays open.
+   * - DR-3
+     - A common-source stage on 12 mA with a supply-referenced bias gives 9.2 to 10.4 dB at 4 GHz, and about 2 dB of channel gain at ss_hot.
+     - serious
+     - Constant-gm bias mirrored to the driver's load, 15 mA at tt, start-up device, and a locked start-up row.
+     - amp (s21_4g_db beside mu_min), states gain_min_db, power active_mw, startup start_ns. The driver gives 7.8 dB at 4 GHz at tt against the 11 dB target, and its current falls to 8.4 mA at ss_cold, so the gain point stays open.
+   * - DR-4
+     - 0.15 dB systematic plus 0.15 dB at 3 sigma fills the 0.3 dB bit limit, and 300 draws leave 3 sigma.
+     - serious
+     - Budget of 0.10 dB systematic plus 0.15 dB at 3.6 sigma. The 8 and 16 dB resistors have at least 13 um2 each and share one width within a section, and the sizer prints each bit's predicted sigma (0.028 dB or less).
+     - mc_bits bit_err_db and min_step_db, 50 samples at ss_cold in CI. The recorded 300-sample target (make mc300) has not been run yet.
+   * - DR-5
+     - A free-running clock on 16 flops draws about 52 uA at ff_hot, and d_cosim draws no current.
+     - serious
+     - sg13g2_lgcp_1 gates every flop but the two en synchroniser flops in OFF, and the power bench simulates the synthesised netlist of kit cells at transistor level. clk must run during power-down.
+     - power pd_ua at ff_hot and active_mw at tt.
+   * - DR-6
+     - Edge-driven wake-up loses a burst after a short en gap.
+     - serious
+     - The sequencer follows the synchronised level of en through OFF, SETTLE, ON and HOLD.
+     - wake bench with a 50 ns gap (window 2). The self-checking seq_rtl bench is not built yet.
+   * - DR-7
+     - The driver's capacitive input makes the 4 and 16 dB bits read 0.06 to 0.13 dB low.
+     - serious
+     - The sizer refines every section into the driver's input impedance taken from the amp bench. The driver's input match reaches -7.2 dB at tt, not the -15 dB planned.
+     - mc_bits and states on the whole channel, and a sizer test against a 300 fF load.
+   * - DR-8
+     - One gain per code gives a relative phase of exactly 0 in the model.
+     - serious
+     - Per-bit complex weights blended by each bit's control.
+     - The model is not built yet.
+   * - DR-9
+     - The self-biased drain leaves 0.2 to 0.35 V of swing, short of the P1dB target.
+     - minor
+     - None, because blocking Rf's DC path removes the drain's DC feedback. The figure is recorded.
+     - p1db at every corner (stretch), -4.8 dBm at tt.
+   * - DR-10
+     - About 0.8 pF along the chain gives S11 near -8 dB at 4 GHz.
+     - minor
+     - Small 0.5 and 1 dB series switches, and no inductor beyond the two coils.
+     - states s11_max_db (stretch), -5.3 dB at tt.
+   * - DR-11
+     - Reset removes the bias in the same instant as it forces mute.
+     - minor
+     - Reset forces att to mute at once and clears bias_en MUTE_CYCLES later through a clocked path.
+     - tests/cases/sequencer_cosim.sp under d_cosim. The seq_rtl assertion and the rst_n pulse in the wake bench are not built yet.
+   * - DR-12
+     - Slow transistors with the kinder passive corner lose 0.65 dB of gain.
+     - minor
+     - Constant-gm bias, so gm times Rf holds over the rppd corner.
+     - The crossing runs outside CI have not been made yet.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification gave three more cases, each worked through here by the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - R2-1
+     - The wake and function rows are relative, so a channel that wakes with an unbiased driver passes both, and MUTE_CYCLES had no value.
+     - wake and function compare the settled gain with a copy of the channel held in the reference state by static sources in the same transient, and give no figure when they differ by more than 0.5 dB. MUTE_CYCLES is 8 clocks. The wake bench re-enables one clock after bias_en falls, and the start-up of the bias re-arms after any power-down pulse.
+     - wake (three windows, the third after bias_en has fallen), function, startup restart_ns. Fixed.
+   * - R2-2
+     - A bit error with a sign and only an upper limit passes a 16 dB bit that gives 15.6 dB.
+     - bit_err_db and code_err_db are the largest absolute errors. The model's gain_err_db will be absolute too.
+     - tests/test_measure.py with a 16 dB bit 0.4 dB low. Fixed for bit_err_db and code_err_db. The model is not built yet.
+   * - R2-3
+     - The power bench simulates the synthesised netlist without the clock buffers that run through power-down.
+     - Simulate the routed netlist of the sequencer with its clock tree and wire loads in the power bench.
+     - Not built yet, because the OpenROAD flow comes later.

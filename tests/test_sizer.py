@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# test_sizer.py  sizer against an independent ABCD cascade
+# ----------------------------------------------------------------------------
+import json
+import math
+
+import numpy as np
+import pytest
+
+from ocatten import sizer
+
+DEVICE = sizer.middle_switch(sizer.SWITCH_DEFAULT)
+BAND = np.linspace(1e9, 4e9, 13)
+
+
+# ---------------------------------------------------------------- independent two-port
+def series(z):
+    one = np.ones_like(z)
+    return np.array([[one, z], [0 * one, one]]).transpose(2, 0, 1)
+
+
+def shunt(y):
+    one = np.ones_like(y)
+    return np.array([[one, 0 * one], [y, one]]).transpose(2, 0, 1)
+
+
+def to_y(abcd):
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    return np.array([[d / b, (b * c - a * d) / b], [-1 / b, a / b]]).transpose(2, 0, 1)
+
+
+def to_abcd(y):
+    y11, y12, y21, y22 = y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1]
+    return np.array([[-y22 / y21, -1 / y21], [-(y11 * y22 - y12 * y21) / y21, -y11 / y21]]).transpose(2, 0, 1)
+
+
+def ladder(section, frequency, engaged):
+    """The section as a ladder cascade, with the bypass switch added as a parallel two-port."""
+    omega = 2 * math.pi * frequency
+    cj_series = 1j * omega * DEVICE.cj_f_per_um * section.series_um
+    cj_shunt = 1j * omega * DEVICE.cj_f_per_um * section.shunt_um
+    wire = 1j * omega * sizer.WIRE_F
+    if engaged:
+        shunt_switch = 1 / (DEVICE.ron_ohm_um / section.shunt_um) + cj_shunt
+        bypass = 1j * omega * DEVICE.coff_f_per_um * section.series_um
+    else:
+        shunt_switch = 1j * omega * DEVICE.coff_f_per_um * section.shunt_um + cj_shunt
+        bypass = section.series_um / DEVICE.ron_ohm_um * np.ones_like(omega, complex)
+    if section.form == "T":
+        arm = 1 / section.r2 + (1j * omega * section.extra if section.extra else 0)
+        leg = 1 / (1 / arm + 1 / shunt_switch) + wire
+        body = series(section.r1 + 0 * omega) @ shunt(leg) @ series(section.r1 + 0 * omega)
+    else:
+        leg = 1 / (section.r1 + 1 / shunt_switch)
+        coil = section.r2 + 2 * math.pi * sizer.COIL_Q_FREQUENCY * section.extra / sizer.COIL_Q + 1j * omega * section.extra
+        body = shunt(leg) @ series(section.r2 + 0 * omega) @ shunt(wire) @ series(coil - section.r2) @ shunt(leg)
+    y = to_y(body) + np.array([[bypass, -bypass], [-bypass, bypass]]).transpose(2, 0, 1)
+    return to_abcd(y), cj_series + wire
+
+
+def section_s21(section, frequency, engaged, load=sizer.Z0):
+    abcd, edge = ladder(section, frequency, engaged)
+    abcd = shunt(edge) @ abcd @ shunt(edge)
+    return cascade_s21(abcd, load)
+
+
+def cascade_s21(abcd, load):
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    return 2 * load / (a * load + b + sizer.Z0 * (c * load + d))
+
+
+@pytest.fixture(scope="module")
+def alone():
+    return sizer.sections(DEVICE)
+
+
+# ---------------------------------------------------------------- weights and phase
+def test_each_weight_within_0p01_db(alone):
+    frequency = np.array([sizer.F_WEIGHT])
+    for weight, section in alone.items():
+        ratio = section_s21(section, frequency, True) / section_s21(section, frequency, False)
+        assert -20 * math.log10(abs(ratio[0])) == pytest.approx(weight, abs=0.01), section.name
+
+
+def test_relative_phase_within_1_deg_over_band(alone):
+    for weight, section in alone.items():
+        ratio = section_s21(section, BAND, True) / section_s21(section, BAND, False)
+        assert np.abs(np.degrees(np.angle(ratio))).max() < 1.0, section.name
+
+
+def test_chain_into_capacitive_load_matches_cascade(alone):
+    # 50 Ohm in parallel with 300 fF, about the driver's input at 2.4 GHz
+    frequency = np.array([sizer.F_WEIGHT])
+    load = 1 / (1 / sizer.Z0 + 1j * 2 * math.pi * frequency * 300e-15)
+    found = sizer.chain_states(alone, frequency, DEVICE, load)
+    for code in (0, 1, 2, 4, 8, 16, 32, 63):
+        total = np.eye(2, dtype=complex)[None]
+        for weight in sizer.ORDER:
+            engaged = bool(code >> sizer.BITS.index(weight) & 1)
+            abcd, edge = ladder(alone[weight], frequency, engaged)
+            total = total @ shunt(edge) @ abcd @ shunt(edge)
+        expected = cascade_s21(total, load)
+        assert 20 * math.log10(abs(found[code, 0] / expected[0])) == pytest.approx(0, abs=0.01), code
+
+
+def test_capacitive_load_moves_the_weights(alone):
+    frequency = np.array([4e9])
+    load = 1 / (1 / sizer.Z0 + 1j * 2 * math.pi * frequency * 300e-15)
+    plain = sizer.chain_states(alone, frequency, DEVICE)
+    loaded = sizer.chain_states(alone, frequency, DEVICE, load)
+    moved = 20 * np.log10(np.abs(plain[0] / plain[32])) - 20 * np.log10(np.abs(loaded[0] / loaded[32]))
+    assert abs(moved[0]) > 0.01
+
+
+# ---------------------------------------------------------------- RMS error
+def test_rms_error_known_answer():
+    codes = np.arange(64)[:, None]
+    s21 = 10 ** (-(0.5 * codes + 0.1 * (codes > 0)) / 20) * np.exp(1j * np.radians(2.0) * (codes > 0))
+    amplitude, phase = sizer.rms_errors(s21 * np.ones((1, 3)))
+    assert amplitude == pytest.approx([0.1] * 3, abs=1e-9)
+    assert phase == pytest.approx([2.0] * 3, abs=1e-9)
+
+
+def test_rms_error_sign_of_one_heavy_bit():
+    codes = np.arange(64)
+    attenuation = 0.5 * codes + 0.4 * (codes >> 5 & 1)
+    amplitude, _ = sizer.rms_errors(10 ** (-attenuation[:, None] / 20))
+    assert amplitude[0] == pytest.approx(math.sqrt(32 * 0.16 / 63), rel=1e-9)
+
+
+# ---------------------------------------------------------------- worst case and inputs
+def test_middle_switch_in_both_orders():
+    low = {"ron_ohm_um": 600.0, "coff_f_per_um": 0.2e-15, "cj_off_f_per_um": 0.3e-15}
+    high = {"ron_ohm_um": 900.0, "coff_f_per_um": 0.2e-15, "cj_off_f_per_um": 0.3e-15}
+    for table in ({"tt": low, "ss_hot": high}, {"tt": high, "ss_hot": low}):
+        assert sizer.middle_switch(table).ron_ohm_um == pytest.approx(750.0)
+
+
+def test_switch_table_missing_corner(tmp_path):
+    path = tmp_path / "switch.json"
+    path.write_text(json.dumps({"tt": sizer.SWITCH_DEFAULT["tt"]}))
+    with pytest.raises(ValueError, match="ss_hot"):
+        sizer.load_switch(path)
+
+
+def test_switch_table_garbled(tmp_path):
+    path = tmp_path / "switch.json"
+    path.write_text("{ tt: ron")
+    with pytest.raises(ValueError):
+        sizer.load_switch(path)
+
+
+def test_driver_file_garbled(tmp_path):
+    path = tmp_path / "driver.s2p"
+    path.write_text("# Hz S RI R 50\n1e9 0.1 0.2 zero\n")
+    with pytest.raises(Exception, match="driver.s2p"):
+        sizer.driver_impedance(path, BAND)
+
+
+def test_rppd_strip_round_trip():
+    width = 6.0
+    length = sizer.rppd_length(138.0, width)
+    assert sizer.rppd_ohms(width, length) == pytest.approx(138.0, rel=1e-9)
+    count, strip_width, strip_length = sizer.parallel_strips(5.61)
+    assert sizer.rppd_ohms(strip_width, strip_length) / count == pytest.approx(5.61, rel=1e-6)

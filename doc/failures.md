@@ -1,0 +1,27 @@
+# ocatten design failures
+
+Each failure met while building the channel is kept here with its cause and fix.
+
+## 1 Bits sized alone into 50 Ohm tilt in the chain
+
+Solved one at a time into 50 Ohm, every section met its weight within 0.01 dB, but the cascade of all six gave an RMS amplitude error of 0.72 dB. The reference state carries the junction and off-arm capacitance of every switch (about 1 pF along the chain), so its loss rises from 2.0 dB at 1 GHz to 3.9 dB at 4 GHz while the engaged states stay nearly resistive, and every bit reads low at 4 GHz. The sizer now refines all sections together in the chain, into the driver's input impedance and over the Ron spread of the corners, and the coils and phase capacitors take up the tilt as well as the phase.
+
+## 2 The 1 dB and 2 dB sections took each other's gate drive
+
+The first states run at tt showed the 1 dB bit attenuating 2 dB and the 2 dB bit 1 dB. In att_chain the T sections were wired by their place in the signal order instead of by their bit number, so att_t2 took gs1 and gp1. Each section now takes the drive of its own bit (bit 0 is 0.5 dB, bit 5 is 16 dB).
+
+## 3 Driver input match with current reuse
+
+Feeding the input to the PMOS load through a capacitor added about 1 dB of gain, but the kit's gate overlap (about 0.45 fF/um of gate-drain capacitance) made the Miller input about 1.4 pF. S11 at 4 GHz was -3.4 dB and mu fell below 1 above 2.5 GHz. The load gate now sits on a filtered bias only, and a few ohms of rppd in series with the output hold mu above 1.
+
+## 4 Bias start-up injected into the wrong node
+
+The first start-up device pulled current into the NMOS gate of the reference and took 100 ns to bring the driver to 90% of its current. It now pulls the PMOS mirror gate down through a level-sensed kick that follows the enable, which starts the loop in about 23 ns at tt and re-arms after a 10 ns power-down pulse.
+
+## 5 A second analysis after d_cosim
+
+The first wake and function decks ran a .sp of the reference state before the transient. Icarus under d_cosim can serve only one analysis in a run ("This VVP simulation has already run"), so the transient ran with the sequencer disconnected. The settled gain is now checked against a copy of the channel held in the reference state by static sources inside the same transient.
+
+## 6 Deck traps met on the way
+
+The S-parameter writer needs a base impedance vector (let Rbase = 50) in the current plot, and the loop counters of the states and mc_bits decks were lost once an sp plot became current. The counters now live in the const plot, and Rbase is set after every sp analysis. In mc_bits a single-frequency S-parameter is a scalar and cannot be indexed.
