@@ -11,10 +11,13 @@ vdd      vdd     0   {vdd}
 * clock, reset, enable and reference code
 * en is high from 150 to 600 ns. The clock runs on through power-down,
 * because only its two synchroniser flops see it there.
-vclk     clk     0   pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-vrst     rst_n   0   pwl(0 0 100n 0 100.1n {vdd})
-ven      en      0   pwl(0 0 150n 0 150.1n {vdd} 600n {vdd} 600.1n 0)
+vclk     clkdrive 0  pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+vrst     rstdrive 0  pwl(0 0 100n 0 100.1n {vdd})
+ven      endrive 0   pwl(0 0 150n 0 150.1n {vdd} 600n {vdd} 600.1n 0)
 vcode    code    0   0
+rclk     clkdrive clk   100
+rrst     rstdrive rst_n 100
+ren      endrive en     100
 
 * sequencer and channel
 xseq     clk rst_n en code code code code code code att5 att4 att3 att2 att1 att0 bias_en ready vdd 0 sequencer_cells
@@ -33,7 +36,7 @@ echo "vdd_v $&supply_v" > power.facts
 echo "active_from_ns 400" >> power.facts
 echo "active_to_ns 600" >> power.facts
 echo "off_from_ns 900" >> power.facts
-echo "off_to_ns 1200" >> power.facts
+echo "off_to_ns 1190" >> power.facts
 let supply = -i(vdd)
 wrdata power.txt supply
 .endc
