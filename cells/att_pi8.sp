@@ -3,15 +3,15 @@
 * ----------------------------------------------------------------------------
 .subckt att_pi8 in out lc gs gp vss
 
-* shunt arms, 151 Ohm each from the sizer
+* shunt arms, 140 Ohm each from the sizer
 * One width for all three resistors, so the kit's mismatch offset cancels.
-XR1A  in     draina vss  rppd w=7u l=3.80u b=0
-XR1B  out    drainb vss  rppd w=7u l=3.80u b=0
-XMSA  draina gpg    vss  vss  sg13_lv_nmos w=70u l=0.13u ng=28  $ 11 Ohm, 7 % of R1
+XR1A  in     draina vss  rppd w=7.5u l=3.78u b=0
+XR1B  out    drainb vss  rppd w=7.5u l=3.78u b=0
+XMSA  draina gpg    vss  vss  sg13_lv_nmos w=70u l=0.13u ng=28  $ 11 Ohm, 8 % of R1
 XMSB  drainb gpg    vss  vss  sg13_lv_nmos w=70u l=0.13u ng=28
 
-* series arm, 81.6 Ohm from the sizer, then the coil from lc to out
-XR2   in     lc     vss  rppd w=7u l=1.93u b=0
+* series arm, 75.4 Ohm from the sizer, then the coil from lc to out
+XR2   in     lc     vss  rppd w=7.5u l=1.91u b=0
 
 * bypass switch
 * Wide, because the coil absorbs its off capacitance.

@@ -3,19 +3,21 @@
 * ----------------------------------------------------------------------------
 .subckt att_t2 in out gs gp vss
 
-* series arms, 9.18 Ohm each from the sizer
-XR1A  in     mid    vss  rppd w=10.89u l=0.5u b=0
-XR1B  in     mid    vss  rppd w=10.89u l=0.5u b=0
-XR1C  mid    out    vss  rppd w=10.89u l=0.5u b=0
-XR1D  mid    out    vss  rppd w=10.89u l=0.5u b=0
+* series arms, 8.60 Ohm each from the sizer
+* Parallel minimum-length strips, because one strip cannot reach
+* a few ohms through its heads.
+XR1A1 in     mid    vss  rppd w=11.63u l=0.5u b=0
+XR1A2 in     mid    vss  rppd w=11.63u l=0.5u b=0
+XR1C1 mid    out    vss  rppd w=11.63u l=0.5u b=0
+XR1C2 mid    out    vss  rppd w=11.63u l=0.5u b=0
 
-* shunt arm, 219 Ohm from the sizer
-XR2   mid    drain  vss  rppd w=2u l=1.42u b=0
-XMSH  drain  gpg    vss  vss  sg13_lv_nmos w=40u l=0.13u ng=16  $ 19 Ohm, 9 % of R2
+* shunt arm, 199 Ohm from the sizer
+XR2   mid    drain  vss  rppd w=3u l=2.04u b=0
+XMSH  drain  gpg    vss  vss  sg13_lv_nmos w=40u l=0.13u ng=16  $ 19 Ohm, 10 % of R2
 
-* phase capacitor, 29.5 fF from the sizer
+* phase capacitor, 30.2 fF from the sizer
 * Lets the engaged state lag as much as the reference state does.
-XCPH  mid    drain  cap_cmim w=4.43u l=4.43u
+XCPH  mid    drain  cap_cmim w=4.48u l=4.48u
 
 * bypass switch
 XMSE  in     gsg    out  vss  sg13_lv_nmos w=100u l=0.13u ng=40

@@ -3,16 +3,16 @@
 * ----------------------------------------------------------------------------
 .subckt att_t4 in out gs gp vss
 
-* series arms, 23.3 Ohm each from the sizer
-XR1A  in     mid    vss  rppd w=8.59u l=0.5u b=0
-XR1C  mid    out    vss  rppd w=8.59u l=0.5u b=0
+* series arms, 16.97 Ohm each from the sizer
+XR1A  in     mid    vss  rppd w=11.78u l=0.5u b=0
+XR1C  mid    out    vss  rppd w=11.78u l=0.5u b=0
 
-* shunt arm, 158 Ohm from the sizer
-XR2   mid    drain  vss  rppd w=2u l=0.95u b=0
-XMSH  drain  gpg    vss  vss  sg13_lv_nmos w=75u l=0.13u ng=30  $ 10 Ohm, 7 % of R2
+* shunt arm, 111 Ohm from the sizer
+XR2   mid    drain  vss  rppd w=4u l=1.43u b=0
+XMSH  drain  gpg    vss  vss  sg13_lv_nmos w=75u l=0.13u ng=30  $ 10 Ohm, 9 % of R2
 
-* phase capacitor, 11.2 fF from the sizer
-XCPH  mid    drain  cap_cmim w=2.73u l=2.73u
+* phase capacitor, 85.2 fF from the sizer
+XCPH  mid    drain  cap_cmim w=7.53u l=7.53u
 
 * bypass switch
 XMSE  in     gsg    out  vss  sg13_lv_nmos w=140u l=0.13u ng=56

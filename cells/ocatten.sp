@@ -12,9 +12,9 @@
 * section chain, drawn core
 XCHAIN rfin  chain l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 vss att_chain
 
-* phase coils, 0.070 and 3.70 nH from the sizer
-XL8    l8    n8    coil l=0.070n
-XL16   l16   n16   coil l=3.70n
+* phase coils, 0.150 and 2.79 nH from the sizer
+XL8    l8    n8    coil l=0.150n
+XL16   l16   n16   coil l=2.79n
 
 * gate drivers, bit 0 is 0.5 dB
 XGD5   att5  gs5   gp5  vdd vss gate_drv

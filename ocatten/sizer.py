@@ -49,9 +49,25 @@ class Switch:
     ron_ohm_um: float
     coff_f_per_um: float
     cj_f_per_um: float
+    r_scale: float = 1.0
+    c_scale: float = 1.0
 
     def scaled(self, ron_factor):
         return dataclasses.replace(self, ron_ohm_um=self.ron_ohm_um * ron_factor)
+
+
+# Passive corners of the PDK: rppd sheet and MIM density against typical.
+PASSIVE_SCALE = {"typ": (1.0, 1.0), "wcs": (286.0 / 260.0, 1.1), "bcs": (234.0 / 260.0, 0.9)}
+RPPD_TC1 = 170e-6
+
+
+def at_corner(device, corner, row):
+    """The mid-spread switch with one corner's Ron and passives."""
+    from .kitbench import CORNERS
+    _, passive, temperature, _ = CORNERS[corner]
+    resistor, capacitor = PASSIVE_SCALE[passive]
+    return dataclasses.replace(device, ron_ohm_um=row["ron_ohm_um"], r_scale=resistor * (1 + RPPD_TC1 * (temperature - 27)),
+                               c_scale=capacitor)
 
 
 def middle_switch(table):
@@ -149,11 +165,11 @@ class Section:
         if self.form == "T":
             # in 1, out 2, middle 3, shunt drain 4
             net = Network(4, frequency)
-            net.resistor(1, 3, self.r1)
-            net.resistor(3, 2, self.r1)
-            net.resistor(3, 4, self.r2)
+            net.resistor(1, 3, self.r1 * device.r_scale)
+            net.resistor(3, 2, self.r1 * device.r_scale)
+            net.resistor(3, 4, self.r2 * device.r_scale)
             if self.extra:
-                net.capacitor(3, 4, self.extra)
+                net.capacitor(3, 4, self.extra * device.c_scale)
             net.switch(1, 2, self.series_um, not engaged, device)
             net.switch(4, 0, self.shunt_um, engaged, device)
             for node in (1, 2, 3):
@@ -161,11 +177,11 @@ class Section:
         else:
             # in 1, out 2, coil end 3, shunt drains 4 and 5
             net = Network(5, frequency)
-            net.resistor(1, 4, self.r1)
-            net.resistor(2, 5, self.r1)
+            net.resistor(1, 4, self.r1 * device.r_scale)
+            net.resistor(2, 5, self.r1 * device.r_scale)
             net.switch(4, 0, self.shunt_um, engaged, device)
             net.switch(5, 0, self.shunt_um, engaged, device)
-            net.resistor(1, 3, self.r2)
+            net.resistor(1, 3, self.r2 * device.r_scale)
             net.inductor(3, 2, self.extra, coil_resistance(self.extra))
             net.switch(1, 2, self.series_um, not engaged, device)
             for node in (1, 2, 3):
@@ -191,7 +207,7 @@ def solve(section, device):
         r1, r2 = ideal_t(section.weight_db)
     else:
         r1, r2 = ideal_pi(section.weight_db)
-    phased = section.form == "Pi" or section.weight_db in (2.0, 4.0)
+    phased = section.form == "Pi" or section.weight_db in PHASE_CAP_BITS
     start = [r1, r2] + ([section.extra or (1e-9 if section.form == "Pi" else 20e-15)] if phased else [])
     scale = np.array([r1, r2] + ([1e-9 if section.form == "Pi" else 1e-13] if phased else []))
 
@@ -222,6 +238,11 @@ SWITCHES = {
     16.0: ("Pi", 240.0, 115.0),
 }
 T_R1_MIN = 1.5
+T_R1_MAX_RATIO = 1.5
+IL_WEIGHT = 2.0
+BIT_WEIGHT = 4.0
+PHASE_WEIGHT = 0.15
+PHASE_CAP_BITS = (0.5, 1.0, 2.0, 4.0)
 
 
 def sections(device):
@@ -266,17 +287,23 @@ def rms_errors(s21):
     return np.sqrt(np.mean(amplitude[1:] ** 2, axis=0)), np.sqrt(np.mean(phase[1:] ** 2, axis=0))
 
 
-def refine(solved, device, frequency, z_load, ron_factors):
-    """Solve all sections together in the chain, into the driver, over the band and the Ron spread.
+def refine(solved, device, frequency, conditions, loss_weight=IL_WEIGHT, bit_weight=BIT_WEIGHT):
+    """Solve all sections together in the chain, into the driver, over the band and the corners.
 
     Sized alone into 50 Ohm, every bit reads low at 4 GHz, because the
     reference state carries the switch capacitance and tilts down. Solving in
-    the chain lets the coils and phase capacitors take the tilt as well."""
+    the chain lets the coils and phase capacitors take the tilt as well.
+    conditions holds (switch and passives, driver input impedance on the
+    grid) for each corner, and the grid must hold F_WEIGHT."""
     names = [(weight, field) for weight in BITS for field in ("r1", "r2", "extra") if field != "extra" or solved[weight].extra]
     start = np.array([getattr(solved[weight], field) for weight, field in names])
     lower = np.array([T_R1_MIN / value if field == "r1" and solved[weight].form == "T" else 0.2
                       for (weight, field), value in zip(names, start)])
-    lower = np.minimum(lower, 0.99)
+    upper = np.array([T_R1_MAX_RATIO * ideal_t(weight)[0] / value if field == "r1" and solved[weight].form == "T" else 5.0
+                      for (weight, field), value in zip(names, start)])
+    lower = np.minimum(lower, upper * 0.99)
+    middle = int(np.argmin(np.abs(frequency - F_WEIGHT)))
+    single = [2 ** k for k in range(6)]
 
     def build(x):
         found = {weight: dataclasses.replace(section) for weight, section in solved.items()}
@@ -286,23 +313,28 @@ def refine(solved, device, frequency, z_load, ron_factors):
 
     def residuals(x):
         trial, found = build(x), []
-        for factor in ron_factors:
-            s21 = chain_states(trial, frequency, device.scaled(factor), z_load)
+        for corner_device, z_load in conditions:
+            s21 = chain_states(trial, frequency, corner_device, z_load)
             attenuation = 20 * np.log10(np.abs(s21[0] / s21)) - 0.5 * np.arange(64)[:, None]
-            found += [attenuation[1:].ravel(), np.degrees(np.angle(s21[1:] / s21[0])).ravel() / 10]
+            found += [attenuation[1:].ravel(), np.degrees(np.angle(s21[1:] / s21[0])).ravel() * PHASE_WEIGHT]
+            # Single bits at 2.4 GHz carry the bit-accuracy limit on their own.
+            found.append(bit_weight * attenuation[single, middle])
+            # Reference loss at the band edges, so that the refinement does not buy accuracy with loss.
+            found.append(loss_weight * -20 * np.log10(np.abs(s21[0, [0, -1]])))
         for weight in BITS:
             found.append(np.abs(relative(trial[weight], F_WEIGHT, device)[2]) * 2)
         return np.concatenate(found)
 
-    fit = least_squares(residuals, np.ones(len(names)), bounds=(lower, 5.0), max_nfev=80)
+    first = np.clip(np.ones(len(names)), lower * 1.001, upper * 0.999)
+    fit = least_squares(residuals, first, bounds=(lower, upper), max_nfev=80)
     return build(fit.x)
 
 
 # ---------------------------------------------------------------- layout of resistors
 # Strip widths: the Pi resistors get at least 13 um2 for mismatch and share
 # one width within a section. T series arms are parallel strips of minimum length.
-PI_WIDTH_UM = {8.0: 7.0, 16.0: 6.0}
-T_SHUNT_WIDTH_UM = 2.0
+PI_WIDTH_UM = {8.0: 7.5, 16.0: 6.0}
+T_SHUNT_WIDTH_UM = {0.5: 2.0, 1.0: 2.0, 2.0: 3.0, 4.0: 4.0}
 STRIP_MIN_L_UM = 0.5
 STRIP_MAX_W_UM = 20.0
 
@@ -333,7 +365,8 @@ def resistors(section):
     if section.form == "Pi":
         width = PI_WIDTH_UM[section.weight_db]
         return {"r1": (1, width, rppd_length(section.r1, width)), "r2": (1, width, rppd_length(section.r2, width))}
-    return {"r1": parallel_strips(section.r1), "r2": (1, T_SHUNT_WIDTH_UM, rppd_length(section.r2, T_SHUNT_WIDTH_UM))}
+    return {"r1": parallel_strips(section.r1), "r2": (1, T_SHUNT_WIDTH_UM[section.weight_db],
+                                                    rppd_length(section.r2, T_SHUNT_WIDTH_UM[section.weight_db]))}
 
 
 def rppd_sigma_pct(width_um, length_um):
@@ -369,22 +402,27 @@ def driver_impedance(path, frequency):
     return np.interp(frequency, grid, z_in.real) + 1j * np.interp(frequency, grid, z_in.imag)
 
 
-def design(table, driver=None):
+def design(table, drivers=None):
+    """drivers names a driver Touchstone file for each corner of the switch table, or none for 50 Ohm."""
     device = middle_switch(table)
-    frequency = np.linspace(1e9, 4e9, 7)
-    z_load = driver_impedance(driver, frequency) if driver else Z0
-    spread = [row["ron_ohm_um"] / device.ron_ohm_um for row in table.values()]
+    frequency = np.array([1.0e9, 1.5e9, 2.0e9, 2.4e9, 3.0e9, 3.5e9, 4.0e9])
+    conditions = []
+    for corner, row in table.items():
+        z_load = driver_impedance(drivers[corner], frequency) if drivers else Z0
+        conditions.append((at_corner(device, corner, row), z_load))
     alone = sections(device)
-    return device, alone, refine(alone, device, frequency, z_load, (min(spread), max(spread))), z_load
+    return device, alone, refine(alone, device, frequency, conditions), conditions
 
 
-def report(table, driver=None, out=sys.stdout):
-    device, alone, solved, z_load = design(table, driver)
-    frequency = np.linspace(1e9, 4e9, 7)
+def report(table, drivers=None, out=sys.stdout):
+    device, alone, solved, conditions = design(table, drivers)
+    frequency = np.array([1.0e9, 1.5e9, 2.0e9, 2.4e9, 3.0e9, 3.5e9, 4.0e9])
     typical = table["tt"]["ron_ohm_um"] / device.ron_ohm_um
     print(f"switch at mid spread: ron {device.ron_ohm_um:.1f} ohm um, coff {device.coff_f_per_um * 1e15:.3f} fF/um, "
           f"cj {device.cj_f_per_um * 1e15:.3f} fF/um", file=out)
-    print(f"load: {'driver input from ' + str(driver) if driver else '50 ohm'}", file=out)
+    print(f"load: {'driver input at each corner' if drivers else '50 ohm'}", file=out)
+
+    # section values
     print(f"{'bit':>5} {'series':>6} {'shunt':>5} {'R1':>8} {'R2':>8} {'extra':>10} {'R1 strips':>18} {'R2 strip':>14} "
           f"{'alone_db':>8} {'sigma_db':>8}", file=out)
     for bit in BITS:
@@ -396,22 +434,31 @@ def report(table, driver=None, out=sys.stdout):
         r2 = "{:.2f}/{:.2f}".format(*strips["r2"][1:])
         print(f"{bit:5g} {section.series_um:6.0f} {section.shunt_um:5.0f} {section.r1:8.2f} {section.r2:8.2f} {extra:>10} "
               f"{r1:>18} {r2:>14} {weight:8.3f} {bit_sigma_db(section, device):8.4f}", file=out)
-    for label, factor in (("0.75 x typical", 0.75 * typical), ("tt", typical), ("mid spread", 1.0),
-                          ("ss_hot", max(row["ron_ohm_um"] for row in table.values()) / device.ron_ohm_um),
-                          ("1.5 x typical", 1.5 * typical)):
-        amplitude, phase = rms_errors(chain_states(solved, frequency, device.scaled(factor), z_load))
+
+    # chain at each corner
+    for corner, (corner_device, z_load) in zip(table, conditions):
+        s21 = chain_states(solved, frequency, corner_device, z_load)
+        amplitude, phase = rms_errors(s21)
+        bits = 20 * np.log10(np.abs(s21[0, 3] / s21[[1, 2, 4, 8, 16, 32], 3])) - np.array(BITS)
+        loss = (-20 * np.log10(np.abs(chain_states(solved, frequency, corner_device)[0]))).max()
+        print(f"{corner:8s} rms amplitude {amplitude.max():.3f} dB, rms phase {phase.max():.2f} deg, "
+              f"bits at 2.4 GHz {' '.join(f'{value:+.3f}' for value in bits)} dB, loss in 50 ohm {loss:.2f} dB", file=out)
+
+    # Ron spread against the typical corner's load
+    for label, factor in (("0.75 x typical", 0.75 * typical), ("1.5 x typical", 1.5 * typical)):
+        amplitude, phase = rms_errors(chain_states(solved, frequency, device.scaled(factor), conditions[0][1]))
         print(f"ron {label:15s} rms amplitude {amplitude.max():.3f} dB, rms phase {phase.max():.2f} deg", file=out)
-    reference = chain_states(solved, frequency, device, Z0)[0]
-    print(f"reference insertion loss in 50 ohm {-20 * np.log10(np.abs(reference)).max():.2f} dB (1 to 4 GHz)", file=out)
     return solved
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ocatten.sizer")
     parser.add_argument("--switch", help="switch table from ocatten.kitbench (JSON)")
-    parser.add_argument("--driver", help="driver S-parameters (Touchstone) for its input impedance")
+    parser.add_argument("--drivers", help="folder with driver_CORNER.s2p from the amp bench, one for each corner")
     args = parser.parse_args(argv)
-    report(load_switch(args.switch), args.driver)
+    table = load_switch(args.switch)
+    drivers = {corner: Path(args.drivers, f"driver_{corner}.s2p") for corner in table} if args.drivers else None
+    report(table, drivers)
     return 0
 
 
