@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# tables.py  corner table of a sign-off run for the datasheet
+# ----------------------------------------------------------------------------
+"""Writes the figures of a sign-off run's spec/values.csv as one Markdown
+table, a row for each locked row and a column for each corner. Mismatch
+rows give their worst sample."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+
+def read(path):
+    found = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames or ()):
+            raise ValueError(f"{path}: unexpected columns {reader.fieldnames}")
+        for entry in reader:
+            corner = entry["where"].split()[0]
+            if corner not in CORNERS:
+                raise ValueError(f"{path}: unknown corner in {entry['where']!r}")
+            found.setdefault((entry["row"], corner), []).append((float(entry["value"]), entry["unit"], entry["netlist"]))
+    if not found:
+        raise ValueError(f"{path}: no figures")
+    return found
+
+
+def worst(entries, lower_bound):
+    """The worst of a row's samples: the smallest against a lower bound, else the largest."""
+    return (min if lower_bound else max)(entries, key=lambda entry: entry[0]) if entries else None
+
+
+def table(found, limits):
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Unit | Netlist |", "|---" * (len(CORNERS) + 4) + "|"]
+    for row, limit in limits:
+        cells = [worst(found.get((row, corner)), limit.startswith("min")) for corner in CORNERS]
+        known = [cell for cell in cells if cell]
+        unit = known[0][1] if known else ""
+        netlist = known[0][2] if known else "not run"
+        values = [f"{cell[0]:.4g}" if cell else "" for cell in cells]
+        lines.append(f"| {row} | {limit} | " + " | ".join(values) + f" | {unit} | {netlist} |")
+    return "\n".join(lines)
+
+
+def limits_of(path):
+    """(row, limit text) in the order of the limits file, read without a TOML parser of our own."""
+    import tomllib
+    data = tomllib.loads(Path(path).read_text())
+    found = []
+    for spec in data.get("spec", []):
+        bound = " ".join(f"{word} {spec[word]:g}" for word in ("min", "max") if word in spec)
+        found.append((spec["name"], bound + (" (stretch)" if spec.get("stretch") else "")))
+    if not found:
+        raise ValueError(f"{path}: no [[spec]] rows")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ocatten.tables")
+    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--limits", default="signoff/ocatten.limits.toml")
+    args = parser.parse_args(argv)
+    print(table(read(args.values), limits_of(args.limits)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

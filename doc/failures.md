@@ -16,7 +16,7 @@ Feeding the input to the PMOS load through a capacitor added about 1 dB of gain,
 
 ## 4 Bias start-up injected into the wrong node
 
-The first start-up device pulled current into the NMOS gate of the reference and took 100 ns to bring the driver to 90% of its current. It now pulls the PMOS mirror gate down through a level-sensed kick that follows the enable, which starts the loop in about 23 ns at tt and re-arms after a 10 ns power-down pulse.
+The first start-up device pulled current into the NMOS gate of the reference and took 100 ns to bring the driver to 90% of its current. It now pulls the PMOS mirror gate (vbp) down through a level-sensed kick that follows the enable, which also re-arms after a 10 ns power-down pulse.
 
 ## 5 A second analysis after d_cosim
 
@@ -25,3 +25,15 @@ The first wake and function decks ran a .sp of the reference state before the tr
 ## 6 Deck traps met on the way
 
 The S-parameter writer needs a base impedance vector (let Rbase = 50) in the current plot, and the loop counters of the states and mc_bits decks were lost once an sp plot became current. The counters now live in the const plot, and Rbase is set after every sp analysis. In mc_bits a single-frequency S-parameter is a scalar and cannot be indexed.
+
+## 7 A second-order loop in the new bias
+
+The first Vgs over R reference oscillated at a few MHz, with the driver current wandering by 10 % and a restart time of 565 ns at tt. The driver's load-gate capacitance (about 2.5 pF plus the 1.2 pF filter) sat on vbp behind only about 700 Ohm and formed a second slow pole. A 3.5 kOhm rhigh now isolates it from the loop, and a Miller capacitor sets the loop's dominant pole.
+
+## 8 A DC path through a coupled feedback resistor
+
+An AC-coupled Rf with a separate 7.9 kOhm DC path from drain to gate set the gate through the 15 pF input capacitor with a time constant near 100 ns, and start-up took 181 ns. Rf is DC coupled again, and the level-shift current of the load copy passes through Rf itself.
+
+## 9 Amplitude against phase in the small T bits
+
+With phase capacitors on the 2 and 4 dB bits only, a heavier phase weight in the refinement brought the RMS phase at ss_cold from 5.06 to 4.2 deg but raised the RMS amplitude at ss_hot from 0.45 to 0.55 dB. The 0.5 and 1 dB bits had no element to take their own frequency tilt, so the sizer bent their weights instead. A phase capacitor on each T bit, and the passive corners of the PDK in the sizer's model, met both rows at every corner.
