@@ -24,17 +24,17 @@ The plan was reviewed before design work by reviewers who worked concrete failin
      - Coils sized as R2 squared times Coff leave the reference state lagging by the off shunt arms and series junctions, about 6 to 7.5 deg RMS at 4 GHz.
      - serious
      - The sizer solves each coil and the 2 and 4 dB phase capacitors for equal insertion phase with every capacitance included, and then refines them in the chain into the driver's input impedance.
-     - states rms_phase_deg at every corner (RESULT_PHASE, schematic). tests/test_sizer.py holds each bit's relative phase within 1 deg from 1 to 4 GHz by an independent ABCD cascade.
+     - states rms_phase_deg at every corner (2.35 to 4.08 deg in run S1, schematic). tests/test_sizer.py holds each bit's relative phase within 1 deg from 1 to 4 GHz by an independent ABCD cascade.
    * - DR-2
      - Weights sized at typical Ron all read low when Ron rises 1.5 times at ss_hot, 0.55 dB RMS.
      - serious
      - Sizing at the middle of the Ron spread from the kit bench (778 Ohm um between tt and ss_hot), Pi shunt Ron at 5 to 8 % of its arm, and a refinement over all four corners at once, each with its own Ron, passives and driver input. The sizer also reports the RMS error with Ron at 0.75 and 1.5 times typical.
-     - states rms_amp_db at every corner (RESULT_AMP, schematic). The sizer's report (make size) gives SIZER_SPREAD with Ron at 0.75 and 1.5 times typical, over the 0.3 dB that the plan asks, so that point stays open.
+     - states rms_amp_db at every corner (0.26 to 0.44 dB in run S1, schematic). The sizer's report (make size) gives 0.58 dB at both ends with Ron at 0.75 and 1.5 times typical, over the 0.3 dB that the plan asks, so that point stays open.
    * - DR-3
      - A common-source stage on 12 mA with a supply-referenced bias gives 9.2 to 10.4 dB at 4 GHz, and about 2 dB of channel gain at ss_hot.
      - serious
      - A bias mirrored to the driver's load with a start-up device, and a locked start-up row. The constant-gm core of the plan moved the driver current 2.5 times over the corners once the load stayed in saturation, so it was replaced by a Vgs over R reference at the driver's current density (14 to 16 mA at every corner in the amp bench). A small PMOS copy of the load lifts the gate above the drain, which keeps the load in saturation at 1.08 V.
-     - amp (s21_4g_db beside mu_min), states gain_min_db, power active_mw, startup start_ns. The driver gives RESULT_S21 at 4 GHz against the 11 dB target, so that point stays open, while the channel gain row is met at every corner (RESULT_GAIN).
+     - amp (s21_4g_db beside mu_min), states gain_min_db, power active_mw, startup start_ns. The driver gives 7.8 to 8.9 dB in run S1 at 4 GHz against the 11 dB target, so that point stays open, while the channel gain row is met at every corner (2.54 dB at worst, ss_hot, in run S1).
    * - DR-4
      - 0.15 dB systematic plus 0.15 dB at 3 sigma fills the 0.3 dB bit limit, and 300 draws leave 3 sigma.
      - serious
@@ -64,12 +64,12 @@ The plan was reviewed before design work by reviewers who worked concrete failin
      - The self-biased drain leaves 0.2 to 0.35 V of swing, short of the P1dB target.
      - minor
      - None, because blocking Rf's DC path removes the drain's DC feedback. The figure is recorded.
-     - p1db at every corner (stretch), RESULT_P1DB.
+     - p1db at every corner (stretch), -7.34 dBm at worst in run S1, missed.
    * - DR-10
      - About 0.8 pF along the chain gives S11 near -8 dB at 4 GHz.
      - minor
      - Small 0.5 and 1 dB series switches, and no inductor beyond the two coils.
-     - states s11_max_db (stretch), RESULT_S11.
+     - states s11_max_db (stretch), -4.90 dB at worst in run S1, missed.
    * - DR-11
      - Reset removes the bias in the same instant as it forces mute.
      - minor
@@ -121,6 +121,6 @@ The following changes were made while the channel was built. They have not had a
    * - Vgs over R bias in place of the constant-gm core
      - The constant-gm current goes as one over mobility times R squared, which moved the driver current from 14 mA at ss_cold to 35 mA at ff_hot. A replica NMOS at the driver's current density holds its Vgs across an rppd resistor, and high Vth comes with high rppd, so the current stays within about 10 %.
    * - Phase capacitors on the 0.5 and 1 dB bits
-     - Their reference state lags through the series junctions and the open shunt arm, so alone they led by up to 2.4 deg and read up to 0.5 dB low at 4 GHz at ss_hot. With a capacitor across R2, as on the 2 and 4 dB bits, the RMS amplitude error at ss_hot fell from 0.55 to RESULT_SSHOT_AMP.
+     - Their reference state lags through the series junctions and the open shunt arm, so alone they led by up to 2.4 deg and read up to 0.5 dB low at 4 GHz at ss_hot. With a capacitor across R2, as on the 2 and 4 dB bits, the RMS amplitude error at ss_hot fell from 0.55 to 0.44 dB (run S1).
    * - Sections refined together in the chain
      - Sized alone into 50 Ohm, the bits tilt with frequency in the chain (see the failure notes), so the sizer solves all 16 values together over the band and the corners.
