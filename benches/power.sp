@@ -5,6 +5,10 @@ power: channel and sequencer as kit cells, active then powered down
 .include ../cells/ocatten.sp
 .include ../build/rtl/sequencer_cells.sp
 
+* The synthesised netlist has no clock tree. The buffers ahead of the clock
+* gate run through power-down, so once the flow exists this include must be
+* the routed netlist with its clock buffers and the ungated clock wire loads.
+
 * supply
 vdd      vdd     0   {vdd}
 

@@ -9,7 +9,7 @@ ocatten design review
 1 Plan review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. Status gives the state of this landing, and every open point is also a row of signoff/pending.
+The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. Status gives the state of this landing, and every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ The plan was reviewed before design work by reviewers who worked concrete failin
      - 0.15 dB systematic plus 0.15 dB at 3 sigma fills the 0.3 dB bit limit, and 300 draws leave 3 sigma.
      - serious
      - Budget of 0.10 dB systematic plus 0.15 dB at 3.6 sigma. The 8 and 16 dB resistors have at least 13 um2 each and share one width within a section, and the sizer prints each bit's predicted sigma (0.028 dB or less).
-     - mc_bits bit_err_db and min_step_db, 50 samples at ss_cold in CI. The recorded 300-sample target (make mc300) has not been run yet.
+     - mc_bits bit_err_db and min_step_db, 50 samples at ss_cold in CI (0.227 and 0.301 dB in run S1). In run M1, 300 samples gave a largest bit error of 0.251 dB and a smallest step of 0.299 dB, and the sampled sigma of each bit (0.002 to 0.021 dB) agrees with the sizer's. The 8 dB bit's systematic error is about +0.19 dB, over the 0.10 dB budget, so that point stays open.
    * - DR-5
      - A free-running clock on 16 flops draws about 52 uA at ff_hot, and d_cosim draws no current.
      - serious
@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who worked concrete failin
    * - DR-12
      - Slow transistors with the kinder passive corner lose 0.65 dB of gain.
      - minor
-     - Constant-gm bias, so gm times Rf holds over the rppd corner.
+     - The plan's constant-gm bias was replaced (section 3), and the Vgs over R bias holds the current, not gm times Rf, over the rppd corner, so the case is open for the new bias.
      - The crossing runs outside CI have not been made yet.
 
 2 Second review of the plan
@@ -105,7 +105,7 @@ A second reading of the plan and the specification gave three more cases, each w
    * - R2-3
      - The power bench simulates the synthesised netlist without the clock buffers that run through power-down.
      - Simulate the routed netlist of the sequencer with its clock tree and wire loads in the power bench.
-     - Not built yet, because the OpenROAD flow comes later.
+     - Not built yet, because the OpenROAD flow comes later. The power bench now says that its include must become the routed netlist. Run S1 gives 6.13 uA at ff_hot on the synthesised netlist, which leaves room for about 100 fF of clocked capacitance at 1.32 V and 100 MHz (1.3 uA for each 10 fF) before the 20 uA limit.
 
 3 Changes since the plan
 ========================

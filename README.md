@@ -59,7 +59,7 @@ and the tests and the whole sign-off by
 
     make check
 
-`make size` reruns the kit bench and the sizer, and `make mc300` is the recorded 300-sample mismatch run at ss_cold.
+`make size` reruns the kit bench and the sizer, and `make mc300` is the recorded 300-sample mismatch run at ss_cold (run M1 of 2026-12-22 at commit e83eb1d: largest bit error 0.251 dB, smallest step 0.299 dB, in runs/mc_bits_300.txt).
 
 The sign-off command `signoff` is a required tool, and it is not part of this repository. Only its last line SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The locked limits in signoff/ocatten.limits.toml are a copy of the specification's, and are never edited here.
 

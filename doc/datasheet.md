@@ -65,4 +65,6 @@ No block is drawn yet, so the area of the macro is not known. The sequencer synt
 
 Run S1 made every figure of section 3 and the plot: `signoff run signoff/ocatten.toml -j 8` on 2026-12-22 at commit dfc5931, on the schematic with junction areas and estimated wire loads, at the four corners, with 50 fixed-seed mismatch samples at ss_cold. Its planted fault, the 2 and 1 dB sections' gate drives swapped, was caught by the RMS amplitude row at 0.82 dB at tt. The same run's amp bench gave the driver 7.8 to 8.9 dB of gain at 4 GHz and an input match of -6.1 to -6.8 dB, both short of the driver's budget, and these stand in signoff/pending.
 
-Not run: the 300-sample mismatch record (make mc300), the corner crossings of transistors against passives, noise, the model, the sequencer's self-checking bench and its flow. No block is drawn, so no figure is from an extracted layout.
+Run M1, `make mc300` on 2026-12-22 at commit e83eb1d with the circuits of run S1, drew 300 fixed-seed mismatch samples at ss_cold: the largest bit error was 0.251 dB (the 8 dB bit, whose systematic error is about +0.19 dB) and the smallest code step 0.299 dB. Its output is kept in runs/mc_bits_300.txt.
+
+Not run: the corner crossings of transistors against passives, noise, the model, the sequencer's self-checking bench and its flow. No block is drawn, so no figure is from an extracted layout.
