@@ -10,7 +10,8 @@ vdd      vdd     0   {vdd}
 
 * clock, reset, enable and reference code
 * en rises at 200 ns, drops for a 50 ns gap at 550 ns, drops again at 950 ns
-* and returns at 1040 ns, one clock after bias_en has fallen.
+* and returns at 1040 ns. The synchroniser sees that edge just after HOLD has
+* ended, so bias_en drops for about one clock before the last wake-up.
 vclk     clk     0   pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vrst     rst_n   0   pwl(0 0 100n 0 100.1n {vdd})
 ven      en      0   pwl(0 0 200n 0 200.1n {vdd} 550n {vdd} 550.1n 0 600n 0 600.1n {vdd}
@@ -60,8 +61,12 @@ meas tran reference_in integ v(rcos) from=500n to=550n
 meas tran reference_quad integ v(rsin) from=500n to=550n
 let reference_gain = 20 * log10(2 * 2 / 50n * sqrt(reference_in^2 + reference_quad^2) / 0.0632)
 meas tran bias_off_s when v(bias_en)=0.6 fall=last
-meas tran bias_back_s when v(bias_en)=0.6 rise=last
+meas tran bias_on_s when v(bias_en)=0.6 rise=last
+let bias_off_ns = bias_off_s * 1e9
+let bias_on_ns = bias_on_s * 1e9
 echo "reference_gain_db $&reference_gain" > wake.facts
+echo "bias_off_ns $&bias_off_ns" >> wake.facts
+echo "bias_on_ns $&bias_on_ns" >> wake.facts
 echo "tone_hz 2.4e9" >> wake.facts
 echo "source_emf_v 0.0632" >> wake.facts
 echo "enable1_ns 200" >> wake.facts

@@ -96,8 +96,8 @@ A second reading of the plan and the specification gave three more cases, each w
      - Test or run, and status
    * - R2-1
      - The wake and function rows are relative, so a channel that wakes with an unbiased driver passes both, and MUTE_CYCLES had no value.
-     - wake and function compare the settled gain with a copy of the channel held in the reference state by static sources in the same transient, and give no figure when they differ by more than 0.5 dB. MUTE_CYCLES is 8 clocks. The wake bench re-enables one clock after bias_en falls, and the start-up of the bias re-arms after any power-down pulse.
-     - wake (three windows, the third after bias_en has fallen), function, startup restart_ns. Fixed.
+     - wake and function compare the settled gain with a copy of the channel held in the reference state by static sources in the same transient, and give no figure when they differ by more than 0.5 dB. MUTE_CYCLES is 8 clocks. The wake bench raises en again just as HOLD ends, so bias_en drops for one clock (10 ns at tt) before the third wake-up, and the measurement gives no figure unless bias_en fell after the second window and rose again for the third. The start-up of the bias re-arms after such a pulse.
+     - wake (three windows, the third after a one-clock drop of bias_en, printed as bias_gap_ns), function, startup restart_ns, and tests/test_measure.py with a last window that does not start from power-down. Fixed.
    * - R2-2
      - A bit error with a sign and only an upper limit passes a 16 dB bit that gives 15.6 dB.
      - bit_err_db and code_err_db are the largest absolute errors. The model's gain_err_db will be absolute too.

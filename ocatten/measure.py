@@ -527,6 +527,17 @@ def measure_wake(path, facts_path):
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
+    # The last window must wake from power-down: bias_en falls after the
+    # window before it and rises again once the last enable is seen.
+    bias_off = _fact(facts, "bias_off_ns", facts_path) * 1e-9
+    bias_on = _fact(facts, "bias_on_ns", facts_path) * 1e-9
+    earliest = windows[-2][1] if len(windows) > 1 else time[0]
+    if not (earliest <= bias_off < bias_on and bias_on > windows[-1][0]):
+        raise MeasureError(f"{facts_path}: bias_en last fell at {bias_off * 1e9:.6g} ns and rose "
+                           f"at {bias_on * 1e9:.6g} ns, not off after {earliest * 1e9:.6g} ns and "
+                           f"back after the last enable at {windows[-1][0] * 1e9:.6g} ns, so the "
+                           "last window does not wake from power-down")
+
     figures = {}
     for number, (enable, end) in enumerate(windows, start=1):
         label = f"{path} window {number}"
@@ -535,6 +546,7 @@ def measure_wake(path, facts_path):
         figures[f"wake{number}_ns"] = settle * 1e9
     result = {"wake_ns": max(figures.values())}
     result.update(figures)
+    result["bias_gap_ns"] = (bias_on - bias_off) * 1e9
     return _finite(result, path)
 
 

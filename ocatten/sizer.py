@@ -385,6 +385,9 @@ def bit_sigma_db(section, device):
 
 
 # ---------------------------------------------------------------- report
+# The grid holds F_WEIGHT, where the single bits are weighed.
+BAND_HZ = np.array([1.0e9, 1.5e9, 2.0e9, 2.4e9, 3.0e9, 3.5e9, 4.0e9])
+
 def load_switch(path):
     table = json.loads(Path(path).read_text()) if path else SWITCH_DEFAULT
     missing = [corner for corner in ("tt", "ss_hot") if corner not in table]
@@ -405,7 +408,7 @@ def driver_impedance(path, frequency):
 def design(table, drivers=None):
     """drivers names a driver Touchstone file for each corner of the switch table, or none for 50 Ohm."""
     device = middle_switch(table)
-    frequency = np.array([1.0e9, 1.5e9, 2.0e9, 2.4e9, 3.0e9, 3.5e9, 4.0e9])
+    frequency = BAND_HZ
     conditions = []
     for corner, row in table.items():
         z_load = driver_impedance(drivers[corner], frequency) if drivers else Z0
@@ -416,7 +419,7 @@ def design(table, drivers=None):
 
 def report(table, drivers=None, out=sys.stdout):
     device, alone, solved, conditions = design(table, drivers)
-    frequency = np.array([1.0e9, 1.5e9, 2.0e9, 2.4e9, 3.0e9, 3.5e9, 4.0e9])
+    frequency = BAND_HZ
     typical = table["tt"]["ron_ohm_um"] / device.ron_ohm_um
     print(f"switch at mid spread: ron {device.ron_ohm_um:.1f} ohm um, coff {device.coff_f_per_um * 1e15:.3f} fF/um, "
           f"cj {device.cj_f_per_um * 1e15:.3f} fF/um", file=out)

@@ -8,6 +8,7 @@ rows give their worst sample."""
 import argparse
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -47,8 +48,7 @@ def table(found, limits):
 
 
 def limits_of(path):
-    """(row, limit text) in the order of the limits file, read without a TOML parser of our own."""
-    import tomllib
+    """(row, limit text) in the order of the limits file."""
     data = tomllib.loads(Path(path).read_text())
     found = []
     for spec in data.get("spec", []):

@@ -337,7 +337,7 @@ def settle_ns(tau_ns, depth):
     return tau_ns * math.log(depth / (1 - 10 ** (-0.5 / 20)))
 
 
-def write_wake(folder, taus_ns, gain_db=REFERENCE_GAIN_DB, end_ns=1160.0):
+def write_wake(folder, taus_ns, gain_db=REFERENCE_GAIN_DB, end_ns=1160.0, bias_off_ns=640.0, bias_on_ns=655.0):
     final = EMF_V / 2 * 10 ** (gain_db / 20)
     muted = final * 10 ** (-31.5 / 20)
     depth = 1 - muted / final
@@ -356,7 +356,8 @@ def write_wake(folder, taus_ns, gain_db=REFERENCE_GAIN_DB, end_ns=1160.0):
     voltage = 0.01 + envelope * np.sin(2 * np.pi * TONE_HZ * time + 0.3)
     table = write_table(folder / "wake.txt", ["time", "v(out)"],
                         np.column_stack([time, voltage]))
-    facts = {"tone_hz": TONE_HZ, "source_emf_v": EMF_V, "reference_gain_db": REFERENCE_GAIN_DB}
+    facts = {"tone_hz": TONE_HZ, "source_emf_v": EMF_V, "reference_gain_db": REFERENCE_GAIN_DB,
+             "bias_off_ns": bias_off_ns, "bias_on_ns": bias_on_ns}
     for number, (enable, end) in enumerate(WINDOWS_NS, start=1):
         facts[f"enable{number}_ns"] = enable
         facts[f"end{number}_ns"] = end
@@ -371,6 +372,21 @@ def test_wake_settling_of_exponential_envelope(tmp_path, taus_ns):
     assert figures["wake1_ns"] == pytest.approx(expected[0], abs=0.3)
     assert figures["wake2_ns"] == pytest.approx(expected[1], abs=0.3)
     assert figures["wake_ns"] == pytest.approx(max(expected), abs=0.3)
+    assert figures["bias_gap_ns"] == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("bias_off_ns, bias_on_ns", [(590.0, 655.0), (640.0, 645.0), (660.0, 655.0)])
+def test_wake_last_window_must_start_powered_down(tmp_path, bias_off_ns, bias_on_ns):
+    table, facts, _ = write_wake(tmp_path, (20.0, 20.0), bias_off_ns=bias_off_ns, bias_on_ns=bias_on_ns)
+    with pytest.raises(MeasureError, match="does not wake from power-down"):
+        measure.measure_wake(table, facts)
+
+
+def test_wake_needs_bias_off(tmp_path):
+    table, facts, _ = write_wake(tmp_path, (20.0, 20.0))
+    facts.write_text(facts.read_text().replace("bias_off_ns", "bias_fall_ns"))
+    with pytest.raises(MeasureError, match="missing key 'bias_off_ns'"):
+        measure.measure_wake(table, facts)
 
 
 def test_wake_lost_gain_fails(tmp_path):

@@ -37,3 +37,7 @@ An AC-coupled Rf with a separate 7.9 kOhm DC path from drain to gate set the gat
 ## 9 Amplitude against phase in the small T bits
 
 With phase capacitors on the 2 and 4 dB bits only, a heavier phase weight in the refinement brought the RMS phase at ss_cold from 5.06 to 4.2 deg but raised the RMS amplitude at ss_hot from 0.45 to 0.55 dB. The 0.5 and 1 dB bits had no element to take their own frequency tilt, so the sizer bent their weights instead. A phase capacitor on each T bit, and the passive corners of the PDK in the sizer's model, met both rows at every corner.
+
+## 10 The wake bench's power-down pulse was never checked
+
+The wake deck said that en returned one clock after bias_en had fallen, but it measured the edges of bias_en and used neither. Once the measurement required bias_en to fall before the last enable, the tt run showed that bias_en falls at 1055 ns, 15 ns after en returns at the pin, because the synchroniser sees the edge two clocks late and HOLD runs on meanwhile. The pulse is still the one-clock drop of bias_en that the case asks for (10 ns at tt). The deck now writes both edges, and the measurement gives no figure unless bias_en fell after the second window and rose again after the last enable.
