@@ -3,14 +3,19 @@ amp: driver and bias, small-signal S-parameters
 * amp.sp  driver two-port and supply current
 * ----------------------------------------------------------------------------
 
+.include ../cells/coil.sp
+
 * supply and enable
 vdd      vdd       0   {vdd}
 ven      enable    0   {vdd}
 ren      enable    bias_en  100
 
 * device under test
+* The input coil is the one the channel top places ahead of the driver, so
+* S11 and mu are those of the matched input.
 xbias    bias_en   vbp  vdd  0  bias
-xdriver  in_port   out_port  vbp  vdd  0  drv_amp
+xlin     in_port   in_coil   coil l=1.3n
+xdriver  in_coil   out_port  vbp  vdd  0  drv_amp
 
 * 50 Ohm ports
 vin      in_port   0   dc 0 ac 1 portnum 1 z0 50

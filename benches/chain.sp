@@ -11,8 +11,8 @@ ratt     code   att 100
 
 * chain, coils and drivers
 xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 0 att_chain
-xl8      l8   n8    coil l=0.150n
-xl16     l16  n16   coil l=2.79n
+xl8      l8   n8    coil l=0.795n
+xl16     l16  n16   coil l=4.54n
 xgd5     att  gs5 gp5 vdd 0 gate_drv
 xgd4     att  gs4 gp4 vdd 0 gate_drv
 xgd3     att  gs3 gp3 vdd 0 gate_drv

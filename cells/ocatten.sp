@@ -12,9 +12,9 @@
 * section chain, drawn core
 XCHAIN rfin  chain l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 vss att_chain
 
-* phase coils, 0.150 and 2.79 nH from the sizer
-XL8    l8    n8    coil l=0.150n
-XL16   l16   n16   coil l=2.79n
+* phase coils, 0.795 and 4.54 nH from the sizer
+XL8    l8    n8    coil l=0.795n
+XL16   l16   n16   coil l=4.54n
 
 * gate drivers, bit 0 is 0.5 dB
 XGD5   att5  gs5   gp5  vdd vss gate_drv
@@ -24,7 +24,12 @@ XGD2   att2  gs2   gp2  vdd vss gate_drv
 XGD1   att1  gs1   gp1  vdd vss gate_drv
 XGD0   att0  gs0   gp0  vdd vss gate_drv
 
+* driver input coil, 1.3 nH
+* Makes the driver's input capacitance one half of a 50 Ohm low-pass
+* section. It is a lumped model outside the drawn core, like the Pi coils.
+XLIN   chain drvin coil l=1.3n
+
 * driver and its bias
-XAMP   chain rfout vbp  vdd vss drv_amp
+XAMP   drvin rfout vbp  vdd vss drv_amp
 XBIAS  bias_en vbp vdd  vss bias
 .ends ocatten

@@ -13,6 +13,7 @@ import skrf
 
 BAND_LOW_HZ = 1e9
 BAND_HIGH_HZ = 4e9
+FLATNESS_HZ = {"gain_1g_db": 1e9, "gain_2g4_db": 2.4e9, "gain_4g_db": 4e9}
 EDGE_TOLERANCE = 1e-6
 
 STATE_COUNT = 64
@@ -387,6 +388,10 @@ def measure_states(folder, summary_name="states_summary.csv"):
         "s11_max_db":    float(s11_db.max()),
         "s22_max_db":    float(s22_db.max()),
     }, folder)
+
+    # reference-state gain across the band, for the datasheet
+    for name, target in FLATNESS_HZ.items():
+        figures[name] = _finite({name: interpolate_at(frequency, db(s21[:, 0]), target, folder)}, folder)[name]
 
     summary = folder / summary_name
     lines = ["frequency_hz,rms_amp_db,rms_phase_deg"]

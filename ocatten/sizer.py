@@ -28,12 +28,22 @@ ORDER = (8.0, 2.0, 16.0, 4.0, 1.0, 0.5)
 BITS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 
 # ---------------------------------------------------------------- kit figures
-# rppd sheet and head resistance, and its mismatch (1.5 % over sqrt(um2))
+# rppd: the body follows the sheet corner, the heads (one at each end) stay
+# fixed and have their own temperature coefficient.
 RPPD_SHEET = 260.0
+RPPD_SHEET_BCS = 234.0
+RPPD_SHEET_WCS = 286.0
 RPPD_HEAD_OHM_UM = 35.0
 RPPD_WEFF_DELTA_UM = 0.006
+RPPD_BODY_TC1 = 170e-6
+RPPD_BODY_TC2 = 0.4e-6
+RPPD_HEAD_TC1 = -950e-6
+RPPD_LHEAD_UM = 0.86
+RPPD_AREA_F_UM2 = 90e-18
+RPPD_EDGE_F_UM = 25e-18
 RPPD_SIGMA_PCT_UM = 1.5
 WIRE_F = 4e-15
+SHEET_LIMIT_DB = 0.05
 
 # Typical switch figures, replaced by the kit bench's table when it is given.
 SWITCH_DEFAULT = {
@@ -44,39 +54,78 @@ SWITCH_DEFAULT = {
 
 @dataclasses.dataclass
 class Switch:
-    """sg13_lv_nmos switch reduced to per-micron figures."""
+    """sg13_lv_nmos switch reduced to per-micron figures, with the passive corner it sits in."""
 
     ron_ohm_um: float
     coff_f_per_um: float
     cj_f_per_um: float
-    r_scale: float = 1.0
+    sheet: float = RPPD_SHEET
+    temperature: float = 27.0
     c_scale: float = 1.0
 
     def scaled(self, ron_factor):
         return dataclasses.replace(self, ron_ohm_um=self.ron_ohm_um * ron_factor)
 
+    @property
+    def body_scale(self):
+        rise = self.temperature - 27.0
+        return self.sheet / RPPD_SHEET * (1 + RPPD_BODY_TC1 * rise + RPPD_BODY_TC2 * rise * rise)
 
-# Passive corners of the PDK: rppd sheet and MIM density against typical.
-PASSIVE_SCALE = {"typ": (1.0, 1.0), "wcs": (286.0 / 260.0, 1.1), "bcs": (234.0 / 260.0, 0.9)}
-RPPD_TC1 = 170e-6
+    @property
+    def head_scale(self):
+        return 1 + RPPD_HEAD_TC1 * (self.temperature - 27.0)
 
 
-def at_corner(device, corner, row):
-    """The mid-spread switch with one corner's Ron and passives."""
+# Passive corners of the PDK: rppd sheet and MIM density.
+PASSIVE = {"typ": (RPPD_SHEET, 1.0), "wcs": (RPPD_SHEET_WCS, 1.1), "bcs": (RPPD_SHEET_BCS, 0.9)}
+
+# ---------------------------------------------------------------- held Ron
+# The replica loop sets the gate drivers' high level so that Ron x W follows
+# one rppd strip (heads included). Where full drive cannot reach the target,
+# Ron is the kit's own at full drive. The off gate stays at 0 V, so Coff and
+# the junctions are the kit bench's.
+RON_HELD_OHM_UM = 1100.0
+RON_REPLICA_W_UM = 4.0
+RON_REPLICA_OHM = 110.0
+RON_LOOP_RESIDUAL = 0.05
+RON_UNHELD = (0.7, 1.5)
+
+
+def replica_scale(sheet, temperature):
+    """The replica strip's resistance against its own at the typical sheet and 27 C."""
+    head = 2 * RPPD_HEAD_OHM_UM / RON_REPLICA_W_UM
+    probe = Switch(0.0, 0.0, 0.0, sheet=sheet, temperature=temperature)
+    return ((RON_REPLICA_OHM - head) * probe.body_scale + head * probe.head_scale) / RON_REPLICA_OHM
+
+
+def held_ron(row, sheet, temperature, target=RON_HELD_OHM_UM):
+    return max(target * replica_scale(sheet, temperature), row["ron_ohm_um"])
+
+
+def at_corner(device, corner, row, held=True):
+    """The nominal switch with one corner's Ron, passives and temperature."""
     from .kitbench import CORNERS
     _, passive, temperature, _ = CORNERS[corner]
-    resistor, capacitor = PASSIVE_SCALE[passive]
-    return dataclasses.replace(device, ron_ohm_um=row["ron_ohm_um"], r_scale=resistor * (1 + RPPD_TC1 * (temperature - 27)),
+    sheet, capacitor = PASSIVE[passive]
+    ron = held_ron(row, sheet, temperature) if held else row["ron_ohm_um"]
+    return dataclasses.replace(device, ron_ohm_um=ron, coff_f_per_um=row["coff_f_per_um"],
+                               cj_f_per_um=row["cj_off_f_per_um"], sheet=sheet, temperature=temperature,
                                c_scale=capacitor)
 
 
-def middle_switch(table):
-    """Switch at the middle of the corner spread of Ron, so every bit's error splits both ways."""
+def nominal_switch(table):
+    """Switch at the held Ron with the corners' mean capacitances, at the typical sheet."""
     rows = list(table.values())
-    ron = [row["ron_ohm_um"] for row in rows]
-    return Switch(0.5 * (min(ron) + max(ron)),
+    return Switch(RON_HELD_OHM_UM,
                   float(np.mean([row["coff_f_per_um"] for row in rows])),
                   float(np.mean([row["cj_off_f_per_um"] for row in rows])))
+
+
+def middle_switch(table):
+    """Switch at the middle of the corner spread of the kit's Ron, for an unheld switch."""
+    rows = list(table.values())
+    ron = [row["ron_ohm_um"] for row in rows]
+    return dataclasses.replace(nominal_switch(table), ron_ohm_um=0.5 * (min(ron) + max(ron)))
 
 
 # ---------------------------------------------------------------- ideal sections
@@ -94,9 +143,16 @@ def ideal_pi(weight_db):
 class Network:
     """Admittance stamps on numbered nodes. Node 0 is ground, 1 and 2 the ports."""
 
+    SPARE = 24
+
     def __init__(self, nodes, frequency):
         self.omega = 2 * math.pi * np.atleast_1d(frequency)
-        self.y = np.zeros((len(self.omega), nodes + 1, nodes + 1), complex)
+        self.count = nodes + 1
+        self.y = np.zeros((len(self.omega), self.count + self.SPARE, self.count + self.SPARE), complex)
+
+    def node(self):
+        self.count += 1
+        return self.count - 1
 
     def admittance(self, a, b, value):
         value = np.broadcast_to(value, self.omega.shape)
@@ -112,6 +168,15 @@ class Network:
     def inductor(self, a, b, henries, ohms):
         self.admittance(a, b, 1 / (ohms + 1j * self.omega * henries))
 
+    def rppd(self, a, b, arm, device):
+        """An arm of series strips (each of parallel copies): body on the sheet corner, heads fixed, end capacitance."""
+        ohms = (arm.ohms - arm.head_ohms) * device.body_scale + arm.head_ohms * device.head_scale
+        ends = [a] + [self.node() for _ in range(arm.series - 1)] + [b]
+        for first, second in zip(ends, ends[1:]):
+            self.resistor(first, second, ohms / arm.series)
+            for node in (first, second):
+                self.capacitor(node, 0, arm.parallel * arm.end_farads)
+
     def switch(self, drain, source, width_um, on, device):
         if on:
             self.resistor(drain, source, device.ron_ohm_um / width_um)
@@ -122,7 +187,7 @@ class Network:
 
     def two_port(self):
         """Y of ports 1 and 2 with every inner node eliminated."""
-        full = self.y[:, 1:, 1:]
+        full = self.y[:, 1:self.count, 1:self.count]
         ports, inner = [0, 1], list(range(2, full.shape[1]))
         if not inner:
             return full[:, :2, :2]
@@ -146,6 +211,54 @@ def s_from_y(y, z_source=Z0, z_load=Z0):
     return s21, s11
 
 
+# ---------------------------------------------------------------- resistor arms
+@dataclasses.dataclass(frozen=True)
+class Arm:
+    """One resistor of a section: series strips, each of parallel copies, all of one width."""
+
+    ohms: float
+    width_um: float
+    series: int = 1
+    parallel: int = 1
+
+    @property
+    def head_ohms(self):
+        return self.series * 2 * RPPD_HEAD_OHM_UM / self.width_um / self.parallel
+
+    @property
+    def strip_ohms(self):
+        return self.ohms * self.parallel / self.series
+
+    @property
+    def length_um(self):
+        return rppd_length(self.strip_ohms, self.width_um)
+
+    @property
+    def end_farads(self):
+        """Capacitance at each end of one strip, as the kit's model puts it."""
+        length = max(self.length_um, 0.0) + RPPD_LHEAD_UM
+        return RPPD_AREA_F_UM2 * 0.5 * length * self.width_um + RPPD_EDGE_F_UM * (length + self.width_um)
+
+
+def rppd_ohms(width_um, length_um):
+    return RPPD_SHEET * length_um / (width_um + RPPD_WEFF_DELTA_UM) + 2 * RPPD_HEAD_OHM_UM / width_um
+
+
+def rppd_length(ohms, width_um):
+    """Length of one rppd strip of the given width, heads included."""
+    body = ohms - 2 * RPPD_HEAD_OHM_UM / width_um
+    return body * (width_um + RPPD_WEFF_DELTA_UM) / RPPD_SHEET
+
+
+def parallel_arm(ohms, length_um):
+    """Equal strips of one length in parallel, each no wider than STRIP_MAX_W_UM."""
+    count = max(1, math.ceil(rppd_ohms(STRIP_MAX_W_UM, length_um) / ohms))
+    width = STRIP_MAX_W_UM
+    for _ in range(60):
+        width = (RPPD_SHEET * length_um * width / (width + RPPD_WEFF_DELTA_UM) + 2 * RPPD_HEAD_OHM_UM) / (count * ohms)
+    return Arm(ohms, width, 1, count)
+
+
 # ---------------------------------------------------------------- sections
 @dataclasses.dataclass
 class Section:
@@ -156,36 +269,51 @@ class Section:
     r1: float = 0.0
     r2: float = 0.0
     extra: float = 0.0  # phase capacitor (T) or coil inductance (Pi)
+    width_um: float = 2.0  # every strip (Pi), the shunt arm (T)
+    r1_strips: int = 1  # series strips of the Pi shunt arms
+    r2_strips: int = 1
+    t_length_um: float = 0.5  # T series strips
 
     @property
     def name(self):
         return f"{'t' if self.form == 'T' else 'pi'}{self.weight_db:g}".replace(".", "p")
 
-    def y(self, frequency, engaged, device):
+    def arms(self):
+        if self.form == "T":
+            r1 = parallel_arm(self.r1, self.t_length_um)
+        else:
+            r1 = Arm(self.r1, self.width_um, self.r1_strips)
+        return {"r1": r1, "r2": Arm(self.r2, self.width_um, self.r2_strips)}
+
+    def y(self, frequency, engaged, device, wire=None):
+        wire = wire or {}
+        arms = self.arms()
         if self.form == "T":
             # in 1, out 2, middle 3, shunt drain 4
             net = Network(4, frequency)
-            net.resistor(1, 3, self.r1 * device.r_scale)
-            net.resistor(3, 2, self.r1 * device.r_scale)
-            net.resistor(3, 4, self.r2 * device.r_scale)
+            net.rppd(1, 3, arms["r1"], device)
+            net.rppd(3, 2, arms["r1"], device)
+            net.rppd(3, 4, arms["r2"], device)
             if self.extra:
                 net.capacitor(3, 4, self.extra * device.c_scale)
             net.switch(1, 2, self.series_um, not engaged, device)
             net.switch(4, 0, self.shunt_um, engaged, device)
-            for node in (1, 2, 3):
-                net.capacitor(node, 0, WIRE_F)
+            nodes = {"in": 1, "out": 2, "mid": 3, "drain": 4}
         else:
             # in 1, out 2, coil end 3, shunt drains 4 and 5
             net = Network(5, frequency)
-            net.resistor(1, 4, self.r1 * device.r_scale)
-            net.resistor(2, 5, self.r1 * device.r_scale)
+            net.rppd(1, 4, arms["r1"], device)
+            net.rppd(2, 5, arms["r1"], device)
             net.switch(4, 0, self.shunt_um, engaged, device)
             net.switch(5, 0, self.shunt_um, engaged, device)
-            net.resistor(1, 3, self.r2 * device.r_scale)
+            net.rppd(1, 3, arms["r2"], device)
             net.inductor(3, 2, self.extra, coil_resistance(self.extra))
             net.switch(1, 2, self.series_um, not engaged, device)
-            for node in (1, 2, 3):
-                net.capacitor(node, 0, WIRE_F)
+            nodes = {"in": 1, "out": 2, "lc": 3, "draina": 4, "drainb": 5}
+        for name, node in nodes.items():
+            farads = wire.get(name, WIRE_F if name in ("in", "out", "mid", "lc") else 0.0)
+            if farads:
+                net.capacitor(node, 0, farads)
         return net.two_port()
 
 
@@ -228,32 +356,105 @@ def solve(section, device):
 
 # ---------------------------------------------------------------- switch sizes
 # Series widths trade reference loss against the capacitance that tilts the
-# reference state. Pi shunt widths keep Ron near 5 % of R1.
+# reference state. The 2 to 16 dB bypass switches stay at 4 Ohm or less at
+# tt, and the Pi shunt switches at 5 % of their arm at mid Ron.
 SWITCHES = {
     0.5: ("T", 40.0, 20.0),
     1.0: ("T", 60.0, 40.0),
-    2.0: ("T", 100.0, 40.0),
-    4.0: ("T", 140.0, 75.0),
-    8.0: ("Pi", 240.0, 70.0),
-    16.0: ("Pi", 240.0, 115.0),
+    2.0: ("T", 170.0, 40.0),
+    4.0: ("T", 170.0, 75.0),
+    8.0: ("Pi", 240.0, 130.0),
+    16.0: ("Pi", 240.0, 210.0),
 }
+FINGER_UM = 2.5
 T_R1_MIN = 1.5
 T_R1_MAX_RATIO = 1.5
 IL_WEIGHT = 2.0
 BIT_WEIGHT = 4.0
 PHASE_WEIGHT = 0.15
+MATCH_WEIGHT = 4.0
+SHEET_WEIGHT = 20.0
 PHASE_CAP_BITS = (0.5, 1.0, 2.0, 4.0)
+RON_SPREAD = (0.7, 1.5)
+REFINE_EVALUATIONS = 200
+
+# Strip widths: the Pi resistors get at least 13 um2 an arm for mismatch
+# and share one width within a section.
+PI_WIDTH_UM = {8.0: 7.5, 16.0: 6.0}
+PI_WIDTHS_UM = (5.0, 6.0, 7.0, 7.5, 8.0, 9.0, 10.0, 11.0, 12.0)
+PI_AREA_MIN_UM2 = 13.0
+T_SHUNT_WIDTH_UM = {0.5: 2.0, 1.0: 2.0, 2.0: 3.0, 4.0: 4.0}
+STRIP_MIN_L_UM = 0.5
+STRIP_MAX_W_UM = 20.0
+T_LENGTHS_UM = (0.5, 0.6, 0.75, 0.9, 1.0, 1.25, 1.5, 2.0)
+T_PARALLEL_MAX = 16
+
+
+def new_section(bit):
+    form, series, shunt = SWITCHES[bit]
+    width = PI_WIDTH_UM[bit] if form == "Pi" else T_SHUNT_WIDTH_UM[bit]
+    return Section(bit, form, series, shunt, width_um=width)
 
 
 def sections(device):
-    return {bit: solve(Section(bit, *SWITCHES[bit]), device) for bit in BITS}
+    return {bit: solve(new_section(bit), device) for bit in BITS}
+
+
+# ---------------------------------------------------------------- sheet corner
+def sheet_shift(section, device):
+    """Weight at the wcs sheet minus the weight at the bcs sheet, 2.4 GHz into 50 Ohm."""
+    frequency = np.array([F_WEIGHT])
+    low = relative(section, frequency, dataclasses.replace(device, sheet=RPPD_SHEET_BCS))[0][0]
+    high = relative(section, frequency, dataclasses.replace(device, sheet=RPPD_SHEET_WCS))[0][0]
+    return high - low
+
+
+def sheet_robust(section, device, limit=SHEET_LIMIT_DB):
+    return abs(sheet_shift(section, device)) <= limit
+
+
+def layout_options(section):
+    """Strip arrangements that keep every strip at least STRIP_MIN_L_UM long."""
+    found = []
+    if section.form == "Pi":
+        for width in PI_WIDTHS_UM:
+            for r1_strips in range(1, 4):
+                for r2_strips in range(1, 6):
+                    found.append(dataclasses.replace(section, width_um=width, r1_strips=r1_strips, r2_strips=r2_strips))
+    else:
+        for r2_strips in range(1, 9):
+            for length in T_LENGTHS_UM:
+                found.append(dataclasses.replace(section, r2_strips=r2_strips, t_length_um=length))
+    return [option for option in found if feasible(option)]
+
+
+def feasible(section):
+    arms = section.arms()
+    if min(arm.length_um for arm in arms.values()) < STRIP_MIN_L_UM:
+        return False
+    if section.form == "Pi":
+        return min(arm.series * arm.width_um * arm.length_um for arm in arms.values()) >= PI_AREA_MIN_UM2
+    return arms["r1"].parallel <= T_PARALLEL_MAX
+
+
+def choose_layout(section, device):
+    """The strip arrangement with the smallest sheet shift, fewer strips breaking near ties."""
+    options = layout_options(section) or [section]
+
+    def score(option):
+        arms = option.arms()
+        strips = sum(arm.series * arm.parallel for arm in arms.values())
+        return abs(sheet_shift(option, device)) + 0.002 * strips
+
+    return min(options, key=score)
 
 
 # ---------------------------------------------------------------- chain
-def chain_states(solved, frequency, device, z_load=Z0):
+def chain_states(solved, frequency, device, z_load=Z0, wire=None):
     """S21 of the chain for every code 0 to 63, cascaded through ABCD, shape (64, frequencies)."""
     frequency = np.atleast_1d(frequency)
-    blocks = {(weight, engaged): abcd_from_y(solved[weight].y(frequency, engaged, device))
+    wire = wire or {}
+    blocks = {(weight, engaged): abcd_from_y(solved[weight].y(frequency, engaged, device, wire.get(weight)))
               for weight in ORDER for engaged in (False, True)}
     z_l = np.broadcast_to(np.asarray(z_load, complex), frequency.shape)
     result = np.zeros((64, len(frequency)), complex)
@@ -287,20 +488,35 @@ def rms_errors(s21):
     return np.sqrt(np.mean(amplitude[1:] ** 2, axis=0)), np.sqrt(np.mean(phase[1:] ** 2, axis=0))
 
 
-def refine(solved, device, frequency, conditions, loss_weight=IL_WEIGHT, bit_weight=BIT_WEIGHT):
-    """Solve all sections together in the chain, into the driver, over the band and the corners.
+def bit_errors(s21, index):
+    """Each single bit's attenuation against the reference minus its weight, at one grid point."""
+    return 20 * np.log10(np.abs(s21[0, index] / s21[[1, 2, 4, 8, 16, 32], index])) - np.array(BITS)
+
+
+@dataclasses.dataclass
+class Condition:
+    """One corner as the sizer sees it: switch and passives, load, and whether its loss counts."""
+
+    name: str
+    device: Switch
+    z_load: object = Z0
+    signed_off: bool = True
+
+
+def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIGHT, bit_weight=BIT_WEIGHT):
+    """Solve all sections together in the chain, into the driver, over the band, corners and Ron spread.
 
     Sized alone into 50 Ohm, every bit reads low at 4 GHz, because the
     reference state carries the switch capacitance and tilts down. Solving in
-    the chain lets the coils and phase capacitors take the tilt as well.
-    conditions holds (switch and passives, driver input impedance on the
-    grid) for each corner, and the grid must hold F_WEIGHT."""
+    the chain lets the coils and phase capacitors take the tilt as well. Each
+    section's own match and sheet shift are held as well, so that the fit
+    cannot buy accuracy by bending a section away from 50 Ohm."""
     names = [(weight, field) for weight in BITS for field in ("r1", "r2", "extra") if field != "extra" or solved[weight].extra]
     start = np.array([getattr(solved[weight], field) for weight, field in names])
-    lower = np.array([T_R1_MIN / value if field == "r1" and solved[weight].form == "T" else 0.2
+    lower = np.array([max(T_R1_MIN / value, 0.6) if field == "r1" and solved[weight].form == "T" else 0.6
                       for (weight, field), value in zip(names, start)])
-    upper = np.array([T_R1_MAX_RATIO * ideal_t(weight)[0] / value if field == "r1" and solved[weight].form == "T" else 5.0
-                      for (weight, field), value in zip(names, start)])
+    upper = np.array([min(T_R1_MAX_RATIO * ideal_t(weight)[0] / value, 1.6) if field == "r1" and solved[weight].form == "T"
+                      else 1.6 for (weight, field), value in zip(names, start)])
     lower = np.minimum(lower, upper * 0.99)
     middle = int(np.argmin(np.abs(frequency - F_WEIGHT)))
     single = [2 ** k for k in range(6)]
@@ -313,80 +529,49 @@ def refine(solved, device, frequency, conditions, loss_weight=IL_WEIGHT, bit_wei
 
     def residuals(x):
         trial, found = build(x), []
-        for corner_device, z_load in conditions:
-            s21 = chain_states(trial, frequency, corner_device, z_load)
+        for condition in conditions:
+            s21 = chain_states(trial, frequency, condition.device, condition.z_load, wire)
             attenuation = 20 * np.log10(np.abs(s21[0] / s21)) - 0.5 * np.arange(64)[:, None]
             found += [attenuation[1:].ravel(), np.degrees(np.angle(s21[1:] / s21[0])).ravel() * PHASE_WEIGHT]
             # Single bits at 2.4 GHz carry the bit-accuracy limit on their own.
             found.append(bit_weight * attenuation[single, middle])
             # Reference loss at the band edges, so that the refinement does not buy accuracy with loss.
-            found.append(loss_weight * -20 * np.log10(np.abs(s21[0, [0, -1]])))
+            if condition.signed_off:
+                found.append(loss_weight * -20 * np.log10(np.abs(s21[0, [0, -1]])))
         for weight in BITS:
-            found.append(np.abs(relative(trial[weight], F_WEIGHT, device)[2]) * 2)
+            found.append(np.abs(relative(trial[weight], F_WEIGHT, device)[2]) * MATCH_WEIGHT)
+            found.append(np.atleast_1d(SHEET_WEIGHT * sheet_shift(trial[weight], device)))
         return np.concatenate(found)
 
     first = np.clip(np.ones(len(names)), lower * 1.001, upper * 0.999)
-    fit = least_squares(residuals, first, bounds=(lower, upper), max_nfev=80)
+    fit = least_squares(residuals, first, bounds=(lower, upper), max_nfev=REFINE_EVALUATIONS)
     return build(fit.x)
 
 
-# ---------------------------------------------------------------- layout of resistors
-# Strip widths: the Pi resistors get at least 13 um2 for mismatch and share
-# one width within a section. T series arms are parallel strips of minimum length.
-PI_WIDTH_UM = {8.0: 7.5, 16.0: 6.0}
-T_SHUNT_WIDTH_UM = {0.5: 2.0, 1.0: 2.0, 2.0: 3.0, 4.0: 4.0}
-STRIP_MIN_L_UM = 0.5
-STRIP_MAX_W_UM = 20.0
-
-
-def rppd_ohms(width_um, length_um):
-    return RPPD_SHEET * length_um / (width_um + RPPD_WEFF_DELTA_UM) + 2 * RPPD_HEAD_OHM_UM / width_um
-
-
-def rppd_length(ohms, width_um):
-    """Length of one rppd strip of the given width, heads included."""
-    body = ohms - 2 * RPPD_HEAD_OHM_UM / width_um
-    return body * (width_um + RPPD_WEFF_DELTA_UM) / RPPD_SHEET
-
-
-def parallel_strips(ohms):
-    """Equal minimum-length strips in parallel, each no wider than STRIP_MAX_W_UM."""
-    one_square = rppd_ohms(1.0, STRIP_MIN_L_UM)
-    count = math.ceil(one_square / (STRIP_MAX_W_UM * ohms))
-    # Solve the width of each strip so that count strips give the value.
-    width = STRIP_MAX_W_UM
-    for _ in range(50):
-        width = (RPPD_SHEET * STRIP_MIN_L_UM * width / (width + RPPD_WEFF_DELTA_UM) + 2 * RPPD_HEAD_OHM_UM) / (count * ohms)
-    return count, width, STRIP_MIN_L_UM
-
-
-def resistors(section):
-    """Strips of each resistor as (count, width um, length um)."""
-    if section.form == "Pi":
-        width = PI_WIDTH_UM[section.weight_db]
-        return {"r1": (1, width, rppd_length(section.r1, width)), "r2": (1, width, rppd_length(section.r2, width))}
-    return {"r1": parallel_strips(section.r1), "r2": (1, T_SHUNT_WIDTH_UM[section.weight_db],
-                                                    rppd_length(section.r2, T_SHUNT_WIDTH_UM[section.weight_db]))}
-
-
+# ---------------------------------------------------------------- mismatch
 def rppd_sigma_pct(width_um, length_um):
     return RPPD_SIGMA_PCT_UM / math.sqrt(width_um * length_um)
 
 
 def bit_sigma_db(section, device):
-    """Weight sigma from independent draws of each resistor, by finite differences."""
+    """Weight sigma from independent draws of every strip, by finite differences.
+
+    Moving a field moves both arms of that name, which are drawn apart, so
+    the two R1 arms count as half the step each."""
     base = relative(section, F_WEIGHT, device)[0][0]
     total = 0.0
-    for field, (count, width, length) in resistors(section).items():
-        sigma = rppd_sigma_pct(width, length) / math.sqrt(count)
+    for field, arm in section.arms().items():
+        sigma = rppd_sigma_pct(arm.width_um, arm.length_um) / math.sqrt(arm.series * arm.parallel)
         moved = dataclasses.replace(section, **{field: getattr(section, field) * (1 + sigma / 100)})
-        total += (relative(moved, F_WEIGHT, device)[0][0] - base) ** 2
+        step = relative(moved, F_WEIGHT, device)[0][0] - base
+        total += step ** 2 / (2 if field == "r1" else 1)
     return math.sqrt(total)
 
 
 # ---------------------------------------------------------------- report
 # The grid holds F_WEIGHT, where the single bits are weighed.
 BAND_HZ = np.array([1.0e9, 1.5e9, 2.0e9, 2.4e9, 3.0e9, 3.5e9, 4.0e9])
+
 
 def load_switch(path):
     table = json.loads(Path(path).read_text()) if path else SWITCH_DEFAULT
@@ -405,62 +590,82 @@ def driver_impedance(path, frequency):
     return np.interp(frequency, grid, z_in.real) + 1j * np.interp(frequency, grid, z_in.imag)
 
 
-def design(table, drivers=None):
-    """drivers names a driver Touchstone file for each corner of the switch table, or none for 50 Ohm."""
+def conditions_for(table, device, frequency, drivers=None):
+    """Every corner of the switch table, then the Ron spread about typical with tt's passives and load."""
+    from .kitbench import SIGNED_OFF
+    found = []
+    for corner, row in table.items():
+        path = drivers.get(corner) if drivers else None
+        z_load = driver_impedance(path, frequency) if path else Z0
+        found.append(Condition(corner, at_corner(device, corner, row), z_load, corner in SIGNED_OFF))
+    typical = found[list(table).index("tt")]
+    for factor in RON_SPREAD:
+        found.append(Condition(f"ron {factor:g} x", typical.device.scaled(factor * table["tt"]["ron_ohm_um"]
+                                                                          / typical.device.ron_ohm_um),
+                               typical.z_load, False))
+    return found
+
+
+def design(table, drivers=None, wire=None):
+    """drivers maps corners to driver Touchstone files; a corner without one is loaded by 50 Ohm."""
     device = middle_switch(table)
     frequency = BAND_HZ
-    conditions = []
-    for corner, row in table.items():
-        z_load = driver_impedance(drivers[corner], frequency) if drivers else Z0
-        conditions.append((at_corner(device, corner, row), z_load))
-    alone = sections(device)
-    return device, alone, refine(alone, device, frequency, conditions), conditions
+    conditions = conditions_for(table, device, frequency, drivers)
+    alone = {bit: choose_layout(section, device) for bit, section in sections(device).items()}
+    solved = refine(alone, device, frequency, conditions, wire)
+    solved = {bit: choose_layout(section, device) for bit, section in solved.items()}
+    return device, alone, solved, conditions
 
 
-def report(table, drivers=None, out=sys.stdout):
-    device, alone, solved, conditions = design(table, drivers)
+def describe_arm(arm):
+    if arm.parallel > 1:
+        return f"{arm.parallel} x {arm.width_um:.2f}/{arm.length_um:.2f}"
+    return f"{arm.series} x {arm.width_um:.2f}/{arm.length_um:.2f}"
+
+
+def report(table, drivers=None, wire=None, out=sys.stdout):
+    device, alone, solved, conditions = design(table, drivers, wire)
     frequency = BAND_HZ
-    typical = table["tt"]["ron_ohm_um"] / device.ron_ohm_um
+    middle = int(np.argmin(np.abs(frequency - F_WEIGHT)))
     print(f"switch at mid spread: ron {device.ron_ohm_um:.1f} ohm um, coff {device.coff_f_per_um * 1e15:.3f} fF/um, "
           f"cj {device.cj_f_per_um * 1e15:.3f} fF/um", file=out)
-    print(f"load: {'driver input at each corner' if drivers else '50 ohm'}", file=out)
+    loads = sorted({"driver input" if not isinstance(c.z_load, float) else "50 ohm" for c in conditions})
+    print(f"load: {', '.join(loads)}; wire: {'extracted' if wire else f'{WIRE_F * 1e15:g} fF a node'}", file=out)
 
     # section values
-    print(f"{'bit':>5} {'series':>6} {'shunt':>5} {'R1':>8} {'R2':>8} {'extra':>10} {'R1 strips':>18} {'R2 strip':>14} "
-          f"{'alone_db':>8} {'sigma_db':>8}", file=out)
+    print(f"{'bit':>5} {'series':>6} {'shunt':>5} {'R1':>8} {'R2':>8} {'extra':>10} {'R1 strips':>18} {'R2 strips':>16} "
+          f"{'alone_db':>8} {'sheet_db':>8} {'sigma_db':>8} {'s11_db':>7}", file=out)
     for bit in BITS:
         section = solved[bit]
-        strips = resistors(section)
-        weight = relative(section, F_WEIGHT, device)[0][0]
+        arms = section.arms()
+        weight, _, s11 = relative(section, F_WEIGHT, device)
         extra = f"{section.extra * 1e9:.3f} nH" if section.form == "Pi" else f"{section.extra * 1e15:.1f} fF"
-        r1 = "{} x {:.2f}/{:.2f}".format(*strips["r1"])
-        r2 = "{:.2f}/{:.2f}".format(*strips["r2"][1:])
         print(f"{bit:5g} {section.series_um:6.0f} {section.shunt_um:5.0f} {section.r1:8.2f} {section.r2:8.2f} {extra:>10} "
-              f"{r1:>18} {r2:>14} {weight:8.3f} {bit_sigma_db(section, device):8.4f}", file=out)
+              f"{describe_arm(arms['r1']):>18} {describe_arm(arms['r2']):>16} {weight[0]:8.3f} "
+              f"{sheet_shift(section, device):+8.3f} {bit_sigma_db(section, device):8.4f} "
+              f"{20 * np.log10(abs(s11[0])):7.1f}", file=out)
 
-    # chain at each corner
-    for corner, (corner_device, z_load) in zip(table, conditions):
-        s21 = chain_states(solved, frequency, corner_device, z_load)
+    # chain at each corner, crossing and Ron spread
+    for condition in conditions:
+        s21 = chain_states(solved, frequency, condition.device, condition.z_load, wire)
         amplitude, phase = rms_errors(s21)
-        bits = 20 * np.log10(np.abs(s21[0, 3] / s21[[1, 2, 4, 8, 16, 32], 3])) - np.array(BITS)
-        loss = (-20 * np.log10(np.abs(chain_states(solved, frequency, corner_device)[0]))).max()
-        print(f"{corner:8s} rms amplitude {amplitude.max():.3f} dB, rms phase {phase.max():.2f} deg, "
+        bits = bit_errors(s21, middle)
+        loss = (-20 * np.log10(np.abs(chain_states(solved, frequency, condition.device, Z0, wire)[0]))).max()
+        print(f"{condition.name:17s} rms amplitude {amplitude.max():.3f} dB, rms phase {phase.max():.2f} deg, "
               f"bits at 2.4 GHz {' '.join(f'{value:+.3f}' for value in bits)} dB, loss in 50 ohm {loss:.2f} dB", file=out)
-
-    # Ron spread against the typical corner's load
-    for label, factor in (("0.75 x typical", 0.75 * typical), ("1.5 x typical", 1.5 * typical)):
-        amplitude, phase = rms_errors(chain_states(solved, frequency, device.scaled(factor), conditions[0][1]))
-        print(f"ron {label:15s} rms amplitude {amplitude.max():.3f} dB, rms phase {phase.max():.2f} deg", file=out)
     return solved
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ocatten.sizer")
     parser.add_argument("--switch", help="switch table from ocatten.kitbench (JSON)")
-    parser.add_argument("--drivers", help="folder with driver_CORNER.s2p from the amp bench, one for each corner")
+    parser.add_argument("--drivers", help="folder with driver_CORNER.s2p from the amp bench; missing corners see 50 Ohm")
     args = parser.parse_args(argv)
     table = load_switch(args.switch)
-    drivers = {corner: Path(args.drivers, f"driver_{corner}.s2p") for corner in table} if args.drivers else None
+    drivers = None
+    if args.drivers:
+        drivers = {corner: Path(args.drivers, f"driver_{corner}.s2p") for corner in table}
+        drivers = {corner: path for corner, path in drivers.items() if path.is_file()}
     report(table, drivers)
     return 0
 

@@ -193,6 +193,9 @@ def test_states_every_code_heavy(tmp_path):
     assert figures["gain_min_db"] == pytest.approx(-4.0, abs=1e-9)
     assert figures["s11_max_db"] == pytest.approx(-12.0, abs=1e-9)
     assert figures["s22_max_db"] == pytest.approx(-14.0, abs=1e-9)
+    assert figures["gain_1g_db"] == pytest.approx(-3.0, abs=1e-9)
+    assert figures["gain_2g4_db"] == pytest.approx(-3.7, abs=1e-9)
+    assert figures["gain_4g_db"] == pytest.approx(-3.2, abs=1e-9)
 
     summary = (tmp_path / "states_summary.csv").read_text().splitlines()
     assert summary[0] == "frequency_hz,rms_amp_db,rms_phase_deg"

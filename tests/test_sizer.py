@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_sizer.py  sizer against an independent ABCD cascade
 # ----------------------------------------------------------------------------
+import dataclasses
 import json
 import math
 
@@ -34,9 +35,26 @@ def to_abcd(y):
     return np.array([[-y22 / y21, -1 / y21], [-(y11 * y22 - y12 * y21) / y21, -y11 / y21]]).transpose(2, 0, 1)
 
 
+def strips(arm, omega):
+    """An rppd arm as a cascade of strips, each with its end capacitance at both ends."""
+    end = shunt(1j * omega * arm.end_farads * arm.parallel)
+    total = np.eye(2, dtype=complex)[None].repeat(len(omega), axis=0)
+    for _ in range(arm.series):
+        total = total @ end @ series(arm.ohms / arm.series + 0 * omega) @ end
+    return total
+
+
+def terminated(abcd, y_across, y_end):
+    """Admittance into port 1 of an arm with y_across bridging its ports and port 2 loaded by y_end."""
+    y = to_y(abcd)
+    y11, y12, y21, y22 = y[:, 0, 0] + y_across, y[:, 0, 1] - y_across, y[:, 1, 0] - y_across, y[:, 1, 1] + y_across
+    return y11 - y12 * y21 / (y22 + y_end)
+
+
 def ladder(section, frequency, engaged):
     """The section as a ladder cascade, with the bypass switch added as a parallel two-port."""
     omega = 2 * math.pi * frequency
+    arms = section.arms()
     cj_series = 1j * omega * DEVICE.cj_f_per_um * section.series_um
     cj_shunt = 1j * omega * DEVICE.cj_f_per_um * section.shunt_um
     wire = 1j * omega * sizer.WIRE_F
@@ -47,13 +65,13 @@ def ladder(section, frequency, engaged):
         shunt_switch = 1j * omega * DEVICE.coff_f_per_um * section.shunt_um + cj_shunt
         bypass = section.series_um / DEVICE.ron_ohm_um * np.ones_like(omega, complex)
     if section.form == "T":
-        arm = 1 / section.r2 + (1j * omega * section.extra if section.extra else 0)
-        leg = 1 / (1 / arm + 1 / shunt_switch) + wire
-        body = series(section.r1 + 0 * omega) @ shunt(leg) @ series(section.r1 + 0 * omega)
+        phase = 1j * omega * section.extra
+        leg = terminated(strips(arms["r2"], omega), phase, shunt_switch) + wire
+        body = strips(arms["r1"], omega) @ shunt(leg) @ strips(arms["r1"], omega)
     else:
-        leg = 1 / (section.r1 + 1 / shunt_switch)
-        coil = section.r2 + 2 * math.pi * sizer.COIL_Q_FREQUENCY * section.extra / sizer.COIL_Q + 1j * omega * section.extra
-        body = shunt(leg) @ series(section.r2 + 0 * omega) @ shunt(wire) @ series(coil - section.r2) @ shunt(leg)
+        leg = terminated(strips(arms["r1"], omega), 0, shunt_switch)
+        coil = 2 * math.pi * sizer.COIL_Q_FREQUENCY * section.extra / sizer.COIL_Q + 1j * omega * section.extra
+        body = shunt(leg) @ strips(arms["r2"], omega) @ shunt(wire) @ series(coil) @ shunt(leg)
     y = to_y(body) + np.array([[bypass, -bypass], [-bypass, bypass]]).transpose(2, 0, 1)
     return to_abcd(y), cj_series + wire
 
@@ -161,5 +179,56 @@ def test_rppd_strip_round_trip():
     width = 6.0
     length = sizer.rppd_length(138.0, width)
     assert sizer.rppd_ohms(width, length) == pytest.approx(138.0, rel=1e-9)
-    count, strip_width, strip_length = sizer.parallel_strips(5.61)
-    assert sizer.rppd_ohms(strip_width, strip_length) / count == pytest.approx(5.61, rel=1e-6)
+    arm = sizer.parallel_arm(5.61, 0.5)
+    assert sizer.rppd_ohms(arm.width_um, arm.length_um) / arm.parallel == pytest.approx(5.61, rel=1e-6)
+    assert arm.length_um == pytest.approx(0.5, rel=1e-6)
+
+
+# ---------------------------------------------------------------- sheet corner
+# Near-ideal switches and coil, so the 16 dB Pi is its resistors alone.
+IDEAL = sizer.Switch(1e-3, 1e-24, 0.0)
+
+
+def resistive_pi_db(r1, r2):
+    abcd = shunt(np.array([1 / r1 + 0j])) @ series(np.array([r2 + 0j])) @ shunt(np.array([1 / r1 + 0j]))
+    return -20 * math.log10(abs(cascade_s21(abcd, sizer.Z0)[0]))
+
+
+def known_shift(section):
+    """Weight at the wcs sheet minus bcs, with only the arm bodies following the sheet."""
+    arms = section.arms()
+    found = []
+    for sheet in (sizer.RPPD_SHEET_WCS, sizer.RPPD_SHEET_BCS):
+        values = [arm.head_ohms + (arm.ohms - arm.head_ohms) * sheet / sizer.RPPD_SHEET for arm in (arms["r1"], arms["r2"])]
+        found.append(resistive_pi_db(*values))
+    return found[0] - found[1]
+
+
+def matched_pi16(r2_strips):
+    r1, r2 = sizer.ideal_pi(16.0)
+    return sizer.Section(16.0, "Pi", 240.0, 115.0, r1, r2, 1e-15, width_um=6.0, r2_strips=r2_strips)
+
+
+def test_sheet_shift_of_single_strips_fails():
+    # Heads are 17 % of R1 and 8 % of R2, so R2 follows the sheet harder.
+    section = matched_pi16(1)
+    assert known_shift(section) == pytest.approx(0.116, abs=0.005)
+    assert sizer.sheet_shift(section, IDEAL) == pytest.approx(known_shift(section), abs=0.01)
+    assert not sizer.sheet_robust(section, IDEAL)
+
+
+def test_sheet_shift_of_near_equal_head_shares_passes():
+    # Two series strips put 15 % of R2 in heads against 17 % of R1.
+    section = matched_pi16(2)
+    assert known_shift(section) == pytest.approx(0.020, abs=0.005)
+    assert sizer.sheet_shift(section, IDEAL) == pytest.approx(known_shift(section), abs=0.01)
+    assert sizer.sheet_robust(section, IDEAL)
+
+
+def test_heads_follow_their_own_temperature_coefficient():
+    arm = sizer.Arm(100.0, 5.0)
+    cold = dataclasses.replace(DEVICE, temperature=-40.0)
+    body = (arm.ohms - arm.head_ohms) * cold.body_scale
+    assert arm.head_ohms == pytest.approx(14.0)
+    assert body + arm.head_ohms * cold.head_scale == pytest.approx(86.0 * (1 - 170e-6 * 67 + 0.4e-6 * 67 ** 2)
+                                                                   + 14.0 * (1 + 950e-6 * 67), rel=1e-9)
