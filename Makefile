@@ -2,10 +2,12 @@
 # Makefile  ocatten build, simulation and checks
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
+.DEFAULT_GOAL := all
 CONFIG  := signoff/ocatten.toml
 CORNER  ?= tt
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 .PHONY: all build size sim test check signoff mc300 crossings clean
 
@@ -15,20 +17,28 @@ all: build
 build: rtl
 
 # ---------------------------------------------------------------- sizer
-# Switch figures from the PDK, then the section values. The driver's
-# input impedance at each corner comes from the amp bench.
-SIZER_CORNERS := tt ss_cold ss_hot ff_hot
+# Switch figures from the PDK and the drawn switch, then the section values.
+# The driver's input impedance at each corner and crossing comes from the
+# amp bench, and the extracted core's capacitance replaces the wire
+# estimate once the core is drawn.
+SIZER_CORNERS   := tt ss_cold ss_hot ff_hot ss_cold_bcs
+SIZER_CROSSINGS := ss_hot_bcs ff_cold_bcs ff_cold_wcs ff_hot_lowv_wcs ss_cold_highv_wcs tt_bcs tt_wcs
 
-build/sizer/switch.json: ocatten/kitbench.py
+build/extracted/att_switch.spice: layout/switch.tcl layout/switch.toml
+	signoff extract layout/switch.toml att_switch
+
+build/sizer/switch.json: ocatten/kitbench.py build/extracted/att_switch.spice
 	$(PYTHON) -m ocatten.kitbench $@
 
-build/sizer/driver_%.s2p: cells/drv_amp.sp cells/bias.sp benches/amp.sp
-	signoff sim $(CONFIG) amp --corner $*
-	mkdir -p $(dir $@)
-	cp build/signoff/ocatten.sim.amp/spec/amp/$*/amp.s2p $@
+build/sizer/driver_%.s2p: cells/drv_amp.sp cells/bias.sp cells/coil.sp benches/amp.sp
+	rm -rf build/sizer/amp_$*
+	if echo "$(SIZER_CROSSINGS)" | grep -qw "$*"; then config=corners/crossings.toml; else config=$(CONFIG); fi; \
+	  signoff sim $$config amp --corner $* --out build/sizer/amp_$*
+	cp build/sizer/amp_$*/spec/amp/$*/amp.s2p $@
 
-size: build/sizer/switch.json $(foreach corner,$(SIZER_CORNERS),build/sizer/driver_$(corner).s2p)
-	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer
+size: build/sizer/switch.json $(foreach corner,$(SIZER_CORNERS) $(SIZER_CROSSINGS),build/sizer/driver_$(corner).s2p)
+	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer --json build/sizer/solved.json \
+	  $(if $(wildcard build/extracted/att_chain.spice),--extracted build/extracted/att_chain.spice)
 
 # ---------------------------------------------------------------- channel
 # The whole channel with its sequencer, codes applied through the logic.
@@ -39,8 +49,11 @@ sim: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	signoff run $(CONFIG)
+# Both configurations run whole, even when the first one fails.
+signoff: build layout
+	status=0; \
+	for config in signoff/att_chain.toml $(CONFIG); do signoff run $$config || status=1; done; \
+	exit $$status
 
 check: test signoff
 	@echo "open items (signoff/pending):"

@@ -6,19 +6,22 @@ chain: section chain with coils and gate drivers, reference state
 
 * supply and control
 vdd      vdd    0   {vdd}
+ven      enable 0   {vdd}
+ren      enable bias_en 100
 vatt     code   0   0
 ratt     code   att 100
 
-* chain, coils and drivers
+* chain, coils, drivers and their Ron loop
 xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 0 att_chain
-xl8      l8   n8    coil l=0.795n
-xl16     l16  n16   coil l=4.54n
-xgd5     att  gs5 gp5 vdd 0 gate_drv
-xgd4     att  gs4 gp4 vdd 0 gate_drv
-xgd3     att  gs3 gp3 vdd 0 gate_drv
-xgd2     att  gs2 gp2 vdd 0 gate_drv
-xgd1     att  gs1 gp1 vdd 0 gate_drv
-xgd0     att  gs0 gp0 vdd 0 gate_drv
+xl8      l8   n8    coil l=0.572n
+xl16     l16  n16   coil l=2.93n
+xgd5     att  gs5 gp5 vgh 0 gate_drv
+xgd4     att  gs4 gp4 vgh 0 gate_drv
+xgd3     att  gs3 gp3 vgh 0 gate_drv
+xgd2     att  gs2 gp2 vgh 0 gate_drv
+xgd1     att  gs1 gp1 vgh 0 gate_drv
+xgd0     att  gs0 gp0 vgh 0 gate_drv
+xron     bias_en vgh vdd 0 ron_loop
 
 * 50 Ohm ports
 vin      rfin   0   dc 0 ac 1 portnum 1 z0 50

@@ -3,21 +3,24 @@
 * ----------------------------------------------------------------------------
 .subckt att_pi8 in out lc gs gp vss
 
-* shunt arms, 138.0 Ohm each from the sizer
+* shunt arms, 111.4 Ohm each from the sizer
 * All strips share one width. The strip counts set the head share of each
-* arm, which holds the weight within 0.006 dB between the bcs and wcs sheet.
-XR1A   in     draina vss  rppd w=8u l=3.98u b=0
-XR1B   out    drainb vss  rppd w=8u l=3.98u b=0
-XMSA   draina gpg    vss  vss  sg13_lv_nmos w=130u l=0.13u ng=52  $ 5.5 Ohm at mid Ron, 3.8 % of the arm
-XMSB   drainb gpg    vss  vss  sg13_lv_nmos w=130u l=0.13u ng=52
+* arm, which holds the weight within 0.001 dB between the bcs and wcs sheet.
+XR1A_1 in     r1a_1  vss  rppd w=10u l=1.87u b=0
+XR1A_2 r1a_1  draina vss  rppd w=10u l=1.87u b=0
+XR1B_1 out    r1b_1  vss  rppd w=10u l=1.87u b=0
+XR1B_2 r1b_1  drainb vss  rppd w=10u l=1.87u b=0
+XMSA   draina gpg    vss  vss  sg13_lv_nmos w=40u l=0.13u ng=16  $ 27.5 Ohm at held Ron, narrow because its off capacitance loads the line
+XMSB   drainb gpg    vss  vss  sg13_lv_nmos w=40u l=0.13u ng=16
 
-* series arm, 71.8 Ohm from the sizer, then the 0.79 nH coil from lc to out
-XR2_1  in     r2_1   vss  rppd w=8u l=0.84u b=0
-XR2_2  r2_1   lc     vss  rppd w=8u l=0.84u b=0
+* series arm, 71.3 Ohm from the sizer, then the 0.57 nH coil from lc to out
+XR2_1  in     r2_1   vss  rppd w=10u l=1.1u b=0
+XR2_2  r2_1   lc     vss  rppd w=10u l=1.1u b=0
 
 * bypass switch
-* Wide, because the coil absorbs its off capacitance.
-XMSE   in     gsg    out  vss  sg13_lv_nmos w=240u l=0.13u ng=96  $ 3.0 Ohm at mid Ron
+* Its off capacitance sets the coil, whose rise in weight with frequency
+* grows as (w R2 Coff) squared, so the width is no larger than the loss needs.
+XMSE   in     gsg    out  vss  sg13_lv_nmos w=180u l=0.13u ng=72  $ 6.1 Ohm at held Ron
 
 * gate resistors, 10 kOhm
 XRGS   gs     gsg    vss  rhigh w=0.5u l=3.27u b=0

@@ -3,22 +3,22 @@
 * ----------------------------------------------------------------------------
 .subckt att_t4 in out gs gp vss
 
-* series arms, 14.31 Ohm each from the sizer
+* series arms, 15.64 Ohm each from the sizer
 * Parallel strips, whose length sets their head share against the shunt arm's,
-* so the weight moves 0.004 dB between the bcs and wcs sheet.
-XR1A1  in     mid    vss  rppd w=13.97u l=0.5u b=0
-XR1C1  mid    out    vss  rppd w=13.97u l=0.5u b=0
+* so the weight moves 0.007 dB between the bcs and wcs sheet.
+XR1A1  in     mid    vss  rppd w=19.44u l=0.9u b=0
+XR1C1  mid    out    vss  rppd w=19.44u l=0.9u b=0
 
-* shunt arm, 98 Ohm from the sizer
-XR2    mid    drain  vss  rppd w=4u l=1.25u b=0
-XMSH   drain  gpg    vss  vss  sg13_lv_nmos w=75u l=0.13u ng=30  $ 10 Ohm at mid Ron, 9 % of the arm
+* shunt arm, 59 Ohm from the sizer
+XR2    mid    drain  vss  rppd w=4u l=0.64u b=0
+XMSH   drain  gpg    vss  vss  sg13_lv_nmos w=20u l=0.13u ng=8  $ 55 Ohm at held Ron, 48 % of the arm
 
-* phase capacitor, 80.2 fF from the sizer
+* phase capacitor, 309.7 fF from the sizer
 * Lets the engaged state lag as much as the reference state does.
-XCPH   mid    drain  cap_cmim w=7.31u l=7.31u
+XCPH   mid    drain  cap_cmim w=14.37u l=14.37u
 
 * bypass switch
-XMSE   in     gsg    out  vss  sg13_lv_nmos w=170u l=0.13u ng=68  $ 4.2 Ohm at mid Ron
+XMSE   in     gsg    out  vss  sg13_lv_nmos w=130u l=0.13u ng=52  $ 8.5 Ohm at held Ron
 
 * gate resistors, 10 kOhm
 XRGS   gs     gsg    vss  rhigh w=0.5u l=3.27u b=0

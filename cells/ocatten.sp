@@ -6,23 +6,26 @@
 .include gate_drv.sp
 .include drv_amp.sp
 .include bias.sp
+.include ron_loop.sp
 
 .subckt ocatten rfin rfout att5 att4 att3 att2 att1 att0 bias_en vdd vss
 
 * section chain, drawn core
 XCHAIN rfin  chain l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 vss att_chain
 
-* phase coils, 0.795 and 4.54 nH from the sizer
-XL8    l8    n8    coil l=0.795n
-XL16   l16   n16   coil l=4.54n
+* phase coils, 0.572 and 2.93 nH from the sizer
+XL8    l8    n8    coil l=0.572n
+XL16   l16   n16   coil l=2.93n
 
 * gate drivers, bit 0 is 0.5 dB
-XGD5   att5  gs5   gp5  vdd vss gate_drv
-XGD4   att4  gs4   gp4  vdd vss gate_drv
-XGD3   att3  gs3   gp3  vdd vss gate_drv
-XGD2   att2  gs2   gp2  vdd vss gate_drv
-XGD1   att1  gs1   gp1  vdd vss gate_drv
-XGD0   att0  gs0   gp0  vdd vss gate_drv
+* Their high level is vgh from the Ron loop, so every switch's on-resistance
+* follows the rppd sheet. In power-down vgh returns to vdd and mute holds.
+XGD5   att5  gs5   gp5  vgh vss gate_drv
+XGD4   att4  gs4   gp4  vgh vss gate_drv
+XGD3   att3  gs3   gp3  vgh vss gate_drv
+XGD2   att2  gs2   gp2  vgh vss gate_drv
+XGD1   att1  gs1   gp1  vgh vss gate_drv
+XGD0   att0  gs0   gp0  vgh vss gate_drv
 
 * driver input coil, 1.3 nH
 * Makes the driver's input capacitance one half of a 50 Ohm low-pass
@@ -32,4 +35,7 @@ XLIN   chain drvin coil l=1.3n
 * driver and its bias
 XAMP   drvin rfout vbp  vdd vss drv_amp
 XBIAS  bias_en vbp vdd  vss bias
+
+* switch on-resistance loop
+XRON   bias_en vgh vdd  vss ron_loop
 .ends ocatten

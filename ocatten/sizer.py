@@ -7,7 +7,8 @@ Each section starts from the ideal switched T or Pi equations with Z0 = 50 Ohm
 and is then solved again with the switches, resistor heads, wire loads and
 the coil's series resistance in place: the weight and the match at 2.4 GHz,
 and the insertion phase of both states equal near 3 GHz (coil or phase
-capacitor). Switch figures per micron come from the kit bench."""
+capacitor). Switch capacitances per micron come from the kit bench, and Ron
+is the value that the replica loop holds."""
 
 import argparse
 import dataclasses
@@ -62,9 +63,17 @@ class Switch:
     sheet: float = RPPD_SHEET
     temperature: float = 27.0
     c_scale: float = 1.0
+    held: bool = False
 
     def scaled(self, ron_factor):
         return dataclasses.replace(self, ron_ohm_um=self.ron_ohm_um * ron_factor)
+
+    def at_sheet(self, sheet):
+        """The same switch on another sheet, its Ron moving with the replica strip when held."""
+        ron = self.ron_ohm_um
+        if self.held:
+            ron *= replica_scale(sheet, self.temperature) / replica_scale(self.sheet, self.temperature)
+        return dataclasses.replace(self, sheet=sheet, ron_ohm_um=ron)
 
     @property
     def body_scale(self):
@@ -110,7 +119,7 @@ def at_corner(device, corner, row, held=True):
     ron = held_ron(row, sheet, temperature) if held else row["ron_ohm_um"]
     return dataclasses.replace(device, ron_ohm_um=ron, coff_f_per_um=row["coff_f_per_um"],
                                cj_f_per_um=row["cj_off_f_per_um"], sheet=sheet, temperature=temperature,
-                               c_scale=capacitor)
+                               c_scale=capacitor, held=held)
 
 
 def nominal_switch(table):
@@ -118,14 +127,14 @@ def nominal_switch(table):
     rows = list(table.values())
     return Switch(RON_HELD_OHM_UM,
                   float(np.mean([row["coff_f_per_um"] for row in rows])),
-                  float(np.mean([row["cj_off_f_per_um"] for row in rows])))
+                  float(np.mean([row["cj_off_f_per_um"] for row in rows])), held=True)
 
 
 def middle_switch(table):
     """Switch at the middle of the corner spread of the kit's Ron, for an unheld switch."""
     rows = list(table.values())
     ron = [row["ron_ohm_um"] for row in rows]
-    return dataclasses.replace(nominal_switch(table), ron_ohm_um=0.5 * (min(ron) + max(ron)))
+    return dataclasses.replace(nominal_switch(table), ron_ohm_um=0.5 * (min(ron) + max(ron)), held=False)
 
 
 # ---------------------------------------------------------------- ideal sections
@@ -355,27 +364,27 @@ def solve(section, device):
 
 
 # ---------------------------------------------------------------- switch sizes
-# Series widths trade reference loss against the capacitance that tilts the
-# reference state. The 2 to 16 dB bypass switches stay at 4 Ohm or less at
-# tt, and the Pi shunt switches at 5 % of their arm at mid Ron.
+# Bypass widths trade reference loss against the junctions that load the
+# line. With Ron held, the shunt switches no longer need a small Ron share,
+# so they are kept narrow because their off capacitance hangs on the line in
+# the reference state.
 SWITCHES = {
-    0.5: ("T", 40.0, 20.0),
-    1.0: ("T", 60.0, 40.0),
-    2.0: ("T", 170.0, 40.0),
-    4.0: ("T", 170.0, 75.0),
-    8.0: ("Pi", 240.0, 130.0),
-    16.0: ("Pi", 240.0, 210.0),
+    0.5:  ("T",  30.0,  5.0),
+    1.0:  ("T",  45.0, 10.0),
+    2.0:  ("T", 130.0, 10.0),
+    4.0:  ("T", 130.0, 20.0),
+    8.0:  ("Pi", 180.0, 40.0),
+    16.0: ("Pi", 120.0, 65.0),
 }
 FINGER_UM = 2.5
 T_R1_MIN = 1.5
 T_R1_MAX_RATIO = 1.5
-IL_WEIGHT = 2.0
-BIT_WEIGHT = 4.0
+IL_WEIGHT = 1.0
+BIT_WEIGHT = 30.0
 PHASE_WEIGHT = 0.15
 MATCH_WEIGHT = 4.0
 SHEET_WEIGHT = 20.0
 PHASE_CAP_BITS = (0.5, 1.0, 2.0, 4.0)
-RON_SPREAD = (0.7, 1.5)
 REFINE_EVALUATIONS = 200
 
 # Strip widths: the Pi resistors get at least 13 um2 an arm for mismatch
@@ -387,7 +396,8 @@ T_SHUNT_WIDTH_UM = {0.5: 2.0, 1.0: 2.0, 2.0: 3.0, 4.0: 4.0}
 STRIP_MIN_L_UM = 0.5
 STRIP_MAX_W_UM = 20.0
 T_LENGTHS_UM = (0.5, 0.6, 0.75, 0.9, 1.0, 1.25, 1.5, 2.0)
-T_PARALLEL_MAX = 16
+T_PARALLEL_MAX = 8
+SERIES_MAX = 4
 
 
 def new_section(bit):
@@ -404,8 +414,8 @@ def sections(device):
 def sheet_shift(section, device):
     """Weight at the wcs sheet minus the weight at the bcs sheet, 2.4 GHz into 50 Ohm."""
     frequency = np.array([F_WEIGHT])
-    low = relative(section, frequency, dataclasses.replace(device, sheet=RPPD_SHEET_BCS))[0][0]
-    high = relative(section, frequency, dataclasses.replace(device, sheet=RPPD_SHEET_WCS))[0][0]
+    low = relative(section, frequency, device.at_sheet(RPPD_SHEET_BCS))[0][0]
+    high = relative(section, frequency, device.at_sheet(RPPD_SHEET_WCS))[0][0]
     return high - low
 
 
@@ -418,11 +428,11 @@ def layout_options(section):
     found = []
     if section.form == "Pi":
         for width in PI_WIDTHS_UM:
-            for r1_strips in range(1, 4):
-                for r2_strips in range(1, 6):
+            for r1_strips in range(1, SERIES_MAX + 1):
+                for r2_strips in range(1, SERIES_MAX + 1):
                     found.append(dataclasses.replace(section, width_um=width, r1_strips=r1_strips, r2_strips=r2_strips))
     else:
-        for r2_strips in range(1, 9):
+        for r2_strips in range(1, SERIES_MAX + 1):
             for length in T_LENGTHS_UM:
                 found.append(dataclasses.replace(section, r2_strips=r2_strips, t_length_um=length))
     return [option for option in found if feasible(option)]
@@ -501,10 +511,11 @@ class Condition:
     device: Switch
     z_load: object = Z0
     signed_off: bool = True
+    gain_db: object = None
 
 
 def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIGHT, bit_weight=BIT_WEIGHT):
-    """Solve all sections together in the chain, into the driver, over the band, corners and Ron spread.
+    """Solve all sections together in the chain, into the driver, over the band and every corner.
 
     Sized alone into 50 Ohm, every bit reads low at 4 GHz, because the
     reference state carries the switch capacitance and tilts down. Solving in
@@ -590,25 +601,104 @@ def driver_impedance(path, frequency):
     return np.interp(frequency, grid, z_in.real) + 1j * np.interp(frequency, grid, z_in.imag)
 
 
-def conditions_for(table, device, frequency, drivers=None):
-    """Every corner of the switch table, then the Ron spread about typical with tt's passives and load."""
+def driver_gain_db(path, frequency):
+    from . import measure
+    grid, s = measure.read_touchstone(path)
+    return np.interp(frequency, grid, 20 * np.log10(np.abs(s[:, 1, 0])))
+
+
+def loss_into(s21, z_load):
+    """Chain loss that adds to the driver's own S21: its input voltage against a bare 50 Ohm source's."""
+    z_load = np.asarray(z_load, complex)
+    return -20 * np.log10(np.abs(s21 * (z_load + Z0) / (2 * z_load)))
+
+
+def conditions_for(table, device, frequency, drivers=None, held=True):
+    """Every corner of the switch table with its own passives, Ron and driver."""
     from .kitbench import SIGNED_OFF
     found = []
     for corner, row in table.items():
         path = drivers.get(corner) if drivers else None
         z_load = driver_impedance(path, frequency) if path else Z0
-        found.append(Condition(corner, at_corner(device, corner, row), z_load, corner in SIGNED_OFF))
-    typical = found[list(table).index("tt")]
-    for factor in RON_SPREAD:
-        found.append(Condition(f"ron {factor:g} x", typical.device.scaled(factor * table["tt"]["ron_ohm_um"]
-                                                                          / typical.device.ron_ohm_um),
-                               typical.z_load, False))
+        gain = driver_gain_db(path, frequency) if path else None
+        found.append(Condition(corner, at_corner(device, corner, row, held), z_load, corner in SIGNED_OFF, gain))
     return found
+
+
+# ---------------------------------------------------------------- extracted wire
+# Per-net capacitance to vss of the extracted core, mapped onto the nodes that
+# Section.y knows. A net between two sections is split between them, and the
+# inner nodes of series strips go to the arm's first end.
+CHAIN_NETS = ("rfin", "n8", "n2", "n16", "n4", "n1", "rfout")
+INSTANCES = {8.0: "xpi8", 2.0: "xt2", 16.0: "xpi16", 4.0: "xt4", 1.0: "xt1", 0.5: "xt0p5"}
+COIL_NETS = {8.0: "l8", 16.0: "l16"}
+GROUNDS = ("vss", "0", "gnd")
+UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_value(text):
+    lowered = text.lower()
+    for suffix in ("farad", "f"):
+        if lowered.endswith(suffix) and lowered[:-len(suffix)][-1:].isalpha():
+            lowered = lowered[:-len(suffix)]
+            break
+    if lowered[-1:] in UNITS:
+        return float(lowered[:-1]) * UNITS[lowered[-1]]
+    return float(lowered)
+
+
+def net_capacitance(path):
+    """Capacitance of each net to ground in a Magic netlist, from its C lines inside att_chain."""
+    found, inside, seen = {}, False, False
+    for raw in Path(path).read_text().splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == "att_chain"
+            seen |= inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c") and len(words) >= 4:
+            a, b = words[1].lower().replace("/", "_"), words[2].lower().replace("/", "_")
+            if b in GROUNDS and a not in GROUNDS:
+                found[a] = found.get(a, 0.0) + spice_value(words[3])
+            elif a in GROUNDS and b not in GROUNDS:
+                found[b] = found.get(b, 0.0) + spice_value(words[3])
+    if not seen:
+        raise ValueError(f"{path} holds no subcircuit att_chain")
+    return found
+
+
+def section_wire(nets):
+    """The per-section wire dictionary that chain_states takes, every node present."""
+    wire = {}
+    for index, weight in enumerate(ORDER):
+        prefix = INSTANCES[weight]
+        outer = {"in": CHAIN_NETS[index], "out": CHAIN_NETS[index + 1]}
+        inner = ("lc", "draina", "drainb") if weight in COIL_NETS else ("mid", "drain")
+        found = {}
+        for name, net in outer.items():
+            ends = 1 if net in ("rfin", "rfout") else 2
+            found[name] = nets.get(net, 0.0) / ends
+        for name in inner:
+            found[name] = nets.get(f"{prefix}_{name}", 0.0)
+        if weight in COIL_NETS:
+            found["lc"] += nets.get(COIL_NETS[weight], 0.0)
+        for net, farads in nets.items():
+            strip = net[len(prefix) + 1:] if net.startswith(prefix + "_") else ""
+            if strip.startswith(("r1a_", "r2_")) and strip.split("_")[-1].isdigit():
+                found["in" if weight in COIL_NETS else "mid"] += farads
+            elif strip.startswith("r1b_") and strip.split("_")[-1].isdigit():
+                found["out"] += farads
+        wire[weight] = found
+    return wire
 
 
 def design(table, drivers=None, wire=None):
     """drivers maps corners to driver Touchstone files; a corner without one is loaded by 50 Ohm."""
-    device = middle_switch(table)
+    device = nominal_switch(table)
     frequency = BAND_HZ
     conditions = conditions_for(table, device, frequency, drivers)
     alone = {bit: choose_layout(section, device) for bit, section in sections(device).items()}
@@ -623,14 +713,24 @@ def describe_arm(arm):
     return f"{arm.series} x {arm.width_um:.2f}/{arm.length_um:.2f}"
 
 
+def chain_figures(solved, condition, wire, middle):
+    s21 = chain_states(solved, BAND_HZ, condition.device, condition.z_load, wire)
+    amplitude, phase = rms_errors(s21)
+    loss_50 = -20 * np.log10(np.abs(chain_states(solved, BAND_HZ, condition.device, Z0, wire)[0]))
+    loss_load = loss_into(s21[0], condition.z_load)
+    gain = (condition.gain_db - loss_load).min() if condition.gain_db is not None else float("nan")
+    return {"amplitude": amplitude.max(), "phase": phase.max(), "bits": bit_errors(s21, middle),
+            "loss_50": loss_50.max(), "loss_load": loss_load.max(), "gain": gain}
+
+
 def report(table, drivers=None, wire=None, out=sys.stdout):
     device, alone, solved, conditions = design(table, drivers, wire)
-    frequency = BAND_HZ
-    middle = int(np.argmin(np.abs(frequency - F_WEIGHT)))
-    print(f"switch at mid spread: ron {device.ron_ohm_um:.1f} ohm um, coff {device.coff_f_per_um * 1e15:.3f} fF/um, "
+    middle = int(np.argmin(np.abs(BAND_HZ - F_WEIGHT)))
+    print(f"held switch: ron {device.ron_ohm_um:.0f} ohm um at the typical sheet, coff {device.coff_f_per_um * 1e15:.3f} fF/um, "
           f"cj {device.cj_f_per_um * 1e15:.3f} fF/um", file=out)
-    loads = sorted({"driver input" if not isinstance(c.z_load, float) else "50 ohm" for c in conditions})
-    print(f"load: {', '.join(loads)}; wire: {'extracted' if wire else f'{WIRE_F * 1e15:g} fF a node'}", file=out)
+    driven = sorted(c.name for c in conditions if not isinstance(c.z_load, float))
+    print(f"load: driver input at {len(driven)} of {len(conditions)} corners, 50 ohm elsewhere; "
+          f"wire: {'extracted' if wire else f'{WIRE_F * 1e15:g} fF a node'}", file=out)
 
     # section values
     print(f"{'bit':>5} {'series':>6} {'shunt':>5} {'R1':>8} {'R2':>8} {'extra':>10} {'R1 strips':>18} {'R2 strips':>16} "
@@ -645,28 +745,52 @@ def report(table, drivers=None, wire=None, out=sys.stdout):
               f"{sheet_shift(section, device):+8.3f} {bit_sigma_db(section, device):8.4f} "
               f"{20 * np.log10(abs(s11[0])):7.1f}", file=out)
 
-    # chain at each corner, crossing and Ron spread
+    # chain at each corner and crossing, then the loop's residual
+    print(f"{'corner':17s} {'ron':>5} {'amp_db':>6} {'ph_deg':>6} {'bits at 2.4 GHz (0.5 to 16 dB)':>41} {'il50_db':>7} "
+          f"{'ildrv':>6} {'gain':>5} {'amp -5%':>7} {'amp +5%':>7} {'ph +-5%':>7}", file=out)
     for condition in conditions:
-        s21 = chain_states(solved, frequency, condition.device, condition.z_load, wire)
-        amplitude, phase = rms_errors(s21)
-        bits = bit_errors(s21, middle)
-        loss = (-20 * np.log10(np.abs(chain_states(solved, frequency, condition.device, Z0, wire)[0]))).max()
-        print(f"{condition.name:17s} rms amplitude {amplitude.max():.3f} dB, rms phase {phase.max():.2f} deg, "
-              f"bits at 2.4 GHz {' '.join(f'{value:+.3f}' for value in bits)} dB, loss in 50 ohm {loss:.2f} dB", file=out)
+        found = chain_figures(solved, condition, wire, middle)
+        moved = [chain_figures(solved, dataclasses.replace(condition, device=condition.device.scaled(factor)), wire, middle)
+                 for factor in (1 - RON_LOOP_RESIDUAL, 1 + RON_LOOP_RESIDUAL)]
+        print(f"{condition.name:17s} {condition.device.ron_ohm_um:5.0f} {found['amplitude']:6.3f} {found['phase']:6.2f} "
+              f"{' '.join(f'{value:+.3f}' for value in found['bits']):>41} {found['loss_50']:7.2f} {found['loss_load']:6.2f} {found['gain']:5.2f} "
+              f"{moved[0]['amplitude']:7.3f} {moved[1]['amplitude']:7.3f} {max(m['phase'] for m in moved):7.2f}", file=out)
+
+    # an unheld switch, for comparison
+    typical = next(c for c in conditions if c.name == "tt")
+    unheld = [chain_figures(solved, dataclasses.replace(typical, device=dataclasses.replace(
+        typical.device, ron_ohm_um=factor * table["tt"]["ron_ohm_um"], held=False)), wire, middle) for factor in RON_UNHELD]
+    print("note, unheld switch at tt: " + ", ".join(
+        f"kit ron {factor:g} x gives rms amplitude {found['amplitude']:.3f} dB, phase {found['phase']:.2f} deg"
+        for factor, found in zip(RON_UNHELD, unheld)), file=out)
     return solved
+
+
+def driver_files(folder, corners):
+    """driver_CORNER.s2p, or the amp bench's own folder amp_CORNER/spec/amp/CORNER/amp.s2p."""
+    found = {}
+    for corner in corners:
+        for path in (Path(folder, f"driver_{corner}.s2p"), Path(folder, f"amp_{corner}/spec/amp/{corner}/amp.s2p")):
+            if path.is_file():
+                found[corner] = path
+                break
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ocatten.sizer")
     parser.add_argument("--switch", help="switch table from ocatten.kitbench (JSON)")
     parser.add_argument("--drivers", help="folder with driver_CORNER.s2p from the amp bench; missing corners see 50 Ohm")
+    parser.add_argument("--extracted", help="extracted att_chain netlist, whose capacitance to vss replaces the wire estimate")
+    parser.add_argument("--json", help="write the solved sections here")
     args = parser.parse_args(argv)
     table = load_switch(args.switch)
-    drivers = None
-    if args.drivers:
-        drivers = {corner: Path(args.drivers, f"driver_{corner}.s2p") for corner in table}
-        drivers = {corner: path for corner, path in drivers.items() if path.is_file()}
-    report(table, drivers)
+    drivers = driver_files(args.drivers, table) if args.drivers else None
+    wire = section_wire(net_capacitance(args.extracted)) if args.extracted else None
+    solved = report(table, drivers, wire)
+    if args.json:
+        Path(args.json).write_text(json.dumps({str(bit): dataclasses.asdict(section) for bit, section in solved.items()},
+                                              indent=1) + "\n")
     return 0
 
 

@@ -4,6 +4,7 @@
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -232,3 +233,66 @@ def test_heads_follow_their_own_temperature_coefficient():
     assert arm.head_ohms == pytest.approx(14.0)
     assert body + arm.head_ohms * cold.head_scale == pytest.approx(86.0 * (1 - 170e-6 * 67 + 0.4e-6 * 67 ** 2)
                                                                    + 14.0 * (1 + 950e-6 * 67), rel=1e-9)
+
+
+# ---------------------------------------------------------------- held Ron
+def test_replica_scale_known_answer():
+    # 4 um strip of 110 Ohm: 17.5 Ohm of heads, 92.5 Ohm of body
+    assert sizer.replica_scale(sizer.RPPD_SHEET, 27.0) == pytest.approx(1.0)
+    assert sizer.replica_scale(sizer.RPPD_SHEET_BCS, 27.0) == pytest.approx((92.5 * 0.9 + 17.5) / 110.0, rel=1e-9)
+
+
+def test_held_ron_falls_back_to_full_drive():
+    reachable = {"ron_ohm_um": 900.0}
+    unreachable = {"ron_ohm_um": 1300.0}
+    assert sizer.held_ron(reachable, sizer.RPPD_SHEET, 27.0) == pytest.approx(1100.0)
+    assert sizer.held_ron(unreachable, sizer.RPPD_SHEET, 27.0) == pytest.approx(1300.0)
+
+
+def test_held_switch_follows_the_sheet():
+    held = sizer.nominal_switch(sizer.SWITCH_DEFAULT)
+    moved = held.at_sheet(sizer.RPPD_SHEET_WCS)
+    assert moved.ron_ohm_um == pytest.approx(1100.0 * sizer.replica_scale(sizer.RPPD_SHEET_WCS, 27.0))
+    unheld = dataclasses.replace(held, held=False)
+    assert unheld.at_sheet(sizer.RPPD_SHEET_WCS).ron_ohm_um == pytest.approx(1100.0)
+
+
+# ---------------------------------------------------------------- extracted wire
+CASES = Path(__file__).parent / "cases" / "sizer"
+
+
+def test_extracted_wire_known_answer():
+    nets = sizer.net_capacitance(CASES / "att_chain_small.spice")
+    assert nets["n8"] == pytest.approx(10e-15)
+    assert nets["xt2_drain"] == pytest.approx(1.5e-15)
+    assert nets["rfout"] == pytest.approx(8e-15)
+    assert "n2" not in nets
+    wire = sizer.section_wire(nets)
+    assert wire[8.0]["in"] == pytest.approx(6e-15)
+    assert wire[8.0]["out"] == pytest.approx(5e-15)
+    assert wire[2.0]["in"] == pytest.approx(5e-15)
+    assert wire[2.0]["mid"] == pytest.approx(2e-15)
+    assert wire[16.0]["draina"] == pytest.approx(3.5e-15)
+    assert wire[16.0]["lc"] == pytest.approx(4.5e-15)
+    assert wire[16.0]["in"] == pytest.approx(1e-15)
+    assert wire[16.0]["drainb"] == 0.0
+    assert wire[0.5]["out"] == pytest.approx(8e-15)
+
+
+def test_extracted_wire_replaces_the_estimate():
+    wire = sizer.section_wire(sizer.net_capacitance(CASES / "att_chain_small.spice"))
+    alone = {bit: sizer.new_section(bit) for bit in sizer.BITS}
+    for bit, section in alone.items():
+        r1, r2 = (sizer.ideal_t if section.form == "T" else sizer.ideal_pi)(bit)
+        alone[bit] = dataclasses.replace(section, r1=r1, r2=r2, extra=1e-9 if section.form == "Pi" else 0.0)
+    frequency = np.array([4e9])
+    estimate = sizer.chain_states(alone, frequency, DEVICE)
+    bare = sizer.chain_states(alone, frequency, DEVICE, wire={bit: dict.fromkeys(wire[bit], 0.0) for bit in wire})
+    extracted = sizer.chain_states(alone, frequency, DEVICE, wire=wire)
+    assert abs(extracted[0, 0]) != pytest.approx(abs(estimate[0, 0]), rel=1e-6)
+    assert abs(bare[0, 0]) > abs(extracted[0, 0])
+
+
+def test_extracted_netlist_without_chain_fails():
+    with pytest.raises(ValueError, match="att_chain"):
+        sizer.net_capacitance(CASES / "no_chain.spice")
