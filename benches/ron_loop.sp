@@ -43,30 +43,32 @@ vdd      vdd    0     {vdd}
 ven      enable 0     {vdd}
 
 * ---------------------------------------------------------------- probes
-* The loop is cut between vgh and the replica gate, which ron_loop_core
-* brings out. The decoupling capacitor and the gate drivers stay on the
-* driving side. Two copies take the two injections of the Tian probe.
+* The loop is cut between the follower output and the replica gate, which
+* ron_loop_core brings out. The follower, the decoupling and the gate
+* drivers stay on the driving side. Two copies take the two injections of
+* the Tian probe.
 
 * voltage injection
 ren1     enable bias_en1 100
-xcore1   bias_en1 vgh1 vdd 0 gate1 ron_loop_core
-vprobe1  gate1  vgh1  dc 0 ac 1
-iprobe1  0      vgh1  dc 0 ac 0
+xcore1   bias_en1 vgh1 vdd 0 drive1 gate1 ron_loop_core
+vprobe1  gate1  drive1 dc 0 ac 1
+iprobe1  0      drive1 dc 0 ac 0
 xload1   vgh1   0     ron_load
 
 * current injection
 ren2     enable bias_en2 100
-xcore2   bias_en2 vgh2 vdd 0 gate2 ron_loop_core
-vprobe2  gate2  vgh2  dc 0 ac 0
-iprobe2  0      vgh2  dc 0 ac 1
+xcore2   bias_en2 vgh2 vdd 0 drive2 gate2 ron_loop_core
+vprobe2  gate2  drive2 dc 0 ac 0
+iprobe2  0      drive2 dc 0 ac 1
 xload2   vgh2   0     ron_load
 
 * ---------------------------------------------------------------- Ron check
-* A replica and a strip of their own, biased afterwards at the loop's
-* operating point, give both resistances from their own currents.
+* A section switch of 10 um and one strip, both at 1 mV as in the chain,
+* with the switch gate set afterwards to the loop's vgh. Ron x W is 1100 Ohm
+* um at the typical sheet exactly when the two are equal.
 vcg      check_gate   0  dc 1
-vcd      check_drain  0  dc 0.01
-vcs      check_strip  0  dc 0.01
+vcd      check_drain  0  dc 1m
+vcs      check_strip  0  dc 1m
 XMCHK    check_drain  check_gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
 XRCHK    check_strip  0 0 rppd w=4u l=1.425u b=0
 
@@ -77,23 +79,23 @@ let idd_ua = (-i(vdd))*0.5e6
 echo "idd_ua = $&idd_ua"
 let vgh_v = v(vgh2)
 echo "vgh_v = $&vgh_v"
-let vsense = v(xcore2.sense)
-let vstrip = v(xcore2.strip)
-let vsense_mv = vsense*1e3
+let vsense_mv = v(xcore2.sense)*1e3
 echo "vsense_mv = $&vsense_mv"
+let shift_mv = (v(drive2) - v(vgh2))*1e3
+echo "shift_mv = $&shift_mv"
 alter vcg dc = $&vgh_v
-alter vcd dc = $&vsense
-alter vcs dc = $&vstrip
 op
 let ron = v(check_drain)/(-i(vcd))
 let rstrip = v(check_strip)/(-i(vcs))
 let ron_error_pct = 100*(ron/rstrip - 1)
+let ron_error_abs_pct = abs(ron_error_pct)
 echo "ron_error_pct = $&ron_error_pct"
+echo "ron_error_abs_pct = $&ron_error_abs_pct"
 
 ac dec 40 1k 10G
 
 * return ratio, T = (Tv Ti - 1)/(Tv + Ti + 2)
-let tv = -v(vgh1)/v(gate1)
+let tv = -v(drive1)/v(gate1)
 let ti = (1 + i(vprobe2))/(-i(vprobe2))
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
