@@ -4,14 +4,13 @@
 source ../att_chain_sizes.tcl
 
 # ---------------------------------------------------------------- floor plan
-# y = 0 is the centre of the RF line. Devices hang below it, gate lines
-# leave at the bottom and coil ports at the top.
+# y = 0 is the centre of the RF line on Metal5. Devices hang below it, the
+# gate lines leave at the bottom edge and the coil ports at the top edge.
 set line_half   2.0
 set ground_top  3.0
-set row_top    -4.0
-set cell_top    7.0
+set cell_top    8.0
 set strap_half  0.75
-set bus_width   1.0
+set rail_height 1.5
 
 # ---------------------------------------------------------------- helpers
 proc on_grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
@@ -27,11 +26,27 @@ proc draw {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# vias from metal lo up to metal hi, all in one box
-proc vias {x1 y1 x2 y2 lo hi} {
+# via from metal n to n + 1, both metals enclosing the cut box
+proc via {level x1 y1 x2 y2} {
+    set upper [expr {$level == 5 ? 0.42 : 0.06}]
+    set lower [expr {$level == 5 ? 0.1 : 0.06}]
+    draw metal$level [expr {$x1 - $lower}] [expr {$y1 - $lower}] [expr {$x2 + $lower}] [expr {$y2 + $lower}]
+    draw metal[expr {$level + 1}] [expr {$x1 - $upper}] [expr {$y1 - $upper}] \
+        [expr {$x2 + $upper}] [expr {$y2 + $upper}]
+    draw via$level $x1 $y1 $x2 $y2
+}
+
+# Magic cannot stack two via types in one place, so a stack from metal lo
+# to metal hi steps 0.7 um in y (dir 1 up, -1 down) at every level.
+proc stack {x y lo hi dir {half 0.2}} {
     for {set level $lo} {$level < $hi} {incr level} {
-        draw via$level $x1 $y1 $x2 $y2
+        set yv [expr {$y + $dir * ($level - $lo) * 0.7}]
+        via $level [expr {$x - $half}] [expr {$yv - 0.2}] [expr {$x + $half}] [expr {$yv + 0.2}]
+        if {$level > $lo} {
+            draw metal$level [expr {$x - $half - 0.06}] $yv [expr {$x + $half + 0.06}] [expr {$yv - $dir * 0.7}]
+        }
     }
+    return [expr {$y + $dir * ($hi - $lo - 1) * 0.7}]
 }
 
 proc put {generator name x y args} {
@@ -57,13 +72,16 @@ proc port_label {name layer x y} {
     port make
 }
 
-# ---------------------------------------------------------------- devices
-# Offsets below follow the kit generators (rppd, rhigh, sg13_lv_nmos)
-# measured from the cell centre.
-proc res_half {w l} { return [list [expr {$w / 2.0 + 0.56}] [expr {$l / 2.0 + 0.99}]] }
+# ---------------------------------------------------------------- resistors
+# Generator offsets from the cell centre for a bare strip, a strip with its
+# guard ring, the ring's Metal1 and the Metal2 head. The rppd strips are
+# drawn without a ring, because a ring adds about 0.8 fF to each head of a
+# 20 um strip. Only rhigh keeps its ring.
+proc strip_half {w l} { return [list [expr {$w / 2.0 + 0.2}] [expr {$l / 2.0 + 0.61}]] }
+proc res_half {w l} { return [list [expr {$w / 2.0 + 0.74}] [expr {$l / 2.0 + 1.17}]] }
+proc ring_half {w l} { return [list [expr {$w / 2.0 + 0.64}] [expr {$l / 2.0 + 1.07}]] }
 
-# head_box metal2 of a resistor centred at x y; side is top or bottom
-proc head_box {x y w l side} {
+proc head {x y w l side} {
     set sign [expr {$side eq "top" ? 1 : -1}]
     set y1 [expr {$y + $sign * ($l / 2.0 + 0.055)}]
     set y2 [expr {$y + $sign * ($l / 2.0 + 0.425)}]
@@ -71,422 +89,472 @@ proc head_box {x y w l side} {
                  [expr {$x + $w / 2.0 - 0.07}] [expr {max($y1, $y2)}]]
 }
 
-proc resistor {kind name x y w l} {
-    put $kind $name $x $y w $w l $l bar 0 guard 1
+proc head_y {x y w l side} {
+    lassign [head $x $y $w $l $side] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
 }
 
-# both heads tied to the guard ring, so LVS drops the resistor as a dummy
-proc dummy_strip {name x y w l} {
-    resistor rppd $name $x $y $w $l
+proc resistor {kind name x y w l {guard 1}} {
+    put $kind $name $x $y w $w l $l bar 0 guard $guard
+}
+
+# Metal1 from a head to the guard ring, so that end is on vss
+proc head_to_ring {x y w l side} {
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    draw metal1 [expr {$x - 0.23}] [expr {$y + $sign * ($l / 2.0 + 0.1)}] \
+        [expr {$x + 0.23}] [expr {$y + $sign * ($l / 2.0 + 1.0)}]
+}
+
+# via2 from a head to Metal3 at x
+proc head_via {x y w l side xv} {
+    lassign [head $x $y $w $l $side] x1 y1 x2 y2
+    set half [expr {min(0.3, ($x2 - $x1) / 2.0 - 0.05)}]
+    via 2 [expr {$xv - $half}] $y1 [expr {$xv + $half}] $y2
+}
+
+# both heads on Metal1 to the strap at xv, so LVS drops the strip as a
+# shorted dummy
+proc dummy_strip {name x y w l xv} {
+    resistor rppd $name $x $y $w $l 0
     foreach sign {1 -1} {
-        set ya [expr {$y + $sign * ($l / 2.0 + 0.1)}]
-        set yb [expr {$y + $sign * ($l / 2.0 + 0.38)}]
-        draw metal1 [expr {$x - $w / 2.0 - 0.6}] $ya [expr {$x - $w / 2.0 + 0.3}] $yb
-        draw metal1 [expr {$x + $w / 2.0 - 0.3}] $ya [expr {$x + $w / 2.0 + 0.6}] $yb
+        draw metal1 $xv [expr {$y + $sign * ($l / 2.0 + 0.095)}] $x [expr {$y + $sign * ($l / 2.0 + 0.385)}]
     }
 }
 
+# ---------------------------------------------------------------- switches
+# Drawn like layout/switch.tcl: Metal2 on the top third of each drain strip
+# and the bottom third of each source strip, and Metal3 straps from the
+# strip ends to a drain bus above and a source bus below the guard ring.
+# Straps along the fingers would double the drain to source capacitance.
 proc mos_half {size} {
     lassign $size wf l nf
-    return [list [expr {$nf * ($l + 0.38) / 2.0 + 0.51}] [expr {$wf / 2.0 + 0.59}]]
+    return [list [expr {$nf * ($l + 0.38) / 2.0 + 0.69}] [expr {$wf / 2.0 + 1.65}]]
 }
 
-# Places a nmos_switch and draws its drain bar (upper) and source bar (lower)
-# on metal3. Returns the bars and the gate bar as boxes.
-proc nmos_switch {name x y size dleft dright sleft sright} {
+# Returns the drain bus, the source bus and the bottom gate bar. Each bus
+# also reaches the x positions listed in dreach and sreach.
+proc nmos_switch {name x y size dreach sreach} {
     lassign $size wf l nf
-    put sg13_lv_nmos $name $x $y w $wf l $l nf $nf guard 1 topc 1 botc 1 \
-        conn_gates 1 viagate 100
+    put sg13_lv_nmos $name $x $y w $wf l $l nf $nf guard 1 conn_gates 1 \
+        viadrn -30 viasrc +30
     set pitch [expr {$l + 0.38}]
-    set dbar [list $dleft [expr {$y + 0.15}] $dright [expr {$y + $wf / 2.0 - 0.2}]]
-    set sbar [list $sleft [expr {$y - $wf / 2.0 + 0.2}] $sright [expr {$y - 0.15}]]
-    draw metal3 {*}$dbar
-    draw metal3 {*}$sbar
+    set half [expr {$nf * $pitch / 2.0}]
+    set top [expr {$wf / 2.0}]
+    set ends [list [expr {$x - $half - 0.13}] [expr {$x + $half + 0.13}]]
+    set dx [lsort -real [concat $ends $dreach]]
+    set sx [lsort -real [concat $ends $sreach]]
+    set dbus [list [lindex $dx 0] [expr {$y + $top + 0.85}] [lindex $dx end] [expr {$y + $top + 1.65}]]
+    set sbus [list [lindex $sx 0] [expr {$y - $top - 1.65}] [lindex $sx end] [expr {$y - $top - 0.85}]]
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$x + ($k - $nf / 2.0) * $pitch}]
-        if {$k % 2 == 0} {
-            draw via2 [expr {$xs - 0.1}] [expr {[lindex $dbar 1] + 0.05}] \
-                [expr {$xs + 0.1}] [expr {[lindex $dbar 3] - 0.05}]
-        } else {
-            draw via2 [expr {$xs - 0.1}] [expr {[lindex $sbar 1] + 0.05}] \
-                [expr {$xs + 0.1}] [expr {[lindex $sbar 3] - 0.05}]
-        }
+        set sign [expr {$k % 2 == 0 ? 1 : -1}]
+        set bus [expr {$k % 2 == 0 ? [lindex $dbus 1] : [lindex $sbus 3]}]
+        set inner [expr {$y + $sign * ($top - 0.9)}]
+        set outer [expr {$y + $sign * ($top - 0.23)}]
+        draw metal2 [expr {$xs - 0.13}] $inner [expr {$xs + 0.13}] [expr {$outer + $sign * 0.05}]
+        draw metal3 [expr {$xs - 0.13}] [expr {$inner - $sign * 0.05}] [expr {$xs + 0.13}] $bus
+        draw via2 [expr {$xs - 0.13}] $inner [expr {$xs + 0.13}] $outer
     }
-    set half [expr {$nf * $pitch / 2.0}]
-    set gbar [list [expr {$x - $half}] [expr {$y - $wf / 2.0 - 0.365}] \
-                   [expr {$x + $half}] [expr {$y - $wf / 2.0 - 0.075}]]
-    return [list $dbar $sbar $gbar]
+    draw metal3 {*}$dbus
+    draw metal3 {*}$sbus
+    set gbar [list [expr {$x - $half}] [expr {$y - $top - 0.32}] [expr {$x + $half}] [expr {$y - $top - 0.12}] $pitch]
+    return [list $dbus $sbus $gbar]
 }
 
-# gate bar on metal2 crosses the guard ring to below the switch
-proc gate_exit {gbar xg ybottom} {
-    draw metal2 [expr {$xg - 0.25}] $ybottom [expr {$xg + 0.25}] [lindex $gbar 3]
+# gate line position, on a gate contact where it leaves from under the bar
+proc gate_x {gbar xg} {
+    lassign $gbar x1 y1 x2 y2 pitch
+    if {$xg > $x1 && $xg < $x2} {
+        return [expr {$x1 + (floor(($xg - $x1) / $pitch) + 0.5) * $pitch}]
+    }
+    return $xg
 }
 
-# source bar to a metal1 pad beside the ring; side is -1 (left) or 1 (right)
-proc source_tap {sbar x half side} {
-    set edge [expr {$x + $side * $half}]
-    set ya [lindex $sbar 1]
-    set yb [lindex $sbar 3]
-    set pad1 [expr {$edge + $side * 0.5}]
-    set pad2 [expr {$edge + $side * 1.3}]
-    draw metal3 [expr {$x + $side * ($half - 0.6)}] $ya $pad2 $yb
-    vias $pad1 $ya $pad2 $yb 1 3
-    draw metal1 $edge $ya $pad1 $yb
+# Gate bar extended on Metal2 to xg, then down to yend. Under the bar the
+# line is widened over the two neighbouring gate contacts, because their
+# Metal2 overhangs would otherwise leave notches.
+proc gate_line {gbar xg yend} {
+    lassign $gbar x1 y1 x2 y2 pitch
+    if {$xg > $x1 && $xg < $x2} {
+        draw metal2 [expr {$xg - $pitch - 0.1}] [expr {$y1 - 0.3}] [expr {$xg + $pitch + 0.1}] $y2
+    } else {
+        draw metal2 [expr {min($x1, $xg - 0.25)}] $y1 [expr {max($x2, $xg + 0.25)}] $y2
+    }
+    draw metal2 [expr {$xg - 0.25}] $yend [expr {$xg + 0.25}] $y2
 }
 
-# a gate resistor whose bottom head_box is the gate line, run down to the edge
-proc gate_resistor {name x ybottom size topnet bottomnet} {
-    global cell_bottom drawing
+# source bus to a Metal1 stub that reaches xv (a strap or the rail line)
+proc source_to_vss {sbus side xv} {
+    lassign $sbus x1 y1 x2 y2
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set xe [expr {$side < 0 ? $x1 : $x2}]
+    set xa [expr {$xe + $side * 0.8}]
+    set xb [expr {$xe + $side * 1.8}]
+    draw metal3 $xe $y1 [expr {$xa + $side * 0.3}] $y2
+    via 2 [expr {$xa - 0.2}] [expr {$ym - 0.2}] [expr {$xa + 0.2}] [expr {$ym + 0.2}]
+    draw metal2 [expr {$xa - $side * 0.26}] [expr {$ym - 0.26}] [expr {$xb + $side * 0.26}] [expr {$ym + 0.26}]
+    via 1 [expr {$xb - 0.2}] [expr {$ym - 0.2}] [expr {$xb + 0.2}] [expr {$ym + 0.2}]
+    draw metal1 [expr {$xb - $side * 0.26}] [expr {$ym - 0.3}] $xv [expr {$ym + 0.3}]
+}
+
+# ---------------------------------------------------------------- gate resistors
+# Each rhigh stands with its ring on the vss rail. The bottom head runs to
+# the cell edge as the gate port and the top head meets the gate line.
+proc gate_resistor {name x size port} {
+    global rail_top cell_bottom
+    lassign $size w l
+    lassign [ring_half $w $l] rx ry
+    set y [expr {$rail_top - 0.05 + $ry}]
+    resistor rhigh $name $x $y $w $l
+    lassign [head $x $y $w $l bottom] x1 y1 x2 y2
+    draw metal2 [expr {$x - 0.25}] $cell_bottom [expr {$x + 0.25}] $y2
+    port_label $port metal2 $x [expr {$cell_bottom + 0.3}]
+    lassign [head $x $y $w $l top] x1 y1 x2 y2
+    return $y1
+}
+
+proc gate_height {size} {
+    global rail_height
     lassign $size w l
     lassign [res_half $w $l] hx hy
-    set y [expr {$ybottom + $hy}]
-    resistor rhigh $name $x $y $w $l
-    lassign [head_box $x $y $w $l bottom] x1 y1 x2 y2
-    draw metal2 [expr {$x - 0.25}] $cell_bottom [expr {$x + 0.25}] $y2
-    port_label $bottomnet metal2 $x [expr {$cell_bottom + 0.25}]
-    return [head_box $x $y $w $l top]
+    return [expr {$rail_height + 2 * $hy + 1.0}]
+}
+
+# ---------------------------------------------------------------- line
+proc line_stub {x1 x2} {
+    global line_half
+    draw metal5 $x1 -$line_half $x2 $line_half
+}
+
+# Metal3 at x from y up into the line, then up to Metal5
+proc line_tap {x y half} {
+    draw metal3 [expr {$x - $half}] $y [expr {$x + $half}] -1.2
+    stack $x -1.5 3 5 1 [expr {$half - 0.1}]
 }
 
 # ---------------------------------------------------------------- Pi section
-# One row: dummy, R1A chain, R2 chain, R1B chain, dummy, mirrored about xc.
+# One row below the line: dummy, R1A, R2, R1B, dummy, mirrored about xc.
+# The bypass switch sits under the row and the two shunt switches under it.
 proc pi_section {name x0} {
-    global section line_half row_top cell_top bus_width gate_top
+    global section strap_half cell_top
     array set s $section($name)
     set r1a [lreverse $s(r1a)]
     set strips [concat $r1a $s(r2) $s(r1b)]
-    lassign [lindex $s(r1a) 0] w l
+    lassign [lindex $strips 0] w l
     foreach item $strips {
         if {[lindex $item 0] != $w} { error "$name: Pi strips must share one width" }
     }
-    lassign [res_half $w $l] hx hy
-    set pitch [expr {2 * $hx}]
+    if {[llength $s(r1a)] != [llength $s(r1b)]} { error "$name: shunt arms differ" }
+    lassign [strip_half $w $l] hx hy
+    set pitch [expr {2 * $hx + 0.6}]
     set count [expr {[llength $strips] + 2}]
     lassign [mos_half $s(mse)] ehx ehy
     lassign [mos_half $s(msa)] ahx ahy
     lassign [mos_half $s(msb)] bhx bhy
     set gap 3.0
-    set inner [expr {max($count * $pitch, 2 * $ehx + 1.0, 2 * max($ahx, $bhx) + $gap + 1.0)}]
-    set width [expr {$inner + 2 * 3.4}]
+    set inner [expr {max($count * $pitch, 2 * $ehx + 6.0, 2 * max($ahx, $bhx) + $gap + 9.0)}]
+    set width [expr {$inner + 2 * ($strap_half + 0.6)}]
     set xc [expr {$x0 + $width / 2.0}]
-    set xin [expr {$x0 + 1.4}]
-    set xout [expr {$x0 + $width - 1.4 - $bus_width}]
 
-    # resistor row
-    set yrow [expr {$row_top - $hy}]
-    set xfirst [expr {$xc - ($count - 1) * $pitch / 2.0}]
-    set lastx [expr {$xc + ($count - 1) * $pitch / 2.0}]
-    dummy_strip ${name}_dl $xfirst $yrow $w $l
-    dummy_strip ${name}_dr $lastx $yrow $w $l
-    set groups [list r1a $r1a r2 $s(r2) r1b $s(r1b)]
-    set index 1
-    foreach {group items} $groups {
-        set count_group [llength $items]
-        for {set k 0} {$k < $count_group} {incr k} {
-            lassign [lindex $items $k] sw sl
-            set xpos [expr {$xfirst + $index * $pitch}]
-            resistor rppd ${name}_${group}_$k $xpos $yrow $sw $sl
-            set position($group,$k) $xpos
-            incr index
-        }
-    }
-
-    # chain order: R1A is drawn from the centre outward
-    foreach group {r1a r2 r1b} {
-        set count_group [llength $s($group)]
-        for {set k 0} {$k < $count_group} {incr k} {
-            if {$group eq "r1a"} {
-                set x($group,$k) $position(r1a,[expr {$count_group - 1 - $k}])
-            } else {
-                set x($group,$k) $position($group,$k)
-            }
-        }
-        # series jumpers between neighbouring heads
-        for {set k 0} {$k < $count_group - 1} {incr k} {
-            set side [expr {$k % 2 == 0 ? "bottom" : "top"}]
-            lassign [head_box $x($group,$k) $yrow $w $l $side] a1 b1 a2 b2
-            lassign [head_box $x($group,[expr {$k + 1}]) $yrow $w $l $side] c1 d1 c2 d2
-            draw metal2 [expr {min($a1, $c1)}] $b1 [expr {max($a2, $c2)}] $b2
-        }
-        set endside($group) [expr {$count_group % 2 == 1 ? "bottom" : "top"}]
-        set endx($group) $x($group,[expr {$count_group - 1}])
-    }
-
-    # input node: line, first R1A head, jumper to the first R2 head
-    lassign [head_box $x(r1a,0) $yrow $w $l top] a1 b1 a2 b2
-    lassign [head_box $x(r2,0) $yrow $w $l top] c1 d1 c2 d2
-    draw metal2 $a1 $b1 $c2 $d2
-    vias [expr {$x(r1a,0) - 0.5}] $b1 [expr {$x(r1a,0) + 0.5}] $b2 2 5
-    draw metal5 [expr {$x(r1a,0) - 0.5}] $b1 [expr {$x(r1a,0) + 0.5}] 0
-    draw metal5 $x0 -$line_half [expr {$x(r1a,0) + 1.0}] $line_half
-
-    # output node and its coil port
-    lassign [head_box $x(r1b,0) $yrow $w $l top] a1 b1 a2 b2
-    vias [expr {$x(r1b,0) - 0.5}] $b1 [expr {$x(r1b,0) + 0.5}] $b2 2 5
-    draw metal5 [expr {$x(r1b,0) - 0.5}] $b1 [expr {$x(r1b,0) + 0.5}] 0
-    draw metal5 [expr {$x(r1b,0) - 1.0}] -$line_half [expr {$x0 + $width}] $line_half
-    draw metal5 [expr {$x(r1b,0) - 1.0}] 0 [expr {$x(r1b,0) + 1.0}] $cell_top
-    port_label $s(out) metal5 $x(r1b,0) [expr {$cell_top - 0.5}]
-
-    # coil node, riser on metal4 over the last R2 strip
-    lassign [head_box $endx(r2) $yrow $w $l $endside(r2)] a1 b1 a2 b2
-    set xl $endx(r2)
-    vias [expr {$xl - 0.5}] $b1 [expr {$xl + 0.5}] $b2 2 4
-    draw metal4 [expr {$xl - 0.5}] $b1 [expr {$xl + 0.5}] [expr {$row_top + 0.5}]
-    vias [expr {$xl - 0.5}] [expr {$row_top - 0.5}] [expr {$xl + 0.5}] [expr {$row_top + 0.5}] 4 5
-    draw metal5 [expr {$xl - 1.0}] [expr {$row_top - 0.5}] [expr {$xl + 1.0}] $cell_top
-    port_label $s(lc) metal5 $xl [expr {$cell_top - 0.5}]
-
-    # bypass nmos_switch below the row
-    set ye [expr {$row_top - 2 * $hy - 1.2 - $ehy - 0.15}]
-    lassign $s(mse) wf fl nf
-    set half [expr {$nf * ($fl + 0.38) / 2.0}]
-    lassign [nmos_switch ${name}_mse $xc $ye $s(mse) $xin [expr {$xc + $half + 0.1}] \
-                 [expr {$xc - $half + ($fl + 0.38) - 0.1}] [expr {$xout + $bus_width}]] dbar sbar gbar
-    draw metal3 $xin [lindex $dbar 1] [expr {$xin + $bus_width}] 1.0
-    vias $xin -1.0 [expr {$xin + $bus_width}] 1.0 3 5
-    draw metal3 $xout [lindex $sbar 1] [expr {$xout + $bus_width}] 1.0
-    vias $xout -1.0 [expr {$xout + $bus_width}] 1.0 3 5
-    draw metal1 $x0 [expr {$ye - 0.3}] [expr {$xc - $ehx}] [expr {$ye + 0.3}]
-
-    # shunt switches
-    set ya [expr {$ye - $ehy - 0.15 - 2.2 - max($ahy, $bhy) - 0.15}]
-    set xa [expr {$xc - $gap / 2.0 - $ahx}]
-    set xb [expr {$xc + $gap / 2.0 + $bhx}]
-    set ybottom [expr {$ya - max($ahy, $bhy) - 1.2}]
-    foreach {key xs shx side drain} [list msa $xa $ahx -1 r1a msb $xb $bhx 1 r1b] {
-        lassign $s($key) swf sfl snf
-        set shalf [expr {$snf * ($sfl + 0.38) / 2.0}]
-        lassign [nmos_switch ${name}_$key $xs $ya $s($key) [expr {$xs - $shalf - 0.1}] \
-                     [expr {$xs + $shalf + 0.1}] [expr {$xs - $shalf + ($sfl + 0.38) - 0.1}] \
-                     [expr {$xs + $shalf - ($sfl + 0.38) + 0.1}]] d sb g
-        source_tap $sb $xs $shx $side
-        if {$side < 0} {
-            draw metal1 $x0 [expr {$ya - 0.3}] [expr {$xs - $shx}] [expr {$ya + 0.3}]
-        } else {
-            draw metal1 [expr {$xs + $shx}] [expr {$ya - 0.3}] [expr {$x0 + $width}] [expr {$ya + 0.3}]
-        }
-
-        # drain riser on metal4 from the end of the shunt chain
-        lassign [head_box $endx($drain) $yrow $w $l $endside($drain)] a1 b1 a2 b2
-        set xr $endx($drain)
-        set xt [expr {min(max($xr, [lindex $d 0] + 0.5), [lindex $d 2] - 0.5)}]
-        vias [expr {$xr - 0.5}] $b1 [expr {$xr + 0.5}] $b2 2 4
-        draw metal4 [expr {$xr - 0.5}] [lindex $d 1] [expr {$xr + 0.5}] $b2
-        draw metal4 [expr {min($xr, $xt) - 0.5}] [lindex $d 1] [expr {max($xr, $xt) + 0.5}] [lindex $d 3]
-        vias [expr {$xt - 0.5}] [lindex $d 1] [expr {$xt + 0.5}] [lindex $d 3] 3 4
-        gate_exit $g $xs $ybottom
-        draw via1 [expr {$xs - 0.25}] $ybottom [expr {$xs + 0.25}] [expr {$ybottom + 0.5}]
-    }
-
-    # gate wiring: gsg down the centre on metal2, gpg joined on metal1
-    set yj [expr {$ybottom + 0.25}]
-    draw metal1 [expr {$xa - 0.25}] [expr {$yj - 0.25}] [expr {$xb + 0.25}] [expr {$yj + 0.25}]
-    gate_exit $gbar $xc [expr {$ye - $ehy - 0.95}]
-    set top_gs [gate_resistor ${name}_rgs $xc $gate_top $s(rgs) gsg $s(gs)]
-    draw metal2 [expr {$xc - 0.25}] [lindex $top_gs 1] [expr {$xc + 0.25}] [expr {$ye - $ehy - 0.95}]
-    set xp [expr {$xc + 3.0}]
-    set top_gp [gate_resistor ${name}_rgp $xp $gate_top $s(rgp) gpg $s(gp)]
-    draw via1 [expr {$xp - 0.25}] [expr {$yj - 0.25}] [expr {$xp + 0.25}] [expr {$yj + 0.25}]
-    draw metal2 [expr {$xp - 0.25}] [lindex $top_gp 1] [expr {$xp + 0.25}] [expr {$yj + 0.25}]
-
-    return [list $width [expr {$ybottom - 1.0}]]
-}
-
-# ---------------------------------------------------------------- T section
-# Series arms mirrored about the mid node on the axis, shunt arm below.
-proc t_section {name x0} {
-    global section line_half row_top bus_width gate_top
-    array set s $section($name)
-    lassign [lindex $s(r1a) 0] w l
-    lassign [res_half $w $l] hx hy
-    lassign [lindex $s(r2) 0] w2 l2
-    lassign [res_half $w2 $l2] hx2 hy2
-    lassign [mos_half $s(mse)] ehx ehy
-    lassign [mos_half $s(msh)] mhx mhy
-    set gm 3.0
-    set capw 0.0
-    if {[info exists s(cph)]} { set capw [expr {[lindex $s(cph) 0] + 1.2}] }
-    set inner [expr {max(2 * (2 * $hx + 1.9) + $gm, 2 * $ehx + 4.0, 2 * ($hx2 + 1.5 + $capw) + 4.0, 2 * $mhx + 4.0)}]
-    set width [expr {$inner + 2 * 1.6}]
-    set xc [expr {$x0 + $width / 2.0}]
-    set xin [expr {$x0 + 1.4}]
-    set xout [expr {$x0 + $width - 1.4 - $bus_width}]
-
-    # series arms: R1A left (top head_box in), R1C right (top head_box out)
-    set rows [expr {max([llength $s(r1a)], [llength $s(r1c)])}]
-    foreach {group sign bus} [list r1a -1 $xin r1c 1 $xout] {
-        set xs [expr {$xc + $sign * ($gm / 2.0 + $hx)}]
+    # resistor row, tops aligned under the ground of the line
+    set ybottom 0.0
+    set index 0
+    set ldummy [lindex $r1a 0 1]
+    foreach {group items} [list dl [list [list $w $ldummy]] r1a $r1a r2 $s(r2) r1b $s(r1b) dr [list [list $w $ldummy]]] {
         set k 0
-        foreach item $s($group) {
+        foreach item $items {
             lassign $item sw sl
-            set ys [expr {$row_top - (2 * $k + 1) * $hy}]
-            resistor rppd ${name}_${group}_$k $xs $ys $sw $sl
-            lassign [head_box $xs $ys $w $l top] a1 b1 a2 b2
-            draw metal2 $bus $b1 [expr {$sign < 0 ? $a1 : $a2}] $b2
-            draw via2 $bus $b1 [expr {$bus + $bus_width}] $b2
-            lassign [head_box $xs $ys $w $l bottom] a1 b1 a2 b2
-            draw metal2 [expr {$sign < 0 ? $a2 : $a1}] $b1 [expr {$xc - $sign * 0.5}] $b2
-            draw via2 [expr {$xc - 0.5}] $b1 [expr {$xc + 0.5}] $b2
+            lassign [strip_half $sw $sl] sx sy
+            set xs [expr {$xc + ($index - ($count - 1) / 2.0) * $pitch}]
+            set ys [expr {-3.2 - $sy}]
+            set ybottom [expr {min($ybottom, $ys - $sy - 0.1)}]
+            if {$group in {dl dr}} {
+                dummy_strip ${name}_$group $xs $ys $sw $sl [expr {$group eq "dl" ? $x0 : $x0 + $width}]
+            } else {
+                resistor rppd ${name}_${group}_$k $xs $ys $sw $sl 0
+                lappend xlist($group) $xs
+                set gy($group) $ys
+                set gl($group) $sl
+            }
+            incr index
             incr k
         }
     }
-    set ystack [expr {$row_top - 2 * $rows * $hy}]
-    set ymid_top [expr {$row_top - $hy - $l / 2.0 - 0.055}]
-    draw metal3 [expr {$xc - 0.5}] [expr {$ystack - 0.6}] [expr {$xc + 0.5}] $ymid_top
-    vias [expr {$xc - 0.5}] [expr {$ystack - 0.6}] [expr {$xc + 0.5}] [expr {$ystack + 0.4}] 3 4
+    set xlist(r1a) [lreverse $xlist(r1a)]
 
-    # line segments and buses
-    draw metal5 $x0 -$line_half [expr {$xin + $bus_width + 0.5}] $line_half
-    draw metal5 [expr {$xout - 0.5}] -$line_half [expr {$x0 + $width}] $line_half
-
-    # bypass switch
-    set ye [expr {$ystack - 1.2 - $ehy - 0.15}]
-    lassign $s(mse) wf fl nf
-    set half [expr {$nf * ($fl + 0.38) / 2.0}]
-    lassign [nmos_switch ${name}_mse $xc $ye $s(mse) $xin [expr {$xc + $half + 0.1}] \
-                 [expr {$xc - $half + ($fl + 0.38) - 0.1}] [expr {$xout + $bus_width}]] dbar sbar gbar
-    draw metal3 $xin [lindex $dbar 1] [expr {$xin + $bus_width}] 1.0
-    vias $xin -1.0 [expr {$xin + $bus_width}] 1.0 3 5
-    draw metal3 $xout [lindex $sbar 1] [expr {$xout + $bus_width}] 1.0
-    vias $xout -1.0 [expr {$xout + $bus_width}] 1.0 3 5
-    draw metal1 $x0 [expr {$ye - 0.3}] [expr {$xc - $ehx}] [expr {$ye + 0.3}]
-
-    # shunt arm on the axis
-    set yr [expr {$ye - $ehy - 0.15 - 2.6}]
-    set k 0
-    set count [llength $s(r2)]
-    foreach item $s(r2) {
-        lassign $item sw sl
-        set ys [expr {$yr - (2 * $k + 1) * $hy2}]
-        resistor rppd ${name}_r2_$k $xc $ys $sw $sl
-        if {$k > 0} {
-            lassign [head_box $xc [expr {$ys + 2 * $hy2}] $w2 $l2 bottom] a1 b1 a2 b2
-            lassign [head_box $xc $ys $w2 $l2 top] c1 d1 c2 d2
-            draw metal2 $a1 $d1 $a2 $b2
+    # series chains: the first strip starts at its top head, and heads
+    # alternate between bottom and top jumpers
+    foreach group {r1a r2 r1b} {
+        set n [llength $xlist($group)]
+        for {set k 0} {$k < $n - 1} {incr k} {
+            set side [expr {$k % 2 == 0 ? "bottom" : "top"}]
+            lassign [head [lindex $xlist($group) $k] $gy($group) $w $gl($group) $side] a1 b1 a2 b2
+            lassign [head [lindex $xlist($group) [expr {$k + 1}]] $gy($group) $w $gl($group) $side] c1 d1 c2 d2
+            draw metal2 [expr {min($a1, $c1)}] $b1 [expr {max($a2, $c2)}] $b2
         }
-        incr k
+        set endside($group) [expr {$n % 2 == 0 ? "top" : "bottom"}]
+        set endx($group) [lindex $xlist($group) end]
     }
-    set yr_bottom [expr {$yr - 2 * $count * $hy2}]
-    draw metal1 [expr {$xc + $hx2}] [expr {$yr - $hy2 - 0.3}] [expr {$x0 + $width}] [expr {$yr - $hy2 + 0.3}]
-    lassign [head_box $xc [expr {$yr - $hy2}] $w2 $l2 top] a1 b1 a2 b2
-    vias [expr {$xc - 0.4}] $b1 [expr {$xc + 0.4}] $b2 2 4
-    draw metal4 [expr {$xc - 0.5}] $b1 [expr {$xc + 0.5}] [expr {$ystack - 0.6}]
+    set xa0 [lindex $xlist(r1a) 0]
+    set x20 [lindex $xlist(r2) 0]
+    set xb0 [lindex $xlist(r1b) 0]
+    lassign [head $xa0 $gy(r1a) $w $gl(r1a) top] a1 b1 a2 b2
+    lassign [head $x20 $gy(r2) $w $gl(r2) top] c1 d1 c2 d2
+    draw metal2 $a1 $b1 $c2 $d2
 
-    # shunt switch
-    set yh [expr {$yr_bottom - 1.6 - $mhy - 0.15}]
-    lassign $s(msh) mwf mfl mnf
-    set mhalf [expr {$mnf * ($mfl + 0.38) / 2.0}]
-    lassign [nmos_switch ${name}_msh $xc $yh $s(msh) [expr {$xc - $mhalf - 0.1}] \
-                 [expr {$xc + $mhalf + 0.1}] [expr {$xc - $mhalf + ($mfl + 0.38) - 0.1}] \
-                 [expr {$xc + $mhalf - ($mfl + 0.38) + 0.1}]] d sb g
-    source_tap $sb $xc $mhx 1
-    draw metal1 [expr {$xc + $mhx}] [expr {$yh - 0.3}] [expr {$x0 + $width}] [expr {$yh + 0.3}]
-    lassign [head_box $xc [expr {$yr_bottom + $hy2}] $w2 $l2 bottom] a1 b1 a2 b2
-    draw via2 [expr {$xc - 0.4}] $b1 [expr {$xc + 0.4}] $b2
-    draw metal3 [expr {$xc - 0.4}] [lindex $d 1] [expr {$xc + 0.4}] $b2
+    # switches under the row
+    set ye [expr {$ybottom - 0.8 - $ehy}]
+    set ys [expr {$ye - $ehy - 0.8 - max($ahy, $bhy)}]
+    set xa [expr {$xc - $gap / 2.0 - $ahx}]
+    set xb [expr {$xc + $gap / 2.0 + $bhx}]
+    set xin [expr {$x20 - $w / 4.0}]
+    set xout [expr {$xb0 - $w / 4.0}]
+    set xda [expr {$endx(r1a) - $w / 4.0}]
+    set xdb [expr {$endx(r1b) + $w / 4.0}]
 
-    # phase capacitor beside the shunt arm, top plate on the mid node
+    # input node: line, R1A and R2 heads, bypass drain bus
+    set ytop [head_y $x20 $gy(r2) $w $gl(r2) top]
+    lassign [nmos_switch ${name}_mse $xc $ye $s(mse) [expr {$xin - 1.0}] [expr {$xout + 1.0}]] dbus sbus gbar
+    head_via $x20 $gy(r2) $w $gl(r2) top $xin
+    draw metal3 [expr {$xin - 1.0}] [lindex $dbus 1] [expr {$xin + 1.0}] $ytop
+    line_tap $xin $ytop 1.0
+    line_stub $x0 [expr {$xin + 1.3}]
+
+    # output node: line, R1B head, bypass source bus, coil port
+    head_via $xb0 $gy(r1b) $w $gl(r1b) top $xout
+    draw metal3 [expr {$xout - 0.3}] $ytop [expr {$xout + 0.3}] [expr {$ytop + 0.7}]
+    via 3 [expr {$xout - 0.2}] [expr {$ytop + 0.5}] [expr {$xout + 0.2}] [expr {$ytop + 0.9}]
+    draw metal4 [expr {$xout - 1.0}] [expr {[lindex $sbus 1] + 0.1}] [expr {$xout + 1.0}] -1.2
+    stack $xout -1.5 4 5 1 0.9
+    via 3 [expr {$xout - 0.9}] [expr {[lindex $sbus 1] + 0.2}] [expr {$xout + 0.9}] [expr {[lindex $sbus 3] - 0.2}]
+    line_stub [expr {$xout - 1.3}] [expr {$x0 + $width}]
+    draw metal5 [expr {$xout - 1.0}] 0 [expr {$xout + 1.0}] $cell_top
+    port_label $s(out) metal5 $xout [expr {$cell_top - 0.5}]
+
+    # coil node from the last R2 head straight up on Metal3
+    set xl $endx(r2)
+    set yl [head_y $xl $gy(r2) $w $gl(r2) $endside(r2)]
+    head_via $xl $gy(r2) $w $gl(r2) $endside(r2) $xl
+    draw metal3 [expr {$xl - 0.5}] $yl [expr {$xl + 0.5}] $cell_top
+    port_label $s(lc) metal3 $xl [expr {$cell_top - 0.5}]
+
+    # bypass switch ring to the strap
+    draw metal1 $x0 [expr {$ye - 0.3}] [expr {$xc - $ehx + 0.3}] [expr {$ye + 0.3}]
+
+    # shunt switches, drains on Metal4 from the ends of the R1 chains
+    foreach {key xs xd group side} [list msa $xa $xda r1a -1 msb $xb $xdb r1b 1] {
+        lassign [nmos_switch ${name}_$key $xs $ys $s($key) [list [expr {$xd - 0.5}] [expr {$xd + 0.5}]] {}] d sb g
+        set yh [head_y $endx($group) $gy($group) $w $gl($group) $endside($group)]
+        head_via $endx($group) $gy($group) $w $gl($group) $endside($group) $xd
+        set yv [expr {$yh + ($endside($group) eq "top" ? 0.7 : -0.7)}]
+        draw metal3 [expr {$xd - 0.3}] $yh [expr {$xd + 0.3}] $yv
+        via 3 [expr {$xd - 0.2}] [expr {$yv - 0.2}] [expr {$xd + 0.2}] [expr {$yv + 0.2}]
+        draw metal4 [expr {$xd - 0.5}] [expr {[lindex $d 1] + 0.1}] [expr {$xd + 0.5}] [expr {max($yv, $yh) + 0.3}]
+        via 3 [expr {$xd - 0.4}] [expr {[lindex $d 1] + 0.2}] [expr {$xd + 0.4}] [expr {[lindex $d 3] - 0.2}]
+        source_to_vss $sb $side [expr {$side < 0 ? $x0 : $x0 + $width}]
+        set gate($key) $g
+    }
+
+    # gate lines, gsg down the centre and gpg joined on Metal1
+    set yj [expr {$ys - max($ahy, $bhy) - 1.0}]
+    set xe [gate_x $gbar $xc]
+    set xa [gate_x $gate(msa) $xa]
+    set xb [gate_x $gate(msb) $xb]
+    set yres [gate_resistor ${name}_rgs $xe $s(rgs) $s(gs)]
+    gate_line $gbar $xe $yres
+    set yres [gate_resistor ${name}_rgp $xb $s(rgp) $s(gp)]
+    gate_line $gate(msb) $xb $yres
+    gate_line $gate(msa) $xa [expr {$yj - 0.25}]
+    via 1 [expr {$xa - 0.2}] [expr {$yj - 0.2}] [expr {$xa + 0.2}] [expr {$yj + 0.2}]
+    via 1 [expr {$xb - 0.2}] [expr {$yj - 0.2}] [expr {$xb + 0.2}] [expr {$yj + 0.2}]
+    draw metal1 [expr {$xa - 0.26}] [expr {$yj - 0.26}] [expr {$xb + 0.26}] [expr {$yj + 0.26}]
+
+    return [list $width [expr {$yj - 0.5}]]
+}
+
+# ---------------------------------------------------------------- T section
+# Series strips stacked in two columns mirrored about the axis, R1A on the
+# left and R1C on the right, each strip between an outer bus (in or out)
+# and an inner bus (mid). The shunt arm, its switch and the phase capacitor
+# stand on the axis, and the bypass switch sits between the line and the
+# columns.
+proc t_section {name x0} {
+    global section strap_half cell_bottom
+    array set s $section($name)
+    lassign [lindex $s(r1a) 0] w l
+    foreach item [concat $s(r1a) $s(r1c)] {
+        if {$item ne [list $w $l]} { error "$name: series strips must match" }
+    }
+    lassign [strip_half $w $l] hx hy
+    lassign [lindex $s(r2) 0] w2 l2
+    lassign [strip_half $w2 $l2] hx2 hy2
+    lassign [mos_half $s(mse)] ehx ehy
+    lassign [mos_half $s(msh)] mhx mhy
+    set capw 0.0
+    if {[info exists s(cph)]} { set capw [expr {[lindex $s(cph) 0] + 1.2}] }
+    set core [expr {max($hx2, $mhx + 3.0)}]
+    set side [expr {$core + max(2.5, $capw + 1.5)}]
+    set xl [expr {$x0 + $strap_half + 1.0 + $hx}]
+    set xc [expr {$xl + $hx + 0.5 + $side}]
+    set xr [expr {2 * $xc - $xl}]
+    set width [expr {2 * ($xc - $x0)}]
+    set xin [expr {$xl - $w / 2.0 + 0.9}]
+    set xout [expr {$xr + $w / 2.0 - 0.9}]
+    if {$xc - $ehx < $xin + 1.5} { error "$name: bypass switch does not fit between the buses" }
+
+    # bypass switch under the line
+    set ye [expr {-3.3 - $ehy}]
+    lassign [nmos_switch ${name}_mse $xc $ye $s(mse) [expr {$xin - 0.5}] [expr {$xout + 0.5}]] dbus sbus gbar
+    draw metal1 $x0 [expr {$ye - 0.3}] [expr {$xc - $ehx + 0.3}] [expr {$ye + 0.3}]
+
+    # mid join and columns
+    set ymid [expr {$ye - $ehy - 1.0}]
+    set ytop [expr {$ymid - 2.0}]
+    set rows [llength $s(r1a)]
+    set ybottom [expr {$ytop - $rows * (2 * $hy + 0.6)}]
+    set xma [expr {$xl + $w / 2.0 - 0.9}]
+    set xmc [expr {$xr - $w / 2.0 + 0.9}]
+    draw metal3 [expr {$xma - 0.5}] [expr {$ymid - 0.5}] [expr {$xmc + 0.5}] [expr {$ymid + 0.5}]
+    foreach {group xs xo} [list r1a $xl $xin r1c $xr $xout] {
+        set k 0
+        set xm [expr {$group eq "r1a" ? $xma : $xmc}]
+        foreach item $s($group) {
+            set y [expr {$ytop - $hy - $k * (2 * $hy + 0.6)}]
+            resistor rppd ${name}_${group}_$k $xs $y $w $l 0
+            head_via $xs $y $w $l top $xo
+            head_via $xs $y $w $l bottom $xm
+            set ylast $y
+            incr k
+        }
+        set yb [head_y $xs $ylast $w $l bottom]
+        draw metal3 [expr {$xm - 0.5}] [expr {$yb - 0.3}] [expr {$xm + 0.5}] $ymid
+        draw metal3 [expr {$xo - 0.5}] [expr {[head_y $xs $ylast $w $l top] - 0.3}] [expr {$xo + 0.5}] -1.2
+    }
+    stack $xin -1.5 3 5 1 0.4
+    stack $xout -1.5 3 5 1 0.4
+    line_stub $x0 [expr {$xin + 0.8}]
+    line_stub [expr {$xout - 0.8}] [expr {$x0 + $width}]
+
+    # shunt arm on the axis, top head on the mid join
+    set yr [expr {$ytop - 0.5}]
+    set count [llength $s(r2)]
+    for {set k 0} {$k < $count} {incr k} {
+        set y [expr {$yr - $hy2 - $k * (2 * $hy2 + 0.6)}]
+        resistor rppd ${name}_r2_$k $xc $y $w2 $l2 0
+        if {$k == 0} {
+            head_via $xc $y $w2 $l2 top $xc
+            draw metal3 [expr {$xc - 0.5}] [head_y $xc $y $w2 $l2 top] [expr {$xc + 0.5}] $ymid
+        } else {
+            lassign [head $xc [expr {$y + 2 * $hy2 + 0.6}] $w2 $l2 bottom] a1 b1 a2 b2
+            lassign [head $xc $y $w2 $l2 top] c1 d1 c2 d2
+            set half [expr {min(0.5, ($a2 - $a1) / 2.0)}]
+            draw metal2 [expr {$xc - $half}] $d1 [expr {$xc + $half}] $b2
+        }
+        set ylast $y
+    }
+    set ydrain [head_y $xc $ylast $w2 $l2 bottom]
+    head_via $xc $ylast $w2 $l2 bottom $xc
+    set yarm [expr {$ylast - $hy2}]
+
+    # phase capacitor right of the arm, top plate on the mid join
+    set xcap [expr {$xc + $core + 1.0 + $capw / 2.0}]
     if {[info exists s(cph)]} {
         lassign $s(cph) cw cl
-        set cx [expr {$xc + $hx2 + 1.5 + $capw / 2.0}]
-        set cy [expr {$yr - $capw / 2.0}]
-        put cap_cmim ${name}_cph $cx $cy w $cw l $cl
-        set ytm [expr {$yr + 1.3}]
-        vias [expr {$xc - 0.5}] [expr {$ytm - 0.5}] [expr {$xc + 0.5}] [expr {$ytm + 0.5}] 4 6
-        draw metal5 [expr {$xc - 0.5}] [expr {$ytm - 0.5}] [expr {$xc + 0.5}] [expr {$ytm + 0.5}]
-        draw metal6 [expr {$xc - 0.9}] [expr {$ytm - 0.9}] [expr {$cx + 0.9}] [expr {$ytm + 0.9}]
-        draw metal6 [expr {$cx - 0.9}] $cy [expr {$cx + 0.9}] [expr {$ytm + 0.9}]
-        set xp [expr {$cx - $capw / 2.0}]
-        vias [expr {$xp + 0.1}] [expr {$cy - $capw / 2.0 + 0.1}] [expr {$xp + 0.5}] [expr {$cy + $capw / 2.0 - 0.1}] 4 5
-        draw metal4 [expr {$xp + 0.1}] [lindex $d 1] [expr {$xp + 0.9}] [expr {$cy + $capw / 2.0 - 0.1}]
-        draw metal4 [expr {$xc + 0.6}] [lindex $d 1] [expr {$xp + 0.9}] [lindex $d 3]
-        vias [expr {$xc + 0.6}] [lindex $d 1] [expr {$xc + 1.4}] [lindex $d 3] 3 4
+        set ycap [expr {$yr - $capw / 2.0}]
+        put cap_cmim ${name}_cph $xcap $ycap w $cw l $cl
+        set yv [stack [expr {$xcap - 1.4}] $ymid 3 5 1]
+        draw metal5 [expr {$xcap - 1.7}] [expr {$yv - 0.3}] [expr {$xcap + 0.9}] [expr {$yv + 1.2}]
+        via 5 [expr {$xcap - 0.65}] [expr {$yv - 0.2}] [expr {$xcap + 0.65}] [expr {$yv + 1.1}]
+        draw metal6 [expr {$xcap - 1.07}] [expr {$ycap + $cw / 2.0 - 1.5}] [expr {$xcap + 1.07}] [expr {$yv + 1.0}]
+        set yarm [expr {min($yarm, $ycap - $capw / 2.0 - 2.0)}]
+        draw metal5 [expr {$xcap - 0.5}] [expr {$yarm + 0.6}] [expr {$xcap + 0.5}] [expr {$ycap - $capw / 2.0 + 0.1}]
     }
 
-    # gate wiring
-    set ybottom [expr {$yh - $mhy - 1.2}]
-    set yg [expr {$ye - $ehy - 0.95}]
-    set xg [expr {$xin + 0.5}]
-    set xe [expr {[lindex $gbar 0] + 0.25}]
-    gate_exit $gbar $xe $yg
-    draw metal2 $xg $yg [expr {$xe + 0.25}] [expr {$yg + 0.5}]
-    set top_gs [gate_resistor ${name}_rgs $xg $gate_top $s(rgs) gsg $s(gs)]
-    draw metal2 [expr {$xg - 0.25}] [lindex $top_gs 1] [expr {$xg + 0.25}] [expr {$yg + 0.5}]
-    gate_exit $g $xc $ybottom
-    set top_gp [gate_resistor ${name}_rgp $xc $gate_top $s(rgp) gpg $s(gp)]
-    draw metal2 [expr {$xc - 0.25}] [lindex $top_gp 1] [expr {$xc + 0.25}] [expr {$ybottom + 0.5}]
+    # shunt switch, drain bus to the arm and the capacitor, source to the rail
+    set yh [expr {$yarm - 0.6 - $mhy}]
+    lassign [nmos_switch ${name}_msh $xc $yh $s(msh) [expr {$xcap + 0.5}] {}] d sb g
+    draw metal3 [expr {$xc - 0.5}] [lindex $d 1] [expr {$xc + 0.5}] $ydrain
+    if {[info exists s(cph)]} {
+        set yv [stack $xcap [expr {[lindex $d 3] - 0.4}] 3 5 1]
+        draw metal5 [expr {$xcap - 0.5}] [expr {$yv - 0.3}] [expr {$xcap + 0.5}] [expr {$yarm + 0.7}]
+    }
+    set xv [expr {$xc + $mhx + 2.6}]
+    source_to_vss $sb 1 [expr {$xv + 0.3}]
+    draw metal1 [expr {$xv - 0.3}] $cell_bottom [expr {$xv + 0.3}] [expr {[lindex $sb 3] - 0.1}]
 
-    return [list $width [expr {$ybottom - 1.0}]]
+    # gate lines, gsg left of the axis and gpg on it
+    set xg [gate_x $gbar [expr {$xc - $core - 1.25}]]
+    set xp [gate_x $g $xc]
+    set yres [gate_resistor ${name}_rgs $xg $s(rgs) $s(gs)]
+    gate_line $gbar $xg $yres
+    set yres [gate_resistor ${name}_rgp $xp $s(rgp) $s(gp)]
+    gate_line $g $xp $yres
+
+    return [list $width [expr {min($yh - $mhy, $ybottom) - 0.5}]]
 }
 
 # ---------------------------------------------------------------- chain
 proc build_chain {} {
-    global sections section bleed row_top line_half ground_top cell_top strap_half
-    global gate_top cell_bottom chain_end
+    global sections section bleed chain_end rail_top cell_bottom drawing
 
-    # bleed resistor, top head_box on rfin, bottom head_box on the ring
+    # bleed resistor, top head on rfin, bottom head on its ring
     lassign $bleed w l
-    lassign [res_half $w $l] hx hy
-    set xbleed 2.2
-    set ybleed [expr {$row_top - $hy}]
-    resistor rhigh bleed $xbleed $ybleed $w $l
-    lassign [head_box $xbleed $ybleed $w $l top] a1 b1 a2 b2
-    vias $a1 $b1 $a2 $b2 2 5
-    draw metal5 [expr {$xbleed - 0.5}] $b1 [expr {$xbleed + 0.5}] 0
-    set ya [expr {$ybleed - $l / 2.0 - 0.38}]
-    set yb [expr {$ybleed - $l / 2.0 - 0.1}]
-    draw metal1 [expr {$xbleed - $w / 2.0 - 0.6}] $ya [expr {$xbleed + $w / 2.0 + 0.6}] $yb
-    draw metal5 0 -$line_half 4.0 $line_half
+    lassign [ring_half $w $l] rx ry
+    set xbleed 2.0
+    set ybleed [expr {-2.95 - $ry}]
+    resistor rhigh xrbl $xbleed $ybleed $w $l
+    head_via $xbleed $ybleed $w $l top $xbleed
+    line_tap $xbleed [head_y $xbleed $ybleed $w $l top] 0.5
+    lassign [head $xbleed $ybleed $w $l bottom] x1 y1 x2 y2
+    draw metal2 [expr {$xbleed - 0.3}] [expr {$y1 - 0.1}] [expr {$xbleed + 0.3}] [expr {$y2 + 0.1}]
+    head_to_ring $xbleed $ybleed $w $l bottom
+    line_stub 0 4.0
     port_label rfin metal5 0.5 0
 
     set x 4.0
     set bounds [list 0.0 $x]
+    set depth 0.0
     foreach name $sections {
         array set s $section($name)
         if {$s(kind) eq "pi"} {
-            lassign [pi_section $name $x] width depth
+            lassign [pi_section $name $x] width bottom
         } else {
-            lassign [t_section $name $x] width depth
+            lassign [t_section $name $x] width bottom
         }
         set x [expr {$x + $width}]
         lappend bounds $x
-        set gate_top [expr {min($gate_top, $depth)}]
+        set depth [expr {min($depth, $bottom)}]
     }
     set chain_end $x
-    return $bounds
+    return [list $bounds $depth]
 }
 
-# First pass sizes the chain, second pass draws it.
+# First pass finds the depth, second pass draws with the gate row under it.
 set drawing 0
-set gate_top 0.0
-set cell_bottom 0.0
-build_chain
-set gate_depth [expr {$gate_top}]
-set rhigh_height 0.0
+set rail_top -1000.0
+set cell_bottom -1000.0
+lassign [build_chain] bounds depth
+set gate_rows 0.0
 foreach name $sections {
     array set s $section($name)
-    set rhigh_height [expr {max($rhigh_height, 2 * [lindex [res_half {*}$s(rgs)] 1], 2 * [lindex [res_half {*}$s(rgp)] 1])}]
+    set gate_rows [expr {max($gate_rows, [gate_height $s(rgs)], [gate_height $s(rgp)])}]
 }
+set cell_bottom [expr {$depth - $gate_rows}]
+set rail_top [expr {$cell_bottom + $rail_height}]
 
 set drawing 1
-set rail 2.0
-set gate_top [expr {$gate_depth - $rhigh_height}]
-set cell_bottom [expr {$gate_top - $rail}]
 load att_chain
-set keep_gate_top $gate_top
-set bounds [build_chain]
-set gate_top $keep_gate_top
+lassign [build_chain] bounds depth
 
 # ---------------------------------------------------------------- ground
-# Metal1 under the line, a rail along the bottom, straps at every boundary.
-draw metal1 0 $row_top $chain_end $ground_top
-draw metal1 0 $cell_bottom $chain_end $gate_top
+# Metal1 under the line, a rail along the bottom, straps at every boundary
+draw metal1 0 -$ground_top $chain_end $ground_top
+draw metal1 0 $cell_bottom $chain_end $rail_top
 foreach xb $bounds {
     draw metal1 [expr {max(0, $xb - $strap_half)}] $cell_bottom \
-        [expr {min($chain_end, $xb + $strap_half)}] $ground_top
+        [expr {min($chain_end, $xb + $strap_half)}] 0
 }
-port_label vss metal1 0.5 [expr {$cell_bottom + 1.0}]
+port_label vss metal1 0.5 [expr {$cell_bottom + 0.75}]
 draw metal5 [expr {$chain_end - 1.0}] -$line_half $chain_end $line_half
 port_label rfout metal5 [expr {$chain_end - 0.5}] 0
 

@@ -43,7 +43,6 @@ def finish(source, target):
             os.remove(partial)
 
 
-
 def picture(source, target):
     import klayout.lay as lay
     view = lay.LayoutView()

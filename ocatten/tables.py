@@ -2,8 +2,8 @@
 # tables.py  corner table of a sign-off run for the datasheet
 # ----------------------------------------------------------------------------
 """Writes the figures of a sign-off run's spec/values.csv as one Markdown
-table, a row for each locked row and a column for each corner. Mismatch
-rows give their worst sample."""
+table, a row for each row of the limits files and a column for each corner.
+Mismatch rows give their worst sample."""
 
 import argparse
 import csv
@@ -11,7 +11,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_bcs")
+LIMITS = ("signoff/ocatten.limits.toml", "signoff/ocatten.toml")
 
 
 def read(path):
@@ -47,24 +48,26 @@ def table(found, limits):
     return "\n".join(lines)
 
 
-def limits_of(path):
-    """(row, limit text) in the order of the limits file."""
-    data = tomllib.loads(Path(path).read_text())
+def limits_of(*paths):
+    """(row, limit text) in the order of the files and of their rows."""
     found = []
-    for spec in data.get("spec", []):
-        bound = " ".join(f"{word} {spec[word]:g}" for word in ("min", "max") if word in spec)
-        found.append((spec["name"], bound + (" (stretch)" if spec.get("stretch") else "")))
-    if not found:
-        raise ValueError(f"{path}: no [[spec]] rows")
+    for path in paths:
+        data = tomllib.loads(Path(path).read_text())
+        rows = data.get("spec", [])
+        if not rows:
+            raise ValueError(f"{path}: no [[spec]] rows")
+        for spec in rows:
+            bound = " ".join(f"{word} {spec[word]:g}" for word in ("min", "max") if word in spec)
+            found.append((spec["name"], bound + (" (stretch)" if spec.get("stretch") else "")))
     return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ocatten.tables")
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
-    parser.add_argument("--limits", default="signoff/ocatten.limits.toml")
+    parser.add_argument("--limits", nargs="+", default=list(LIMITS))
     args = parser.parse_args(argv)
-    print(table(read(args.values), limits_of(args.limits)))
+    print(table(read(args.values), limits_of(*args.limits)))
     return 0
 
 

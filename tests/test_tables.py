@@ -44,3 +44,22 @@ def test_garbled_values_fail(tmp_path):
     values.write_text("row;where;value\n")
     with pytest.raises(ValueError, match="unexpected columns"):
         tables.read(values)
+
+
+def test_rows_of_two_files_in_order(tmp_path):
+    locked = tmp_path / "locked.toml"
+    locked.write_text(LIMITS)
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "margin"\nfigure = "bias_loop.phase_margin_deg"\nmin = 45.0\n')
+    rows = tables.limits_of(locked, own)
+    assert [name for name, _ in rows] == ["gain", "error", "margin"]
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nmargin,ss_cold_bcs,61.0,deg,extracted\n")
+    assert "| margin | min 45 |  |  |  |  | 61 | deg | extracted |" in tables.table(tables.read(values), rows)
+
+
+def test_file_with_no_rows_fails(tmp_path):
+    empty = tmp_path / "empty.toml"
+    empty.write_text('kind = "models"\n')
+    with pytest.raises(ValueError, match="no \\[\\[spec\\]\\] rows"):
+        tables.limits_of(empty)

@@ -41,3 +41,51 @@ With phase capacitors on the 2 and 4 dB bits only, a heavier phase weight in the
 ## 10 The wake bench's power-down pulse was never checked
 
 The wake deck said that en returned one clock after bias_en had fallen, but it measured the edges of bias_en and used neither. Once the measurement required bias_en to fall before the last enable, the tt run showed that bias_en falls at 1055 ns, 15 ns after en returns at the pin, because the synchroniser sees the edge two clocks late and HOLD runs on meanwhile. The pulse is still the one-clock drop of bias_en that the case asks for (10 ns at tt). The deck now writes both edges, and the measurement gives no figure unless bias_en fell after the second window and rose again after the last enable.
+
+## 11 The input coil alone did not match the driver
+
+A 1.4 nH series coil ahead of the old driver gave only -9.8 dB of input match, because at 1 GHz the input resistance (88 to 106 Ohm) is set by Rf and gm, not by the input capacitance. Rf was lowered to about 240 Ohm, which puts the input resistance near 62 Ohm at tt and under 80 Ohm at the low-current corner, and the coil became 1.3 nH.
+
+## 12 The driver's input resistance follows the rppd corner twice
+
+The Vgs over R bias lowers the driver current with a high sheet while the same sheet raises Rf, so both move the input resistance the same way. The worst match moved to ff, 1.08 V, 85 C with worst-case passives (11.2 mA, -12.9 dB). Rf was centred for the whole spread, since no choice of rppd or rhigh cancels it.
+
+## 13 The driver's load left saturation at the slow hot crossing
+
+At ss, 1.08 V, 85 C with best-case passives the driver draws 18 mA, and the PMOS load had 0.46 V across it against a Vdsat of 0.47 V, which cost about 1 dB. The level-shift current through Rf was raised (XMSH 24 to 36 um), which lowers the drain.
+
+## 14 The bias loop lost its gain at slow, cold, best-case passives
+
+At the driver's current density XMN1 and XMN2 needed 0.83 to 0.90 V of Vgs at 1.08 V and -40 C, which left the PMOS mirror branches in triode and the loop gain under 0 dB. Both now run at a quarter of the driver's density (4 and 8 um), and the loop gain is 25 dB there.
+
+## 15 The bias loop had a negative phase margin at the fast cold crossing
+
+The feedforward through the Miller capacitor XCC held the loop gain near 0 dB up to about 600 MHz, as the review feared. The phase margin was -35 deg at ff, 1.32 V, -40 C with worst-case passives, and 21 deg at tt. About 3.2 kOhm of rppd in series with XCC moves the zero into the left half plane and gives at least 70 deg at every corner and crossing.
+
+## 16 A loop probe at the replica gate read the wrong sign
+
+With the Tian probe at the gate of XMN1, the part of the circuit left open still held the positive loop through XMP1, which is unstable on its own, and the return ratio read 13 dB at 180 deg. The probe now cuts the loop at compare, where the main loop and the positive loop both pass.
+
+## 17 The drawn switch doubled the off capacitance
+
+The generator's default drain and source vias run Metal2 along every finger, and with Metal3 straps along the fingers as well the drawn 240 um switch had 69 to 111 fF from drain to source. Vias only at each strip's own end, with the straps on Metal3 off the device, bring it to 36 fF, which still doubles the model's Coff (0.373 against 0.183 fF/um at tt), because the strips sit 0.25 um apart. The kit bench now takes its figures from the extracted switch, and the core's switches are drawn the same way.
+
+## 18 Switch straps shorted to the gate
+
+The generator joins the gates on Metal2 pads and bars, so Metal2 straps for drain and source touched them and LVS found drain and source on the gate net. The straps moved to Metal3.
+
+## 19 The 16 dB section's head shares pointed the other way
+
+The plan expected the 16 dB series arm to need three series strips to balance its heads against the shunt arms. With the wider drawn Coff and the coil's fixed resistance, the section moved -0.19 dB between the bcs and wcs sheet even with no heads at all, so the balance came from series strips in the shunt arms instead. The sizer now searches the strip counts of every arm for the smallest sheet shift.
+
+## 20 The 16 dB bit read light in the chain
+
+The first resized chain left the 16 dB bit 0.15 to 0.38 dB light at 2.4 GHz at every corner. Two causes add. The reference state carries about 1.2 pF along the line, and the engaged 16 dB bit splits it into two halves that lose less than the whole line, so the bit reads light. Its 4.5 nH coil, solved against the doubled Coff, also bent its weight as the square of frequency, and the least-squares refinement left 2.4 GHz at the bottom of that curve. Narrow shunt switches (possible once Ron is held), a 120 um bypass switch in place of 240 um with a 2.93 nH coil, and a heavier weight on the single bits brought the bit to -0.19 to +0.12 dB over every corner and crossing.
+
+## 21 No resistor values cancel Ron's spread
+
+With every section near matched, the sizer predicted 0.56 and 0.53 dB of RMS amplitude error with Ron at 0.7 and 1.5 times typical, and 0.58 dB at ff, 1.32 V, -40 C with best-case passives. A higher Ron lowers the step through the engaged shunt arm and through the reference series switch alike. The gate drivers' high level now comes from a replica loop that holds Ron at 1100 Ohm um on the typical sheet and makes it follow an rppd strip, so the Ron spread left is the loop's own error.
+
+## 22 Holding Ron raised the chain's loss
+
+At 1100 Ohm um with the old switch widths the chain lost 5.9 dB at 4 GHz in 50 Ohm, through about 0.5 pF of off shunt switches on the line. Narrow shunt switches brought it to 4.6 dB, and the bypass switches were cut to three quarters of their width. Widening the shunt switches again to lower their sensitivity to Ron raised both the RMS amplitude error (0.54 dB) and the loss, so they were kept narrow.
