@@ -24,7 +24,11 @@ build: rtl
 SIZER_CORNERS   := tt ss_cold ss_hot ff_hot ss_cold_bcs
 SIZER_CROSSINGS := ss_hot_bcs ff_cold_bcs ff_cold_wcs ff_hot_lowv_wcs ss_cold_highv_wcs tt_bcs tt_wcs
 
-build/extracted/att_switch.spice: layout/switch.tcl layout/switch.toml
+build/layout/att_switch.mag: layout/switch.tcl | layout-tools
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/switch.tcl > build/layout/switch_magic.log 2>&1 </dev/null
+	test -s $@
+
+build/extracted/att_switch.spice: build/layout/att_switch.mag layout/switch.toml
 	signoff extract layout/switch.toml att_switch
 
 build/sizer/switch.json: ocatten/kitbench.py build/extracted/att_switch.spice
@@ -36,9 +40,13 @@ build/sizer/driver_%.s2p: cells/drv_amp.sp cells/bias.sp cells/coil.sp benches/a
 	  signoff sim $$config amp --corner $* --out build/sizer/amp_$*
 	cp build/sizer/amp_$*/spec/amp/$*/amp.s2p $@
 
-size: build/sizer/switch.json $(foreach corner,$(SIZER_CORNERS) $(SIZER_CROSSINGS),build/sizer/driver_$(corner).s2p)
+build/extracted/att_chain.spice: $(CHAIN_GDS) signoff/att_chain.toml
+	signoff extract signoff/att_chain.toml att_chain
+
+size: build/sizer/switch.json build/extracted/att_chain.spice \
+		$(foreach corner,$(SIZER_CORNERS) $(SIZER_CROSSINGS),build/sizer/driver_$(corner).s2p)
 	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer --json build/sizer/solved.json \
-	  $(if $(wildcard build/extracted/att_chain.spice),--extracted build/extracted/att_chain.spice)
+	  --extracted build/extracted/att_chain.spice
 
 # ---------------------------------------------------------------- channel
 # The whole channel with its sequencer, codes applied through the logic.

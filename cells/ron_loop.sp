@@ -20,7 +20,7 @@ XMPN  nbias  pbias  vdd   vdd   sg13_lv_pmos w=4u    l=1u    ng=1   $ 1 unit, NM
 
 * NMOS mirror
 XMNB  nbias  nbias  vss   vss   sg13_lv_nmos w=2u    l=1u    ng=1   $ mirror unit
-XMNX  x      nbias  vss   vss   sg13_lv_nmos w=8u    l=1u    ng=4   $ 4 units, sets the start slew
+XMNX  x      nbias  vss   vss   sg13_lv_nmos w=6u    l=1u    ng=3   $ 3 units, the unit given to XM1B
 XMNH  vgh    nbias  vss   vss   sg13_lv_nmos w=6.4u  l=1u    ng=4   $ 3.2 units, sets the shift to 0.6 of the replica Vds
 
 * bridge
@@ -44,7 +44,7 @@ XMN4  first  mirror vss   vss   sg13_lv_nmos w=20u   l=2u    ng=2   $ load
 * second stage
 XMN5  fold   first  vss   vss   sg13_lv_nmos w=40u   l=2u    ng=4   $ twice the load at twice its current
 XMNC  ref    tail   fold  vss   sg13_lv_nmos w=40u   l=0.5u  ng=4   $ cascode, holds XMN5 near the load's Vds
-XCC   ref    nulling cap_cmim w=8u  l=8u                            $ Miller, sets the crossover
+XCC   ref    nulling cap_cmim w=7u  l=7u                            $ Miller, crossover near 4 MHz hot
 XRZ   nulling first vss         rppd w=1u l=8u b=0                  $ zero nulling
 
 * follower
@@ -54,8 +54,15 @@ XM1   x      ref    drive drive sg13_lv_pmos w=20u   l=0.5u  ng=4   $ weak inver
 XMP   drive  x      vdd   vdd   sg13_lv_pmos w=8u    l=0.13u ng=2   $ pass device, its Vsg keeps XM1 saturated at 1.32 V
 XCD   drive  vss    cap_cmim w=40u l=40u                            $ decoupling
 
+* class-AB pull-down
+* XM1B follows ref without a current limit, so drive tracks ref down while
+* it slews and the stage-1 output winds down less. It is kept small because
+* ref starts at vss and would otherwise pull drive far below its target.
+XM1B  pull   ref    drive drive sg13_lv_pmos w=2u    l=0.5u  ng=1   $ under a unit in balance, small start kick
+XMNS  pull   bias_en vss  vss   sg13_lv_nmos w=4u    l=0.13u ng=1   $ enable switch, no current in power-down
+
 * slew pull-down
-* The follower can only source, so drive falls at the sink currents alone.
+* Apart from XM1B, drive falls at the sink currents alone.
 * XMNK runs at half a load unit in balance and adds pull-down while first
 * sits above balance at start-up.
 XMNK  drive  first  vss   vss   sg13_lv_nmos w=10u   l=2u    ng=1   $ half a load unit, about 5 uA in balance
