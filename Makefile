@@ -57,10 +57,10 @@ sim: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run whole, even when the first one fails.
+# Every configuration runs whole, even when an earlier one fails.
 signoff: build layout
 	status=0; \
-	for config in signoff/att_chain.toml $(CONFIG); do signoff run $$config || status=1; done; \
+	for config in signoff/att_chain.toml signoff/ocatten_core.toml $(CONFIG); do signoff run $$config || status=1; done; \
 	exit $$status
 
 check: test signoff

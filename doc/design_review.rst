@@ -107,10 +107,90 @@ A second reading of the plan and the specification gave three more cases, each w
      - Simulate the routed netlist of the sequencer with its clock tree and wire loads in the power bench.
      - Not built yet, because the OpenROAD flow comes later. The power bench now says that its include must become the routed netlist. Run S1 gives 6.13 uA at ff_hot on the synthesised netlist, which leaves room for about 100 fF of clocked capacitance at 1.32 V and 100 MHz (1.3 uA for each 10 fF) before the 20 uA limit.
 
-3 Changes since the plan
+3 Review of the first cut
+=========================
+
+The landed first cut was read by a reviewer who had no part in it, and each failing case was run on it one bench at one corner. A second reviewer then read the revised plan. Their findings DR-13 to DR-25 are kept below. Run X1 is `make crossings` (runs/crossings.txt, its commit on its first line), and run C1 is the clean-clone CI run whose figures fill the README and the datasheet. Every other figure names its bench and corner, run by `signoff sim`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR-13
+     - The sections were bent far from matched into the driver's input (53 - j40 Ohm), so the weights followed the rppd corner: the 16 dB bit read -0.27 dB at ss, 1.08 V, -40 C with bcs passives, and the RMS amplitude error was 0.70 dB at ss, 1.08 V, 85 C with bcs passives.
+     - serious
+     - The driver is matched with a 1.3 nH input coil (a lumped model outside the drawn core) and an Rf of about 240 Ohm, so S11 of the driver alone is -12.9 to -16.9 dB at every corner and crossing. The sections were re-sized near matched into the driver's input at every corner and crossing. The slow cold crossing with bcs passives is the fifth corner of signoff/ocatten.toml.
+     - amp at every corner and crossing, states and mc_bits at the fifth corner (run C1, X1). tests/test_sizer.py fails a section that moves over 0.05 dB between the sheets. Open: the 0.5 and 1 dB bits move 0.054 and 0.078 dB (pending sheet-rule).
+   * - DR-14
+     - Fast transistors at -40 C give about 0.7 times typical Ron, outside the spread sized for, and 0.59 and 0.56 dB of RMS amplitude error.
+     - serious
+     - Ron is held by the replica loop of DR-20, and the refinement runs over the four corners, the fifth and the seven crossings.
+     - states at ff, 1.32 V, -40 C with both passives (run X1), and the ron_error row of the project's own at every corner (run C1).
+   * - DR-15
+     - The drawn switches' source and drain metal adds to the model's Coff and retunes the coils (RMS phase 5.76 deg at ss_cold with estimated capacitors).
+     - serious
+     - One 240 um switch was drawn (layout/switch.tcl) and extracted. With the generator's vias the metal gave 69 to 111 fF, and with vias at each strip's own end 36 fF, which still doubles the model's Coff (0.373 against 0.183 fF/um). The kit bench takes its figures from that switch, the sections were sized against it, and the core's switches are drawn the same way.
+     - states on the extracted core at every corner (run C1) and crossing (run X1).
+   * - DR-16
+     - The bias loop's stability was not shown, and the Miller capacitor's right-half-plane zero left no margin by estimate.
+     - serious
+     - A bias_loop bench with a Tian probe at the compare node. The loop had a negative margin at two crossings (-35 deg at ff, 1.32 V, -40 C, wcs), and a 3.2 kOhm rppd in series with XCC mends it.
+     - bias_margin, a row of the project's own at 45 deg, at every corner (run C1) and crossing (run X1).
+   * - DR-17
+     - The sizer left out the rppd's own end capacitance, about 110 fF along the chain.
+     - minor
+     - The sizer stamps 90 aF/um2 and 25 aF/um on each half of every strip.
+     - tests/test_sizer.py, states at every corner (run C1).
+   * - DR-18
+     - The channel's gain fell by 4.4 dB across the band, 1.4 dB of it from the chain's mismatch into the driver.
+     - minor
+     - The driver match of DR-13, and the gain at 1, 2.4 and 4 GHz at every corner in the datasheet.
+     - states gain_1g_db, gain_2g4_db and gain_4g_db (run C1), tests/test_measure.py.
+   * - DR-19
+     - Only the rppd body follows the sheet, so fixed heads of unequal share moved a matched 16 dB Pi by +0.19 dB between the sheets.
+     - serious
+     - The sizer models body and heads apart, each with its own temperature coefficient, and searches the strip count of every arm for the smallest sheet shift. With the drawn Coff the 16 dB section's shift had the other sign, and the balance came from the strip counts, not from three series strips.
+     - tests/test_sizer.py (one strip an arm moves +0.116 dB and fails, two strips in R2 give +0.020 dB and pass), and the sizer's report of each bit's shift.
+   * - DR-20
+     - Ron's spread moves near-matched sections beyond the RMS limit (0.70 and 0.73 dB at 0.7 and 1.5 times Ron by estimate).
+     - serious
+     - A replica loop (cells/ron_loop.sp) sets the gate drivers' high level so that a replica switch's Ron equals an rppd strip's, and returns vgh to vdd in power-down so that mute holds. Ron is held within 1.7 % at every corner and crossing.
+     - ron_margin, ron_error and ron_start rows of the project's own (run C1), and ron_loop and ron_start at every crossing (run X1). Open: ron_start misses 100 ns at ff_hot after three attempts.
+   * - DR-21
+     - A coil 20 % high is caught by no row.
+     - serious
+     - The coil-swap fault and the model's rms_phase_deg row come with the model.
+     - Not built yet (pending fault-circuit and model).
+   * - DR-22
+     - The gate-drive fault patched a schematic that the drawn core replaces.
+     - serious
+     - The patch exchanges the att inputs of XGD2 and XGD1 in cells/ocatten.sp.
+     - The swapped_gate_drive fault on rms_amplitude, on the extracted core (run C1).
+   * - DR-23
+     - The bias loop bench without its load reads the phase margin high.
+     - minor
+     - bias_loop holds the bias loaded by drv_amp, with the input coil and 50 Ohm terminations.
+     - bias_loop at every corner (run C1).
+   * - DR-24
+     - A cascode has no headroom at 1.08 V.
+     - minor
+     - The input is matched by the series coil and Rf, with no cascode.
+     - amp and p1db at ss_cold (run C1).
+   * - DR-25
+     - A slow cold fifth corner would not run the mismatch rows, which are locked to ss_cold.
+     - minor
+     - mc_monotonic_bcs and mc_bit_error_bcs, rows of the project's own with the same figures and limits, run 50 samples at ss_cold_bcs.
+     - Those rows (run C1).
+
+4 Changes since the plan
 ========================
 
-The following changes were made while the channel was built. They have not had an independent review yet, and they stand as an open item until they do.
+The following changes were made while the channel was built, before the first cut was reviewed.
 
 .. list-table::
    :header-rows: 1

@@ -89,3 +89,31 @@ With every section near matched, the sizer predicted 0.56 and 0.53 dB of RMS amp
 ## 22 Holding Ron raised the chain's loss
 
 At 1100 Ohm um with the old switch widths the chain lost 5.9 dB at 4 GHz in 50 Ohm, through about 0.5 pF of off shunt switches on the line. Narrow shunt switches brought it to 4.6 dB, and the bypass switches were cut to three quarters of their width. Widening the shunt switches again to lower their sensitivity to Ron raised both the RMS amplitude error (0.54 dB) and the loss, so they were kept narrow.
+
+## 23 The Ron loop's gain, offset and start
+
+The loop compares a replica switch with an rppd strip near ground and sets vgh, the gate drivers' high level. Three cuts were recorded, each run at the five corners and seven crossings with `signoff sim` of ron_loop and ron_start.
+
+- First cut, a two-stage amplifier with a 10 um replica at about 8 mV: Ron error +7 to +27 %, loop gain 3.6 to 28 dB, start 123 to 255 ns. A change of vgh reached the input attenuated about 36 times, and the output stage's Vds against its mirror load gave about 1 mV of offset.
+- Second cut: one 2.5 um replica finger under a string of four strips, so one current sets both and the mirror ratio drops out, a cascode on the second stage that removed the offset, a PMOS follower with a pass device, and an rppd level shift that lifts the replica gate by about 0.6 times its Vds, which cancels the triode Ron's rise with Vds (2 to 11 % at 20 to 45 mV). Ron error -1.37 to +1.62 %, loop gain 35 to 51 dB, phase margin 54 to 79 deg, start 44 to 128 ns. The start undershoots, because the first stage winds down while the follower is still slewing, and recovery is slow where the crossover is 3 to 5 MHz.
+- Third cut: a class-AB pull-down on the replica gate and a smaller Miller capacitor. Ron error within 1.68 %, phase margin at least 50 deg, start 58 to 109 ns. ff_hot (109.2 ns) and the ff, 1.32 V, -40 C, wcs crossing (108.7 ns) still miss 100 ns, and a larger pull-down device slammed the replica gate to 0.70 V at start and made the cold corners worse.
+
+The start row stays open with its best figure.
+
+## 24 Merging the extracted switch fingers changed the phase
+
+Magic's netlist of the core holds every switch finger as its own device (356 devices for 14 switches), which made the transient benches several times slower than on the schematic. A netlist with each switch's fingers merged into one device, junction areas and perimeters summed and every extracted capacitor kept, gave an RMS phase error of 5.19 deg at tt against 2.49 deg for the finger-by-finger netlist, because the kit's model gives a multi-finger device less gate capacitance than the same fingers apart. The sections are sized against the finger-by-finger switch, so the merged netlist was not used, and the transient benches run long.
+
+## 25 Driver gain at 4 GHz
+
+The driver's budget is 11 dB at 4 GHz at tt and 9.5 dB at the worst corner. Three attempts were recorded.
+
+- First cut, unmatched (S11 about -6.5 dB): 7.8 to 8.9 dB over the four corners.
+- Matched with the 1.3 nH input coil and Rf of 240 Ohm, after some 60 variants of Rf, the NMOS width and length (0.13 to 0.18 um), the PMOS load, the level-shift device, Cin, the coil and the series output resistor: 8.2 dB at tt and 6.7 dB at the worst crossing (ss, 1.08 V, 85 C, bcs). Rf of 4 um by 4.0 um gave 8.8 to 8.9 dB at tt, but the input match fell to -10.6 dB. With the match held, the gain is about gm RL less RL over 50 Ohm, and 11 dB needs about 0.13 to 0.14 S, which 16 mA does not give.
+- A larger input coil (1.7 and 2.1 nH) raised the channel's gain at 4 GHz at the slow hot crossing from 1.95 to 2.27 and 2.41 dB, but the driver's own match fell to -11.0 and -8.8 dB at the bcs corners, so 1.3 nH was kept.
+
+The driver's gain stays an unmet target.
+
+## 26 Drawing the section chain
+
+The first layout script placed nothing, because helper procedures named switch and grid replaced Tcl's and Magic's own commands, and the generators use them. Gate lines that crossed the switches' guard rings on Metal1 shorted every gate to vss, so the gates now leave on the generator's Metal2 gate bar. Magic cannot stack two via types in one box, so every via stack steps 0.7 um per level. Placeholder zeros stretched the switch buses to the cell's origin and shorted n8, n16 and vss. Guard rings around the rppd strips added about 0.8 fF a head, which cost 0.3 dB of loss at ss_hot, so only the switches and rhigh keep them.
