@@ -9,7 +9,7 @@ ocatten design review
 1 Plan review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. Status gives the state of this landing, and every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
+The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. The figures of its last column are from the first cut (runs S1 and M1). The current figures of the same benches are those of run C1 in the README, and the repairs since the first cut are the findings DR-13 to DR-25 of section 3. Every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ The plan was reviewed before design work by reviewers who worked concrete failin
    * - DR-7
      - The driver's capacitive input makes the 4 and 16 dB bits read 0.06 to 0.13 dB low.
      - serious
-     - The sizer refines every section into the driver's input impedance taken from the amp bench at each corner. The driver's input match reaches about -6.7 dB at tt, not the -15 dB planned.
+     - The sizer refines every section into the driver's input impedance taken from the amp bench at each corner. The driver is now matched to -12.9 dB or better at every corner and crossing with its 1.3 nH input coil (DR-13).
      - mc_bits and states on the whole channel, and a sizer test against a 300 fF load.
    * - DR-8
      - One gain per code gives a relative phase of exactly 0 in the model.
@@ -79,7 +79,7 @@ The plan was reviewed before design work by reviewers who worked concrete failin
      - Slow transistors with the kinder passive corner lose 0.65 dB of gain.
      - minor
      - The plan's constant-gm bias was replaced (section 3), and the Vgs over R bias holds the current, not gm times Rf, over the rppd corner, so the case is open for the new bias.
-     - The crossing runs outside CI have not been made yet.
+     - Run X1 on the extracted core (runs/crossings.txt) and the fifth corner ss_cold_bcs in CI (run C1). The channel gain misses 2 dB at ss, 1.08 V, 85 C with bcs passives (1.95 dB) and at ff, 1.08 V, 85 C with wcs passives (1.83 dB), listed in signoff/pending.
 
 2 Second review of the plan
 ===========================

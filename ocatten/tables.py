@@ -62,12 +62,67 @@ def limits_of(*paths):
     return found
 
 
+# ---------------------------------------------------------------- crossings
+# (bench, figure, heading, worst is the smallest)
+CROSSING_FIGURES = (
+    ("chain", "il_db", "Chain loss (dB)", False),
+    ("states", "gain_min_db", "Gain (dB)", True),
+    ("states", "rms_amp_db", "RMS amplitude (dB)", False),
+    ("states", "rms_phase_deg", "RMS phase (deg)", False),
+    ("mc_bits", "bit_err_db", "Bit error (dB)", False),
+    ("amp", "s11_max_db", "Driver S11 (dB)", False),
+    ("amp", "mu_min", "Driver mu", True),
+    ("bias_loop", "phase_margin_deg", "Bias margin (deg)", True),
+    ("ron_loop", "phase_margin_deg", "Ron margin (deg)", True),
+    ("ron_loop", "ron_error_abs_pct", "Ron error (%)", False),
+    ("ron_start", "start_ns", "Ron start (ns)", False),
+)
+
+
+def read_crossings(path):
+    """{(bench, corner): {figure: value}} from the figure lines of a make crossings record."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        head, _, rest = line.partition(": ")
+        words = head.split()
+        if len(words) != 2 or "=" not in rest:
+            continue
+        figures = {}
+        for item in rest.split(", "):
+            name, _, text = item.partition("=")
+            try:
+                figures[name] = float(text)
+            except ValueError:
+                raise ValueError(f"{path}: cannot read {item!r}") from None
+        found[tuple(words)] = figures
+    if not found:
+        raise ValueError(f"{path}: no figures")
+    return found
+
+
+def crossing_table(found):
+    corners = list(dict.fromkeys(corner for _, corner in found))
+    lines = ["| Crossing | " + " | ".join(heading for _, _, heading, _ in CROSSING_FIGURES) + " |",
+             "|---" * (len(CROSSING_FIGURES) + 1) + "|"]
+    for corner in corners:
+        cells = []
+        for bench, figure, _, _ in CROSSING_FIGURES:
+            value = found.get((bench, corner), {}).get(figure)
+            cells.append("none" if value is None else f"{value:.4g}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ocatten.tables")
-    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("values", help="spec/values.csv of a sign-off run, or runs/crossings.txt with --crossings")
     parser.add_argument("--limits", nargs="+", default=list(LIMITS))
+    parser.add_argument("--crossings", action="store_true", help="one row for each crossing of a make crossings record")
     args = parser.parse_args(argv)
-    print(table(read(args.values), limits_of(*args.limits)))
+    if args.crossings:
+        print(crossing_table(read_crossings(args.values)))
+    else:
+        print(table(read(args.values), limits_of(*args.limits)))
     return 0
 
 
