@@ -102,7 +102,7 @@ The start row stays open with its best figure.
 
 ## 24 Merging the extracted switch fingers changed the phase
 
-Magic's netlist of the core holds every switch finger as its own device (356 devices for 14 switches), which made the transient benches several times slower than on the schematic. A netlist with each switch's fingers merged into one device, junction areas and perimeters summed and every extracted capacitor kept, gave an RMS phase error of 5.19 deg at tt against 2.49 deg for the finger-by-finger netlist, because the kit's model gives a multi-finger device less gate capacitance than the same fingers apart. The sections are sized against the finger-by-finger switch, so the merged netlist was not used, and the transient benches run long.
+Magic's netlist of the core holds every switch finger as its own device (356 devices for 14 switches), which made the transient benches several times slower than on the schematic. A netlist with each switch's fingers merged into one device, junction areas and perimeters summed and every extracted capacitor kept, gave an RMS phase error of 5.19 deg at tt against 2.49 deg for the finger-by-finger netlist, because the kit's model gives a multi-finger device less gate capacitance than the same fingers apart. One wide finger a switch was worse (0.86 dB RMS amplitude). The sections are sized against the finger-by-finger switch, so neither netlist was used. The first 139 ns of a wake run took 8.4 minutes on the extracted core against 1.6 on the schematic, so a whole run would take about an hour. The wake, function, power, P1dB and mismatch rows therefore run on the schematic, as the specification states for the wake, power and mismatch rows, and the rows that it states on the extracted core run in a configuration of their own.
 
 ## 25 Driver gain at 4 GHz
 
