@@ -117,3 +117,13 @@ The driver's gain stays an unmet target.
 ## 26 Drawing the section chain
 
 The first layout script placed nothing, because helper procedures named switch and grid replaced Tcl's and Magic's own commands, and the generators use them. Gate lines that crossed the switches' guard rings on Metal1 shorted every gate to vss, so the gates now leave on the generator's Metal2 gate bar. Magic cannot stack two via types in one box, so every via stack steps 0.7 um per level. Placeholder zeros stretched the switch buses to the cell's origin and shorted n8, n16 and vss. Guard rings around the rppd strips added about 0.8 fF a head, which cost 0.3 dB of loss at ss_hot, so only the switches and rhigh keep them.
+
+## 27 The Ron loop's mismatch moves every bit together
+
+In 50 mismatch samples of the whole channel (run C1) the bit errors moved together, every bit heavy or light in proportion to its weight. The 16 dB bit's error had a sigma of 0.164 dB against 0.017 dB from its resistors, and the largest bit error was 0.406 dB at ss_cold and 0.511 dB at ss_cold_bcs, over the 0.3 dB limit. A mismatch run of the loop alone (30 seeds at ss_cold_bcs) put its Ron sigma at 10.7 %. The amplifier compares the replica's drain with half the bridge voltage, so its offset (about 0.94 mV, mostly the weak-inversion loads) counts twice against 26 mV of replica Vds. The kit also gives every MOS instance a fixed length draw (about 1.5 % on 0.13 um) that a larger ng does not average, and the 1 um divider strips add about 1.5 %. Three versions were recorded.
+
+- The loop as drawn up (item 23): 10.7 % Ron sigma, every other figure met.
+- Eight separate replica fingers, a bridge of eight wider strips and a 66-unit mirror that keeps the replica's Vds: 7.1 %, but the start grew to 116 to 200 ns and the loop drew up to 1.04 mA.
+- That and a pair, loads and second stage of twice to four times the area: 3.3 %, but the phase margin fell to 10 to 50 deg and the start to 250 to 500 ns.
+
+The first is kept. Reaching 0.5 % needs another topology (two grounded legs from one mirror, so the offset counts once, or an auto-zeroed amplifier), and the two mismatch rows stay open.
