@@ -22,7 +22,7 @@ Every block is one hand-written SPICE subcircuit in cells/, and the sequencer is
 
 ## 2 Results
 
-Every figure below is from run C1, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit ec07f04, which ran the three configurations of signoff/ whole. Its verdicts were SIGNOFF PASS for att_chain, SIGNOFF PASS for ocatten_core, SIGNOFF FAIL for ocatten. The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml.
+Every figure below is from run C2, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit 9416a77, which ran the three configurations of signoff/ whole. Its verdicts were SIGNOFF PASS for att_chain, SIGNOFF PASS for ocatten_core, SIGNOFF OPEN for ocatten. The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml.
 
 The specification judges the chain's loss, the channel's gain, the RMS errors and the return losses on the extracted core. signoff simulates that core finger by finger, which made one wake run take about an hour, so signoff/ocatten.toml holds every locked row on the schematic (with the kit's junction areas and estimated wire loads on the blocks that are not drawn) and signoff/ocatten_core.toml repeats the extracted-core rows with the same figures and limits. The sections are sized for the drawn switch, whose off capacitance is twice the model's, so the locked RMS phase row misses on the schematic and is met on the extracted core. This is listed in signoff/pending with its reason.
 
@@ -32,7 +32,7 @@ The drawn core, extracted (signoff/att_chain.toml), is given in the following ta
 |---|---|---|---|---|---|---|---|---|
 | chain_il | max 6 | 4.335 | 4.652 | 5.037 | 4.296 |  | dB | layout |
 
-The channel with the extracted core (signoff/ocatten_core.toml) is given in the following table. The planted gate-drive fault was caught by core_rms_amplitude.
+The channel with the extracted core (signoff/ocatten_core.toml) is given in the following table. The planted gate-drive fault was caught by core_rms_amplitude. signoff's Netlist column reads schematic whenever any block of a run is a schematic, so it says schematic here, where the section chain is extracted and the driver, bias, Ron loop and gate drivers are schematics. The chain bench of this configuration runs the gate drivers on vgh, while the analog configuration's bench above holds the gates at vdd, which gives a lower Ron and less loss.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every locked row and every row of the project's own on the schematic (signoff/oc
 | ron_error | max 3 | 0.1033 | 1.286 | 0.3435 | 1.007 | 1.33 | % | schematic |
 | ron_start | max 100 | 87.21 | 57.62 | 90.29 | 109.2 | 64.45 | ns | schematic |
 
-The corner crossings of process, supply, temperature and passives that the five corners do not pair were run on the extracted core by `make crossings` (run X1, runs/crossings.txt, on 2026-12-23 at commit 820756f, whose circuits are those of run C1). The channel gain misses 2 dB at two of them, and the Ron loop's start misses 100 ns at one. Their worst figures are given in the following table.
+The corner crossings of process, supply, temperature and passives that the five corners do not pair were run on the extracted core by `make crossings` (run X1, runs/crossings.txt, on 2026-12-23 at commit 820756f, whose circuits are those of run C2). The channel gain misses 2 dB at two of them, and the Ron loop's start misses 100 ns at one. Their worst figures are given in the following table.
 
 | Crossing | Chain loss (dB) | Gain (dB) | RMS amplitude (dB) | RMS phase (deg) | Bit error (dB) | Driver S11 (dB) | Driver mu | Bias margin (deg) | Ron margin (deg) | Ron error (%) | Ron start (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The corner crossings of process, supply, temperature and passives that the five 
 | tt_bcs | 4.973 | 3.475 | 0.2589 | 2.992 | 0.09756 | -14.87 | 1.033 | 87.85 | 64.12 | 0.0874 | 82.52 |
 | tt_wcs | 5.402 | 3.056 | 0.3431 | 2.302 | 0.2527 | -15.57 | 1.053 | 97.44 | 63.96 | 0.1134 | 90.97 |
 
-Every figure that is still unmet, and every part not built yet, stands in signoff/pending with its reason.
+The bit-error rows miss 0.3 dB over 50 mismatch samples (0.406 dB at ss_cold, 0.511 dB at ss_cold_bcs), because the Ron loop's own mismatch moves every switch's Ron together, and the Ron loop's start misses its 100 ns row at ff_hot. Every figure that is still unmet, and every part not built yet, stands in signoff/pending with its reason.
 
 ## 3 Use
 

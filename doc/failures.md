@@ -120,7 +120,7 @@ The first layout script placed nothing, because helper procedures named switch a
 
 ## 27 The Ron loop's mismatch moves every bit together
 
-In 50 mismatch samples of the whole channel (run C1) the bit errors moved together, every bit heavy or light in proportion to its weight. The 16 dB bit's error had a sigma of 0.164 dB against 0.017 dB from its resistors, and the largest bit error was 0.406 dB at ss_cold and 0.511 dB at ss_cold_bcs, over the 0.3 dB limit. A mismatch run of the loop alone (30 seeds at ss_cold_bcs) put its Ron sigma at 10.7 %. The amplifier compares the replica's drain with half the bridge voltage, so its offset (about 0.94 mV, mostly the weak-inversion loads) counts twice against 26 mV of replica Vds. The kit also gives every MOS instance a fixed length draw (about 1.5 % on 0.13 um) that a larger ng does not average, and the 1 um divider strips add about 1.5 %. Three versions were recorded.
+In 50 mismatch samples of the whole channel (run C1, the first clean-clone CI run, at commit ec07f04) the bit errors moved together, every bit heavy or light in proportion to its weight. The 16 dB bit's error had a sigma of 0.164 dB against 0.017 dB from its resistors, and the largest bit error was 0.406 dB at ss_cold and 0.511 dB at ss_cold_bcs, over the 0.3 dB limit. A mismatch run of the loop alone (30 seeds at ss_cold_bcs) put its Ron sigma at 10.7 %. The amplifier compares the replica's drain with half the bridge voltage, so its offset (about 0.94 mV, mostly the weak-inversion loads) counts twice against 26 mV of replica Vds. The kit also gives every MOS instance a fixed length draw (about 1.5 % on 0.13 um) that a larger ng does not average, and the 1 um divider strips add about 1.5 %. Three versions were recorded.
 
 - The loop as drawn up (item 23): 10.7 % Ron sigma, every other figure met.
 - Eight separate replica fingers, a bridge of eight wider strips and a 66-unit mirror that keeps the replica's Vds: 7.1 %, but the start grew to 116 to 200 ns and the loop drew up to 1.04 mA.
