@@ -102,7 +102,7 @@ and the tests and the whole sign-off by
 
     make check
 
-`make layout` draws the core into build/layout/att_chain.gds, `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. runs/mc_bits_300.txt is still the first cut's (run M1 of 2026-12-22 at commit e83eb1d), because the rerun did not fit this session.
+`make layout` draws the core into build/layout/att_chain.gds, `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. Run M2, `make mc300` on 2026-12-23 at commit dd002eb with the circuits of run C2, gave a largest bit error of 0.587 dB (26 of 300 samples over 0.3 dB) and a smallest step of -0.152 dB (3 of 300 not monotonic), in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit repeats the CI figures at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
 
 The sign-off command `signoff` is a required tool, and it is not part of this repository. Only its last line SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The locked limits in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml are copies of the specification's, and are never edited here.
 

@@ -165,4 +165,6 @@ Run C1, the same command at commit ec07f04 with the same circuits, before the tw
 
 Run X1, `make crossings` on 2026-12-23 at commit 820756f, made section 4.4.
 
-Not run: the 300-sample mismatch record on the current circuits (runs/mc_bits_300.txt is the first cut's, run M1 of 2026-12-22 at commit e83eb1d), the wake, function, power and P1dB benches on the extracted core, noise, the Verilog-A model, the sequencer's self-checking bench and its OpenROAD flow, and a mismatch run of the Ron loop's offset away from the slow cold corners.
+Run M2, `make mc300` on 2026-12-23 at commit dd002eb with the circuits of run C2, drew 300 fixed-seed mismatch samples at ss_cold on the schematic: the largest bit error was 0.587 dB (26 samples over 0.3 dB) and the smallest step -0.152 dB (3 samples not monotonic), both from the Ron loop's mismatch (runs/mc_bits_300.txt). `make mc50-bcs` at the same commit gave the CI figures at ss_cold_bcs again (runs/mc_bits_bcs_50.txt).
+
+Not run: the wake, function, power and P1dB benches on the extracted core, noise, the Verilog-A model, the sequencer's self-checking bench and its OpenROAD flow, and a mismatch run of the Ron loop's offset away from the slow cold corners.
