@@ -160,7 +160,7 @@ The landed first cut was read by a reviewer who had no part in it, and each fail
      - Ron's spread moves near-matched sections beyond the RMS limit (0.70 and 0.73 dB at 0.7 and 1.5 times Ron by estimate).
      - serious
      - A replica loop (cells/ron_loop.sp) sets the gate drivers' high level so that a replica switch's Ron equals an rppd strip's, and returns vgh to vdd in power-down so that mute holds. Ron is held within 1.7 % at every corner and crossing.
-     - ron_margin, ron_error and ron_start rows of the project's own (run C2), and ron_loop and ron_start at every crossing (run X1). Open: ron_start misses 100 ns at ff_hot after three attempts, and the loop's own mismatch (about 10.7 % Ron sigma) breaks the 0.3 dB bit-error rows at ss_cold and ss_cold_bcs (0.406 and 0.511 dB in run C2).
+     - ron_margin, ron_error and ron_start rows of the project's own (run C2), and ron_loop and ron_start at every crossing (run X1). Open: ron_start misses 100 ns at ff_hot after three attempts, and the loop's own mismatch (about 10.7 % Ron sigma) breaks the 0.3 dB bit-error rows at ss_cold and ss_cold_bcs (0.406 and 0.511 dB in run C2), and 300 samples at ss_cold (run M2, `make mc300`) also lose monotonicity in 3 samples.
    * - DR-21
      - A coil 20 % high is caught by no row.
      - serious
