@@ -5,6 +5,7 @@ chain_core: drawn section chain with its coils, reference state
 .include ../cells/att_chain.sp
 .include ../cells/coil.sp
 .include ../build/layout/chain_coils.sp
+.include ../cells/ron_loop.sp
 
 * coils, values taken from ocatten.sp by make layout
 xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 0 att_chain
@@ -12,7 +13,12 @@ xl8      l8   n8    coil l={l8_coil}
 xl16     l16  n16   coil l={l16_coil}
 
 * reference state: series gates high, shunt gates low
-vhigh    high   0   {vdd}
+* The series gates sit at vgh from the Ron loop, as the gate drivers hold
+* them in the channel.
+vdd      vdd    0   {vdd}
+ven      enable 0   {vdd}
+ren      enable bias_en 100
+xron     bias_en high vdd 0 ron_loop
 rgs5     high   gs5 1k
 rgs4     high   gs4 1k
 rgs3     high   gs3 1k

@@ -66,11 +66,14 @@ xload2   vgh2   0     ron_load
 * A section switch of 10 um and one strip, both at 1 mV as in the chain,
 * with the switch gate set afterwards to the loop's vgh. Ron x W is 1100 Ohm
 * um at the typical sheet exactly when the two are equal.
+* Both check devices have mm_ok=0, so a mismatch run reads the loop's own
+* spread. The kit then leaves the strip one sigma high (about 0.6 %), a
+* fixed shift that drops out of the sigma.
 vcg      check_gate   0  dc 1
 vcd      check_drain  0  dc 1m
 vcs      check_strip  0  dc 1m
-XMCHK    check_drain  check_gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-XRCHK    check_strip  0 0 rppd w=4u l=1.425u b=0
+XMCHK    check_drain  check_gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=4 mm_ok=0
+XRCHK    check_strip  0 0 rppd w=4u l=1.425u b=0 mm_ok=0
 
 .control
 set num_threads=1
@@ -83,6 +86,8 @@ let vsense_mv = v(xcore2.sense)*1e3
 echo "vsense_mv = $&vsense_mv"
 let shift_mv = (v(drive2) - v(vgh2))*1e3
 echo "shift_mv = $&shift_mv"
+let target_mv = v(xcore2.target)*1e3
+echo "target_mv = $&target_mv"
 alter vcg dc = $&vgh_v
 op
 let ron = v(check_drain)/(-i(vcd))

@@ -53,7 +53,7 @@ xload    vgh    0     att5 level ron_load
 
 .control
 set num_threads=1
-save v(bias_en) v(vgh) vdd#branch
+save v(bias_en) v(vgh) v(vdd) vdd#branch
 tran 0.05n 1.6u 0 0.1n uic
 
 let vmax = vecmax(v(bias_en))
@@ -63,6 +63,15 @@ let half = 0.5*vmax
 meas tran pd_avg avg vdd#branch from=150n to=195n
 let pd_ua = -pd_avg*1e6
 echo "pd_ua = $&pd_ua"
+
+* vgh must sit on vdd in power-down, so that the mute state holds
+let pd_vdd = 0
+meas tran pd_vdd find v(vdd) at=195n
+meas tran pd_vgh find v(vgh) at=195n
+if pd_vdd > 0.5
+  let pd_drop_mv = (pd_vdd - pd_vgh)*1e3
+  echo "pd_drop_mv = $&pd_drop_mv"
+end
 
 * start, judged against vgh 1 us after the enable
 meas tran t_en when v(bias_en)=half rise=1

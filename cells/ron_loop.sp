@@ -13,7 +13,7 @@ XRR   pbias  rtail  vss         rppd w=0.5u l=130u b=0              $ about 9 uA
 XMNE  rtail  bias_en vss  vss   sg13_lv_nmos w=2u    l=0.13u ng=1   $ enable switch
 
 * PMOS mirror
-XMPS  top    pbias  vdd   vdd   sg13_lv_pmos w=32u   l=1u    ng=8   $ 8 units, bridge
+XMPF  feed   pbias  vdd   vdd   sg13_lv_pmos w=48u   l=1u    ng=12  $ 12 units, both bridge legs
 XMPT  tail   pbias  vdd   vdd   sg13_lv_pmos w=8u    l=1u    ng=2   $ 2 units, pair tail
 XMPL  ref    pbias  vdd   vdd   sg13_lv_pmos w=8u    l=1u    ng=2   $ 2 units, second stage
 XMPN  nbias  pbias  vdd   vdd   sg13_lv_pmos w=4u    l=1u    ng=1   $ 1 unit, NMOS bias
@@ -24,28 +24,90 @@ XMNX  x      nbias  vss   vss   sg13_lv_nmos w=6u    l=1u    ng=3   $ 3 units, t
 XMNH  vgh    nbias  vss   vss   sg13_lv_nmos w=6.4u  l=1u    ng=4   $ 3.2 units, sets the shift to 0.6 of the replica Vds
 
 * bridge
-* The strip string and the replica carry one current, so the mirror ratio
-* does not enter Ron. Four strips of the section width make 440 Ohm for a
-* single 2.5 um finger.
-XRS1  top    s1     vss         rppd w=4u l=1.425u b=0              $ strip of the sizing
-XRS2  s1     s2     vss         rppd w=4u l=1.425u b=0              $ strip of the sizing
-XRS3  s2     s3     vss         rppd w=4u l=1.425u b=0              $ strip of the sizing
-XRS4  s3     sense  vss         rppd w=4u l=1.425u b=0              $ strip of the sizing
-XMR   sense  gate   vss   vss   sg13_lv_nmos w=2.5u  l=0.13u ng=1   $ one finger of the section switches
-XRD1  top    mid    vss         rppd w=1u l=40u b=0                 $ half of top, 3 uA
-XRD2  mid    vss    vss         rppd w=1u l=40u b=0                 $ half of top
+* One current splits from feed into the replica leg and the strip leg.
+* When the loop has made sense equal to target, both feed resistors carry
+* the same voltage, so the split is their 1:8 ratio and neither the mirror
+* nor its mismatch enters Ron. The amplifier then sees the full replica Vds.
+XRA1  feed   fa1    vss         rppd w=4u l=18u b=0                 $ feed unit, 2 for the replica leg
+XRA2  fa1    sense  vss         rppd w=4u l=18u b=0                 $ feed unit, 2 for the replica leg
+XRB1  feed   fb1    vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB2  fb1    fb2    vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB3  fb2    fb3    vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB4  fb3    fb4    vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB5  fb4    fb5    vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB6  fb5    fb6    vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB7  fb6    fb7    vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB8  fb7    fb8    vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB9  fb8    fb9    vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB10 fb9    fb10   vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB11 fb10   fb11   vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB12 fb11   fb12   vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB13 fb12   fb13   vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB14 fb13   fb14   vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB15 fb14   fb15   vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+XRB16 fb15   target vss         rppd w=4u l=18u b=0                 $ feed unit, 16 for the strip leg
+
+* replica
+* Two stacks of two fingers make 440 Ohm, one finger's Ron, out of four
+* separate instances, so the length draw of each averages. A stack in
+* triode reads as one finger at the same total Vds.
+XMR1  sense  gate   mid1  vss   sg13_lv_nmos w=2.5u  l=0.13u ng=1   $ section finger
+XMR2  mid1   gate   vss   vss   sg13_lv_nmos w=2.5u  l=0.13u ng=1   $ section finger
+XMR3  sense  gate   mid2  vss   sg13_lv_nmos w=2.5u  l=0.13u ng=1   $ section finger
+XMR4  mid2   gate   vss   vss   sg13_lv_nmos w=2.5u  l=0.13u ng=1   $ section finger
+
+* strip string, 32 section strips for 8 times 440 Ohm
+XRS1  target s1     vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS2  s1     s2     vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS3  s2     s3     vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS4  s3     s4     vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS5  s4     s5     vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS6  s5     s6     vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS7  s6     s7     vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS8  s7     s8     vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS9  s8     s9     vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS10 s9     s10    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS11 s10    s11    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS12 s11    s12    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS13 s12    s13    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS14 s13    s14    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS15 s14    s15    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS16 s15    s16    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS17 s16    s17    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS18 s17    s18    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS19 s18    s19    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS20 s19    s20    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS21 s20    s21    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS22 s21    s22    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS23 s22    s23    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS24 s23    s24    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS25 s24    s25    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS26 s25    s26    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS27 s26    s27    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS28 s27    s28    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS29 s28    s29    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS30 s29    s30    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS31 s30    s31    vss         rppd w=4u l=1.425u b=0              $ section strip
+XRS32 s31    vss    vss         rppd w=4u l=1.425u b=0              $ section strip
 
 * first stage
-XMP1  first  sense  tail  vdd   sg13_lv_pmos w=40u   l=2u    ng=8   $ weak inversion, long for gain
-XMP2  mirror mid    tail  vdd   sg13_lv_pmos w=40u   l=2u    ng=8   $ pair
-XMN3  mirror mirror vss   vss   sg13_lv_nmos w=20u   l=2u    ng=2   $ load, weak inversion for low Vgs
-XMN4  first  mirror vss   vss   sg13_lv_nmos w=20u   l=2u    ng=2   $ load
+* The loads sit on about 60 mV of rppd, which cuts their gm against the
+* pair's, so their own threshold mismatch counts less. More drop leaves
+* the pair in triode at ff_hot. XMN5 and XMNK carry the same drop scaled
+* to their currents, so first stays at the load's level.
+XMP1  first  sense  tail  vdd   sg13_lv_pmos w=80u   l=2u    ng=16  $ weak inversion, area for offset
+XMP2  mirror target tail  vdd   sg13_lv_pmos w=80u   l=2u    ng=16  $ pair
+XMN3  mirror mirror ls3   vss   sg13_lv_nmos w=20u   l=2u    ng=2   $ load, weak inversion for low Vgs
+XMN4  first  mirror ls4   vss   sg13_lv_nmos w=20u   l=2u    ng=2   $ load
+XRL3  ls3    vss    vss         rppd w=4u l=96u b=0                 $ about 60 mV at one unit
+XRL4  ls4    vss    vss         rppd w=4u l=96u b=0                 $ about 60 mV at one unit
 
 * second stage
-XMN5  fold   first  vss   vss   sg13_lv_nmos w=40u   l=2u    ng=4   $ twice the load at twice its current
+XMN5  fold   first  ls5   vss   sg13_lv_nmos w=40u   l=2u    ng=4   $ twice the load at twice its current
+XRL5  ls5    vss    vss         rppd w=4u l=48u b=0                 $ half of XRL3
 XMNC  ref    tail   fold  vss   sg13_lv_nmos w=40u   l=0.5u  ng=4   $ cascode, holds XMN5 near the load's Vds
-XCC   ref    nulling cap_cmim w=7u  l=7u                            $ Miller, crossover near 4 MHz hot
-XRZ   nulling first vss         rppd w=1u l=8u b=0                  $ zero nulling
+XCC   ref    nulling cap_cmim w=12.25u l=12.25u                     $ Miller, ss_hot start against fast cold margin
+XRZ   nulling first vss         rppd w=1u l=100u b=0                $ left-half-plane zero, lifts the fast cold margin
 
 * follower
 * XM1 holds drive one Vsg above ref and XMP sources the gate charge, so the
@@ -65,18 +127,21 @@ XMNS  pull   bias_en vss  vss   sg13_lv_nmos w=4u    l=0.13u ng=1   $ enable swi
 * Apart from XM1B, drive falls at the sink currents alone.
 * XMNK runs at half a load unit in balance and adds pull-down while first
 * sits above balance at start-up.
-XMNK  drive  first  vss   vss   sg13_lv_nmos w=10u   l=2u    ng=1   $ half a load unit, about 5 uA in balance
+XMNK  drive  first  lsk   vss   sg13_lv_nmos w=10u   l=2u    ng=1   $ half a load unit, about 5 uA in balance
+XRLK  lsk    vss    vss         rppd w=2u l=96u b=0                 $ twice XRL3
 
 * level shift
-* The replica runs at 25 to 40 mV of Vds, where its Ron reads 3 to 7 % above
+* The replica runs at 34 to 55 mV of Vds, where its Ron reads well above
 * the zero-Vds value that the sections see. Its gate sits about 0.6 of that
 * Vds above vgh, which cancels most of it at every corner. The shift follows
 * the bridge because both are rppd strips carrying mirrored currents.
-XRH1  drive  h1     vss         rppd w=4u l=1.425u b=0              $ 5 strips at 29 uA
-XRH2  h1     h2     vss         rppd w=4u l=1.425u b=0              $ 5 strips at 29 uA
-XRH3  h2     h3     vss         rppd w=4u l=1.425u b=0              $ 5 strips at 29 uA
-XRH4  h3     h4     vss         rppd w=4u l=1.425u b=0              $ 5 strips at 29 uA
-XRH5  h4     vgh    vss         rppd w=4u l=1.425u b=0              $ 5 strips at 29 uA
+XRH1  drive  h1     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
+XRH2  h1     h2     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
+XRH3  h2     h3     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
+XRH4  h3     h4     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
+XRH5  h4     h5     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
+XRH6  h5     h6     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
+XRH7  h6     vgh    vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
 XCV   vgh    vss    cap_cmim w=30u l=30u                            $ takes the first gate charge
 
 * power-down clamps
@@ -93,9 +158,10 @@ XCW2  drive  vss    cparasitic c=20f
 XCW3  first  vss    cparasitic c=5f
 XCW4  ref    vss    cparasitic c=5f
 XCW5  sense  vss    cparasitic c=5f
-XCW6  mid    vss    cparasitic c=5f
+XCW6  target vss    cparasitic c=5f
 XCW7  pbias  vss    cparasitic c=10f
 XCW8  x      vss    cparasitic c=5f
+XCW9  feed   vss    cparasitic c=10f
 .ends ron_loop_core
 
 * ---------------------------------------------------------------- ron_loop

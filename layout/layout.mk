@@ -1,17 +1,19 @@
 # ----------------------------------------------------------------------------
-# layout.mk  drawn section chain, GDS and picture
+# layout.mk  drawn section chain, GDS, netlist and picture
 # ----------------------------------------------------------------------------
-PDK_ROOT    ?= /opt/pdk
-PYTHON_EXE  ?= python3
-MAGIC       ?= magic
-MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_DIR  := build/layout
-CHAIN_GDS   := $(LAYOUT_DIR)/att_chain.gds
-SECTION_SP  := $(wildcard cells/att_*.sp)
+PDK_ROOT     ?= /opt/pdk
+PYTHON_EXE   ?= python3
+MAGIC        ?= magic
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR   := build/layout
+CHAIN_GDS    := $(LAYOUT_DIR)/att_chain.gds
+CHAIN_EXT    := build/extracted/att_chain.spice
+CHAIN_MERGED := build/extracted/att_chain_m.spice
+SECTION_SP   := $(wildcard cells/att_*.sp)
 
 .PHONY: layout layout-png layout-tools
 
-layout: $(CHAIN_GDS)
+layout: $(CHAIN_GDS) $(CHAIN_MERGED)
 
 layout-tools:
 	@command -v $(MAGIC) >/dev/null || { echo "layout: Magic ($(MAGIC)) not found"; exit 1; }
@@ -32,6 +34,18 @@ $(CHAIN_GDS): layout/att_chain.tcl layout/sizes.py layout/finish_gds.py $(SECTIO
 	    grep "^Error" $(LAYOUT_DIR)/magic.log; rm -f $(LAYOUT_DIR)/att_chain_magic.gds; \
 	    echo "layout: Magic failed, see $(LAYOUT_DIR)/magic.log"; exit 1; fi
 	$(PYTHON_EXE) layout/finish_gds.py $(LAYOUT_DIR)/att_chain_magic.gds $@
+
+# ---------------------------------------------------------------- netlist
+# signoff's own extraction, then the parallel fingers merged for the
+# channel's benches.
+$(CHAIN_EXT): $(CHAIN_GDS) signoff/att_chain.toml
+	rm -f $@
+	signoff extract signoff/att_chain.toml att_chain
+	test -s $@
+
+$(CHAIN_MERGED): $(CHAIN_EXT) layout/merge_fingers.py
+	rm -f $@
+	$(PYTHON_EXE) layout/merge_fingers.py $(CHAIN_EXT) $@
 
 # ---------------------------------------------------------------- picture
 layout-png: $(CHAIN_GDS)

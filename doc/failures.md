@@ -98,7 +98,7 @@ The loop compares a replica switch with an rppd strip near ground and sets vgh, 
 - Second cut: one 2.5 um replica finger under a string of four strips, so one current sets both and the mirror ratio drops out, a cascode on the second stage that removed the offset, a PMOS follower with a pass device, and an rppd level shift that lifts the replica gate by about 0.6 times its Vds, which cancels the triode Ron's rise with Vds (2 to 11 % at 20 to 45 mV). Ron error -1.37 to +1.62 %, loop gain 35 to 51 dB, phase margin 54 to 79 deg, start 44 to 128 ns. The start undershoots, because the first stage winds down while the follower is still slewing, and recovery is slow where the crossover is 3 to 5 MHz.
 - Third cut: a class-AB pull-down on the replica gate and a smaller Miller capacitor. Ron error within 1.68 %, phase margin at least 50 deg, start 58 to 109 ns. ff_hot (109.2 ns) and the ff, 1.32 V, -40 C, wcs crossing (108.7 ns) still miss 100 ns, and a larger pull-down device slammed the replica gate to 0.70 V at start and made the cold corners worse.
 
-The start row stays open with its best figure.
+The start row stayed open with its best figure until the fourth cut of item 28 met it.
 
 ## 24 Merging the extracted switch fingers changed the phase
 
@@ -126,4 +126,22 @@ In 50 mismatch samples of the whole channel (run C1, the first clean-clone CI ru
 - Eight separate replica fingers, a bridge of eight wider strips and a 66-unit mirror that keeps the replica's Vds: 7.1 %, but the start grew to 116 to 200 ns and the loop drew up to 1.04 mA.
 - That and a pair, loads and second stage of twice to four times the area: 3.3 %, but the phase margin fell to 10 to 50 deg and the start to 250 to 500 ns.
 
-The first is kept. Reaching 0.5 % needs another topology (two grounded legs from one mirror, so the offset counts once, or an auto-zeroed amplifier), and the two mismatch rows stay open.
+The first was kept at the time, and the fourth cut below replaced it.
+
+## 28 The Ron loop's fourth cut
+
+The bridge was rebuilt so that the amplifier's offset counts once. One PMOS output feeds two rppd chains from one node, 2 units to the replica and 16 units to a string of 32 section strips. Once the loop has made the two leg voltages equal, both feed chains carry the same voltage, so the current split is their 1:8 ratio and neither a divider nor a mirror enters Ron. The replica is four separate fingers (two stacks of two), so each finger's length draw averages, and it runs at 34 to 55 mV of Vds. The first-stage loads sit on about 60 mV of rppd, which cuts their gm against that of the 80 um pair. With the Miller capacitor at 12.25 um square and a 100 um nulling strip, the loop holds 51 to 78 deg of margin and starts in 54 to 95 ns at every corner and crossing, which also meets the start row missed in item 23. Its own mismatch gives 2.10 % Ron sigma over 30 seeds at ss_cold_bcs (1.96 % over 120), of which the loads give 1.33 %, the replica 1.30 % and the pair 0.82 %. The loop draws 243 uA at tt and up to 333 uA at the fast corners. Five versions were tried on the way, all at ss_cold_bcs with 30 seeds.
+
+- Two legs with two parallel replica fingers, an 80u/4u pair and loads on 0.1 V: 2.12 %, but 7 deg of phase margin.
+- The same with 8u/2u loads: 2.59 %, a 138 ns start, and 24 dB of loop gain at ff_hot with the pair in triode.
+- An 80u/2u pair with 40u/2u loads on 60 mV: 2.21 %, starts of 103 to 136 ns.
+- The stacked replica with 40u/2u loads: about 1.6 %, starts up to 116 ns.
+- The final compensation with 40u/2u loads: 41.8 deg at ff_cold_bcs, and 101 and 106 ns starts.
+
+## 29 The extracted core was too slow for the channel's transients
+
+Item 24 left the wake, function, power, P1dB and mismatch rows on the schematic, because the finger-by-finger netlist took about an hour a wake run. The merge of item 24 had joined the fingers into one multi-finger device, and the kit's model then changes the device. Joining identical fingers into one instance with m fingers is exact instead, because the kit's MOS subcircuit hands m to its PSP instance as a multiplier (layout/merge_fingers.py, with a test that compares m=3 with three fingers, one of them drawn drain for source). The 356 fingers become 27 instances, and the states bench at tt gives the same figures to every printed digit (RMS phase 2.487 deg, RMS amplitude 0.26417 dB) in 35 s against 80 s. A wake run still took 27.5 minutes at tt against 12.8 on the schematic, because the extracted nodes make the matrix about eleven times slower to factor in ngspice's default solver (79 s against 7 s for the first 150 ns). KLU factors it in 7 s, and the whole 150 ns took 101 s against 207 s. signoff/ocatten.toml now runs every row on the merged extracted core with KLU.
+
+## 30 The 16 dB bit follows the rppd sheet
+
+With no mismatch the extracted 16 dB bit read 0.18 dB light at ss_cold and 0.02 dB light at ss_cold_bcs (mc_bits, `signoff sim` at each corner), so its weight moves 0.16 dB between the sheets where the sizer predicts 0.002 dB. The schematic shows the same shift (+0.06 and +0.20 dB). The bypass switch's Ron follows the rppd strip through the Ron loop, so the reference state loses more on the wcs sheet, while the engaged Pi's loss is only second order in the sheet. The sizer's model of the chain does not reproduce the shift, and it stays in the sheet-rule row. Both arms of the section were trimmed for a weight 0.1 dB heavier (shunt strips 2.58 to 2.565 um, series strips 1.87 to 1.895 um), which centred the bit at -0.07 and +0.08 dB at the two corners.
