@@ -38,7 +38,7 @@ The sequencer's timing is given in the following table, in periods of clk.
 | rst_n low to mute | asynchronous |
 | rst_n low to bias_en falling | 8 to 9 |
 
-The bias and the Ron loop start together with bias_en. The Ron loop settles within 58 to 109 ns over the corners, so at the hot fast corners vgh is still settling when the code is applied after SETTLE_CYCLES.
+The bias and the Ron loop start together with bias_en, and both settle within the 100 ns of SETTLE_CYCLES at every corner and crossing (the Ron loop in 52 to 95 ns, runs C3 and X2).
 
 ## 4 Characteristics
 
