@@ -58,6 +58,10 @@ brefsin  rsin    0   v=v(refout)*sin(2*3.14159265*2.4G*time)
 .control
 set num_threads=1
 save rfout qcos qsin rcos rsin
+* This transient runs at reltol 1e-3, which halved its time at tt with the
+* same figures. The power bench stays at 1e-4, because its power-down
+* current moved 10 % at 1e-3.
+option reltol=1e-3
 tran 20p 880n 0 20p
 
 meas tran reference_in integ v(rcos) from=440n to=460n

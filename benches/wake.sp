@@ -55,6 +55,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save rfout bias_en rcos rsin
+* This transient runs at reltol 1e-3, which halved its time at tt with the
+* same figures. The power bench stays at 1e-4, because its power-down
+* current moved 10 % at 1e-3.
+option reltol=1e-3
 tran 20p 1390n 0 20p
 
 meas tran reference_in integ v(rcos) from=500n to=550n

@@ -159,8 +159,8 @@ The landed first cut was read by a reviewer who had no part in it, and each fail
    * - DR-20
      - Ron's spread moves near-matched sections beyond the RMS limit (0.70 and 0.73 dB at 0.7 and 1.5 times Ron by estimate).
      - serious
-     - A replica loop (cells/ron_loop.sp) sets the gate drivers' high level so that a replica switch's Ron equals an rppd strip's, and returns vgh to vdd in power-down so that mute holds. Ron is held within 1.7 % at every corner and crossing.
-     - ron_margin, ron_error and ron_start rows of the project's own (run C2), and ron_loop and ron_start at every crossing (run X1). Open: ron_start misses 100 ns at ff_hot after three attempts, and the loop's own mismatch (about 10.7 % Ron sigma) breaks the 0.3 dB bit-error rows at ss_cold and ss_cold_bcs (0.406 and 0.511 dB in run C2), and 300 samples at ss_cold (run M2, `make mc300`) also lose monotonicity in 3 samples.
+     - A replica loop (cells/ron_loop.sp) sets the gate drivers' high level so that a replica switch's Ron equals an rppd strip's, and returns vgh to vdd in power-down so that mute holds. Its fourth cut feeds the replica and a string of section strips from one node, so the amplifier's offset counts once and no mirror enters Ron (doc/failures.md item 28). Ron is held within 0.6 % at every corner and crossing, with 2.19 % sigma from the loop's own mismatch.
+     - ron_margin, ron_error, ron_sigma and ron_start rows of the project's own (run C3: 67.5 deg, 0.40 %, 2.19 % and 95.0 ns at worst), and ron_loop and ron_start at every crossing (run X2). The bit-error rows are met at 0.216 dB at ss_cold and 0.177 dB at ss_cold_bcs (run C3), and 300 samples at ss_cold give 0.224 dB with every sample monotonic (run M3).
    * - DR-21
      - A coil 20 % high is caught by no row.
      - serious
@@ -185,7 +185,7 @@ The landed first cut was read by a reviewer who had no part in it, and each fail
      - A slow cold fifth corner would not run the mismatch rows, which are locked to ss_cold.
      - minor
      - mc_monotonic_bcs and mc_bit_error_bcs, rows of the project's own with the same figures and limits, run 50 samples at ss_cold_bcs.
-     - Those rows (run C2): mc_monotonic_bcs is met at 0.100 dB, and mc_bit_error_bcs misses at 0.511 dB (listed in signoff/pending).
+     - Those rows (run C3): mc_monotonic_bcs is met at 0.423 dB and mc_bit_error_bcs at 0.177 dB.
 
 4 Changes since the plan
 ========================

@@ -22,7 +22,8 @@ def read(path):
         if not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames or ()):
             raise ValueError(f"{path}: unexpected columns {reader.fieldnames}")
         for entry in reader:
-            corner = entry["where"].split()[0]
+            # a statistic row reads "ss_cold_bcs, sigma of 30 samples"
+            corner = entry["where"].replace(",", " ").split()[0]
             if corner not in CORNERS:
                 raise ValueError(f"{path}: unknown corner in {entry['where']!r}")
             found.setdefault((entry["row"], corner), []).append((float(entry["value"]), entry["unit"], entry["netlist"]))

@@ -39,6 +39,11 @@ def test_unknown_corner_fails(tmp_path):
         write(tmp_path, ["gain,nokit_corner,3.0,dB,schematic"])
 
 
+def test_statistic_row_takes_its_corner(tmp_path):
+    found, _ = write(tmp_path, ['error,"ss_cold_bcs, sigma of 30 samples",0.12,dB,schematic'])
+    assert found[("error", "ss_cold_bcs")] == [(0.12, "dB", "schematic")]
+
+
 def test_garbled_values_fail(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row;where;value\n")

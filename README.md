@@ -22,46 +22,32 @@ Every block is one hand-written SPICE subcircuit in cells/, and the sequencer is
 
 ## 2 Results
 
-Every figure below is from run C2, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit 9416a77, which ran the three configurations of signoff/ whole. Its verdicts were SIGNOFF PASS for att_chain, SIGNOFF PASS for ocatten_core, SIGNOFF OPEN for ocatten. The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml.
+Every figure below is from run C3, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit 8c6b771, which ran both configurations of signoff/ whole in 30.5 minutes on 8 cores. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF OPEN for ocatten, where the only rows missed are the six of parts not built yet (the model, the sequencer's bench and its flow). The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml.
 
-The specification judges the chain's loss, the channel's gain, the RMS errors and the return losses on the extracted core. signoff simulates that core finger by finger, which made one wake run take about an hour, so signoff/ocatten.toml holds every locked row on the schematic (with the kit's junction areas and estimated wire loads on the blocks that are not drawn) and signoff/ocatten_core.toml repeats the extracted-core rows with the same figures and limits. The sections are sized for the drawn switch, whose off capacitance is twice the model's, so the locked RMS phase row misses on the schematic and is met on the extracted core. This is listed in signoff/pending with its reason.
-
-The drawn core, extracted (signoff/att_chain.toml), is given in the following table. DRC gave no error and LVS matched, and the open-via layout fault was caught by LVS. The core measures 26517 um2.
+The drawn core, extracted (signoff/att_chain.toml, with the series gates at vgh from the Ron loop), is given in the following table. DRC gave no error and LVS matched, and the open-via layout fault was caught by LVS. The core measures 26517 um2.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| chain_il | max 6 | 4.335 | 4.652 | 5.037 | 4.296 |  | dB | layout |
+| chain_il | max 6 | 5.183 | 5.429 | 5.544 | 4.954 |  | dB | layout |
 
-The channel with the extracted core (signoff/ocatten_core.toml) is given in the following table. The planted gate-drive fault was caught by core_rms_amplitude. signoff's Netlist column reads schematic whenever any block of a run is a schematic, so it says schematic here, where the section chain is extracted and the driver, bias, Ron loop and gate drivers are schematics. The chain bench of this configuration runs the gate drivers on vgh, while the analog configuration's bench above holds the gates at vdd, which gives a lower Ron and less loss.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| core_chain_il | max 6 | 5.184 | 5.409 | 5.552 | 4.973 | 4.979 | dB | schematic |
-| core_channel_gain | min 2 | 3.301 | 3.446 | 2.109 | 2.613 | 3.23 | dB | schematic |
-| core_rms_amplitude | max 0.5 | 0.2642 | 0.2621 | 0.4303 | 0.2542 | 0.2648 | dB | schematic |
-| core_rms_phase | max 5 | 2.487 | 2.427 | 2.582 | 2.919 | 3.143 | deg | schematic |
-| core_s11 | max -10 (stretch) | -7.498 | -7.479 | -7.086 | -7.484 | -7.789 | dB | schematic |
-| core_s22 | max -10 (stretch) | -8.203 | -8.084 | -8.461 | -8.268 | -6.896 | dB | schematic |
-| core_bit_error | max 0.3 |  | 0.1785 |  |  | 0.06972 | dB | schematic |
-
-Every locked row and every row of the project's own on the schematic (signoff/ocatten.toml) is given in the following table. Mismatch rows give the worst of their 50 samples. An empty cell is a corner that the row does not ask for, and a row with no figure is a part not built yet.
+Every row of signoff/ocatten.toml runs on the extracted section chain, with the driver, bias, Ron loop and gate drivers as schematics with the kit's junction areas and estimated wire loads. The extracted netlist has each switch's parallel fingers merged into one instance of m fingers (layout/merge_fingers.py), which the kit's model multiplies exactly, and KLU solves it. signoff's Netlist column reads schematic whenever any block of a run is a schematic, so it says schematic here too. Every locked row and every row of the project's own is given in the following table. Mismatch rows give the worst of their fixed-seed samples (50, or 30 for ron_sigma, whose figure is the sigma). An empty cell is a corner that the row does not ask for, and a row with no figure is a part not built yet. The planted gate-drive fault was caught by rms_amplitude.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| chain_il | max 6 | 3.804 | 3.978 | 4.111 | 3.651 | 3.617 | dB | schematic |
-| channel_gain | min 2 | 4.387 | 4.54 | 3.371 | 3.673 | 4.162 | dB | schematic |
-| rms_amplitude | max 0.5 | 0.2532 | 0.2457 | 0.1762 | 0.3285 | 0.4278 | dB | schematic |
-| rms_phase | max 5 | 7.599 | 7.451 | 7.311 | 7.967 | 8.605 | deg | schematic |
-| mc_monotonic | min 0 |  | 0.0405 |  |  |  | dB | schematic |
-| mc_bit_error | max 0.3 |  | 0.4058 |  |  |  | dB | schematic |
-| wake_time | max 300 | 131.7 | 134.8 | 132.5 | 129.6 | 131.6 | ns | schematic |
-| powerdown_current | max 20 |  |  |  | 6.405 |  | uA | schematic |
-| active_power | max 21 | 18.63 |  |  |  |  | mW | schematic |
-| s11 | max -10 (stretch) | -9.724 | -9.373 | -8.441 | -10.15 | -10.75 | dB | schematic |
-| s22 | max -10 (stretch) | -7.9 | -7.824 | -8.347 | -7.929 | -6.6 | dB | schematic |
-| p1db | min -6 (stretch) | -5.235 | -5.686 | -5.346 | -5.605 | -5.362 | dBm | schematic |
-| function_tt | max 1 | 0.2046 |  |  |  |  | dB | schematic |
-| function | max 1 | 0.2046 | 0.1253 | 0.1168 | 0.3057 | 0.4042 | dB | schematic |
+| chain_il | max 6 | 5.183 | 5.429 | 5.544 | 4.956 | 4.996 | dB | schematic |
+| channel_gain | min 2 | 3.302 | 3.425 | 2.117 | 2.631 | 3.212 | dB | schematic |
+| rms_amplitude | max 0.5 | 0.2444 | 0.2438 | 0.3625 | 0.3492 | 0.3027 | dB | schematic |
+| rms_phase | max 5 | 2.3 | 2.243 | 2.43 | 2.738 | 2.916 | deg | schematic |
+| mc_monotonic | min 0 |  | 0.3888 |  |  |  | dB | schematic |
+| mc_bit_error | max 0.3 |  | 0.2158 |  |  |  | dB | schematic |
+| wake_time | max 300 | 133.7 | 137.5 | 134.8 | 130.8 | 133.5 | ns | schematic |
+| powerdown_current | max 20 |  |  |  | 6.402 |  | uA | schematic |
+| active_power | max 21 | 18.68 |  |  |  |  | mW | schematic |
+| s11 | max -10 (stretch) | -7.497 | -7.478 | -7.082 | -7.477 | -7.79 | dB | schematic |
+| s22 | max -10 (stretch) | -8.202 | -8.089 | -8.459 | -8.261 | -6.893 | dB | schematic |
+| p1db | min -6 (stretch) | -4.779 | -5.222 | -4.709 | -5.316 | -5.074 | dBm | schematic |
+| function_tt | max 1 | 0.1414 |  |  |  |  | dB | schematic |
+| function | max 1 | 0.1414 | 0.244 | 0.3597 | 0.1421 | 0.103 | dB | schematic |
 | amp_stability | min 1 | 1.043 | 1.053 | 1.059 | 1.036 | 1.034 |  | schematic |
 | bias_start | max 100 | 39.63 | 63.55 | 44.43 | 22.24 | 36.94 | ns | schematic |
 | model_agreement | max 0.5 |  |  |  |  |  |  | not run |
@@ -70,27 +56,38 @@ Every locked row and every row of the project's own on the schematic (signoff/oc
 | flow_setup | min 0 |  |  |  |  |  |  | not run |
 | flow_hold | min 0 |  |  |  |  |  |  | not run |
 | flow_violations | max 0 |  |  |  |  |  |  | not run |
-| mc_monotonic_bcs | min 0 |  |  |  |  | 0.1003 | dB | schematic |
-| mc_bit_error_bcs | max 0.3 |  |  |  |  | 0.5107 | dB | schematic |
+| mc_monotonic_bcs | min 0 |  |  |  |  | 0.4226 | dB | schematic |
+| mc_bit_error_bcs | max 0.3 |  |  |  |  | 0.1772 | dB | schematic |
 | bias_margin | min 45 | 93.24 | 112.9 | 88.29 | 70.8 | 95.97 | deg | schematic |
-| ron_margin | min 45 | 63.98 | 67.49 | 74.02 | 64.38 | 66.4 | deg | schematic |
-| ron_error | max 3 | 0.1033 | 1.286 | 0.3435 | 1.007 | 1.33 | % | schematic |
-| ron_start | max 100 | 87.21 | 57.62 | 90.29 | 109.2 | 64.45 | ns | schematic |
+| ron_margin | min 45 | 69.15 | 74.21 | 78.25 | 67.5 | 69.57 | deg | schematic |
+| ron_error | max 3 | 0.1794 | 0.3207 | 0.07767 | 0.02832 | 0.4036 | % | schematic |
+| ron_sigma | max 3 |  |  |  |  | 2.186 | % | schematic |
+| ron_start | max 100 | 54.01 | 82.65 | 95.03 | 69.72 | 79.27 | ns | schematic |
 
-The corner crossings of process, supply, temperature and passives that the five corners do not pair were run on the extracted core by `make crossings` (run X1, runs/crossings.txt, on 2026-12-23 at commit 820756f, whose circuits are those of run C2). The channel gain misses 2 dB at two of them, and the Ron loop's start misses 100 ns at one. Their worst figures are given in the following table.
+The reference-state gain of the channel at three frequencies, from the same states runs, is given in the following table.
+
+| Corner | 1 GHz (dB) | 2.4 GHz (dB) | 4 GHz (dB) |
+|---|---|---|---|
+| tt | 6.19 | 4.90 | 3.30 |
+| ss_cold | 6.51 | 5.10 | 3.43 |
+| ss_hot | 5.54 | 3.95 | 2.12 |
+| ff_hot | 5.27 | 4.11 | 2.63 |
+| ss_cold_bcs | 5.47 | 4.54 | 3.21 |
+
+The corner crossings of process, supply, temperature and passives that the five corners do not pair were run by `make crossings` (run X2, runs/crossings.txt, on 2026-12-23 at commit cbe884d, whose circuits are those of run C3). Their worst figures are given in the following table. The channel gain misses 2 dB at two of them.
 
 | Crossing | Chain loss (dB) | Gain (dB) | RMS amplitude (dB) | RMS phase (deg) | Bit error (dB) | Driver S11 (dB) | Driver mu | Bias margin (deg) | Ron margin (deg) | Ron error (%) | Ron start (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_bcs | 4.979 | 3.23 | 0.2648 | 3.143 | 0.06972 | -13.22 | 1.034 | 95.97 | 66.4 | 1.33 | 64.45 |
-| ss_hot_bcs | 5.116 | 1.95 | 0.2679 | 3.259 | 0.1688 | -16.89 | 1.037 | 84.19 | 74.35 | 0.4215 | 92.53 |
-| ff_cold_bcs | 4.854 | 4.018 | 0.2642 | 2.85 | 0.07784 | -13.25 | 1.032 | 96.77 | 50.08 | 0.4243 | 78.67 |
-| ff_cold_wcs | 5.278 | 3.51 | 0.2752 | 2.127 | 0.1882 | -14.59 | 1.052 | 106.2 | 56.45 | 0.4851 | 108.7 |
-| ff_hot_lowv_wcs | 5.416 | 1.829 | 0.4604 | 2.267 | 0.3503 | -12.87 | 1.059 | 77.78 | 71.44 | 1.675 | 99.23 |
-| ss_cold_highv_wcs | 5.408 | 3.996 | 0.2579 | 2.38 | 0.1783 | -14.99 | 1.05 | 125.8 | 55.13 | 1.356 | 85.1 |
-| tt_bcs | 4.973 | 3.475 | 0.2589 | 2.992 | 0.09756 | -14.87 | 1.033 | 87.85 | 64.12 | 0.0874 | 82.52 |
-| tt_wcs | 5.402 | 3.056 | 0.3431 | 2.302 | 0.2527 | -15.57 | 1.053 | 97.44 | 63.96 | 0.1134 | 90.97 |
+| ss_cold_bcs | 4.996 | 3.212 | 0.3027 | 2.916 | 0.08242 | -13.22 | 1.034 | 95.97 | 69.57 | 0.4036 | 79.27 |
+| ss_hot_bcs | 5.108 | 1.959 | 0.3259 | 3.067 | 0.1337 | -16.89 | 1.037 | 84.19 | 76.99 | 0.09153 | 94.11 |
+| ff_cold_bcs | 4.857 | 4.014 | 0.3244 | 2.642 | 0.08477 | -13.25 | 1.032 | 96.77 | 51.07 | 0.2487 | 62.2 |
+| ff_cold_wcs | 5.285 | 3.503 | 0.2392 | 1.983 | 0.1264 | -14.59 | 1.052 | 106.2 | 59.19 | 0.1644 | 74.38 |
+| ff_hot_lowv_wcs | 5.389 | 1.857 | 0.3634 | 2.315 | 0.2191 | -12.87 | 1.059 | 77.78 | 76.58 | 0.2749 | 89.64 |
+| ss_cold_highv_wcs | 5.425 | 3.978 | 0.2357 | 2.202 | 0.1228 | -14.99 | 1.05 | 125.8 | 59.14 | 0.5399 | 86.31 |
+| tt_bcs | 4.971 | 3.477 | 0.328 | 2.79 | 0.09599 | -14.87 | 1.033 | 87.85 | 67.53 | 0.2061 | 52.09 |
+| tt_wcs | 5.402 | 3.056 | 0.2914 | 2.15 | 0.1459 | -15.57 | 1.053 | 97.44 | 70.9 | 0.149 | 57.69 |
 
-The bit-error rows miss 0.3 dB over 50 mismatch samples (0.406 dB at ss_cold, 0.511 dB at ss_cold_bcs), because the Ron loop's own mismatch moves every switch's Ron together, and the Ron loop's start misses its 100 ns row at ff_hot. Every figure that is still unmet, and every part not built yet, stands in signoff/pending with its reason.
+Every figure that is still unmet, and every part not built yet, stands in signoff/pending with its reason.
 
 ## 3 Use
 
@@ -102,7 +99,7 @@ and the tests and the whole sign-off by
 
     make check
 
-`make layout` draws the core into build/layout/att_chain.gds, `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. Run M2, `make mc300` on 2026-12-23 at commit dd002eb with the circuits of run C2, gave a largest bit error of 0.587 dB (26 of 300 samples over 0.3 dB) and a smallest step of -0.152 dB (3 of 300 not monotonic), in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit repeats the CI figures at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
+`make layout` draws the core into build/layout/att_chain.gds and writes its extracted netlist with merged switch fingers (build/extracted/att_chain_m.spice), `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. Run M3, `make mc300` on 2026-12-23 at commit cbe884d with the circuits of run C3, gave a largest bit error of 0.224 dB and a smallest step of 0.386 dB over 300 samples, in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit gave 0.177 and 0.423 dB at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
 
 The sign-off command `signoff` is a required tool, and it is not part of this repository. Only its last line SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The locked limits in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml are copies of the specification's, and are never edited here.
 

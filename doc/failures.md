@@ -145,3 +145,7 @@ Item 24 left the wake, function, power, P1dB and mismatch rows on the schematic,
 ## 30 The 16 dB bit follows the rppd sheet
 
 With no mismatch the extracted 16 dB bit read 0.18 dB light at ss_cold and 0.02 dB light at ss_cold_bcs (mc_bits, `signoff sim` at each corner), so its weight moves 0.16 dB between the sheets where the sizer predicts 0.002 dB. The schematic shows the same shift (+0.06 and +0.20 dB). The bypass switch's Ron follows the rppd strip through the Ron loop, so the reference state loses more on the wcs sheet, while the engaged Pi's loss is only second order in the sheet. The sizer's model of the chain does not reproduce the shift, and it stays in the sheet-rule row. Both arms of the section were trimmed for a weight 0.1 dB heavier (shunt strips 2.58 to 2.565 um, series strips 1.87 to 1.895 um), which centred the bit at -0.07 and +0.08 dB at the two corners.
+
+## 31 CI went past half an hour
+
+With every row on the extracted core and the fourth-cut loop, the clean-clone CI run took 30.5 minutes (run C3). Each wake run took about 16.5 minutes and each function run 10.5, and two function runs could only start once the wake runs had ended. At reltol 1e-3 in place of the configuration's 1e-4, the wake and function benches at tt ran in 475 and 293 s against 993 and 633 s, with wake_ns 133.70 against 133.7 ns and code_err_db 0.14155 against 0.1414 dB, so those two benches set reltol 1e-3 for their transient. The power bench keeps 1e-4, because its power-down current at ff_hot read 5.78 uA at 1e-3 against 6.40 uA, and the P1dB bench too, whose figure moved 0.08 dB.
