@@ -22,7 +22,7 @@ Every block is one hand-written SPICE subcircuit in cells/, and the sequencer is
 
 ## 2 Results
 
-Every figure below is from run C3, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit 8c6b771, which ran both configurations of signoff/ whole in 30.5 minutes on 8 cores. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF OPEN for ocatten, where the only rows missed are the six of parts not built yet (the model, the sequencer's bench and its flow). The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml.
+Every figure below is from run C4, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit 7a5345c, which ran both configurations of signoff/ whole in 18.7 minutes on 8 cores. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF OPEN for ocatten, where the only rows missed are the six of parts not built yet (the model, the sequencer's bench and its flow). The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml.
 
 The drawn core, extracted (signoff/att_chain.toml, with the series gates at vgh from the Ron loop), is given in the following table. DRC gave no error and LVS matched, and the open-via layout fault was caught by LVS. The core measures 26517 um2.
 
@@ -40,14 +40,14 @@ Every row of signoff/ocatten.toml runs on the extracted section chain, with the 
 | rms_phase | max 5 | 2.3 | 2.243 | 2.43 | 2.738 | 2.916 | deg | schematic |
 | mc_monotonic | min 0 |  | 0.3888 |  |  |  | dB | schematic |
 | mc_bit_error | max 0.3 |  | 0.2158 |  |  |  | dB | schematic |
-| wake_time | max 300 | 133.7 | 137.5 | 134.8 | 130.8 | 133.5 | ns | schematic |
+| wake_time | max 300 | 133.7 | 137.6 | 134.8 | 130.9 | 133.5 | ns | schematic |
 | powerdown_current | max 20 |  |  |  | 6.402 |  | uA | schematic |
 | active_power | max 21 | 18.68 |  |  |  |  | mW | schematic |
 | s11 | max -10 (stretch) | -7.497 | -7.478 | -7.082 | -7.477 | -7.79 | dB | schematic |
 | s22 | max -10 (stretch) | -8.202 | -8.089 | -8.459 | -8.261 | -6.893 | dB | schematic |
 | p1db | min -6 (stretch) | -4.779 | -5.222 | -4.709 | -5.316 | -5.074 | dBm | schematic |
-| function_tt | max 1 | 0.1414 |  |  |  |  | dB | schematic |
-| function | max 1 | 0.1414 | 0.244 | 0.3597 | 0.1421 | 0.103 | dB | schematic |
+| function_tt | max 1 | 0.1415 |  |  |  |  | dB | schematic |
+| function | max 1 | 0.1415 | 0.2512 | 0.3721 | 0.1263 | 0.09705 | dB | schematic |
 | amp_stability | min 1 | 1.043 | 1.053 | 1.059 | 1.036 | 1.034 |  | schematic |
 | bias_start | max 100 | 39.63 | 63.55 | 44.43 | 22.24 | 36.94 | ns | schematic |
 | model_agreement | max 0.5 |  |  |  |  |  |  | not run |
@@ -74,7 +74,7 @@ The reference-state gain of the channel at three frequencies, from the same stat
 | ff_hot | 5.27 | 4.11 | 2.63 |
 | ss_cold_bcs | 5.47 | 4.54 | 3.21 |
 
-The corner crossings of process, supply, temperature and passives that the five corners do not pair were run by `make crossings` (run X2, runs/crossings.txt, on 2026-12-23 at commit cbe884d, whose circuits are those of run C3). Their worst figures are given in the following table. The channel gain misses 2 dB at two of them.
+The corner crossings of process, supply, temperature and passives that the five corners do not pair were run by `make crossings` (run X2, runs/crossings.txt, on 2026-12-23 at commit cbe884d, whose circuits are those of run C4). Their worst figures are given in the following table. The channel gain misses 2 dB at two of them.
 
 | Crossing | Chain loss (dB) | Gain (dB) | RMS amplitude (dB) | RMS phase (deg) | Bit error (dB) | Driver S11 (dB) | Driver mu | Bias margin (deg) | Ron margin (deg) | Ron error (%) | Ron start (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ and the tests and the whole sign-off by
 
     make check
 
-`make layout` draws the core into build/layout/att_chain.gds and writes its extracted netlist with merged switch fingers (build/extracted/att_chain_m.spice), `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. Run M3, `make mc300` on 2026-12-23 at commit cbe884d with the circuits of run C3, gave a largest bit error of 0.224 dB and a smallest step of 0.386 dB over 300 samples, in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit gave 0.177 and 0.423 dB at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
+`make layout` draws the core into build/layout/att_chain.gds and writes its extracted netlist with merged switch fingers (build/extracted/att_chain_m.spice), `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. Run M3, `make mc300` on 2026-12-23 at commit cbe884d with the circuits of run C4, gave a largest bit error of 0.224 dB and a smallest step of 0.386 dB over 300 samples, in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit gave 0.177 and 0.423 dB at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
 
 The sign-off command `signoff` is a required tool, and it is not part of this repository. Only its last line SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The locked limits in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml are copies of the specification's, and are never edited here.
 

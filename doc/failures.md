@@ -148,4 +148,4 @@ With no mismatch the extracted 16 dB bit read 0.18 dB light at ss_cold and 0.02 
 
 ## 31 CI went past half an hour
 
-With every row on the extracted core and the fourth-cut loop, the clean-clone CI run took 30.5 minutes (run C3). Each wake run took about 16.5 minutes and each function run 10.5, and two function runs could only start once the wake runs had ended. At reltol 1e-3 in place of the configuration's 1e-4, the wake and function benches at tt ran in 475 and 293 s against 993 and 633 s, with wake_ns 133.70 against 133.7 ns and code_err_db 0.14155 against 0.1414 dB, so those two benches set reltol 1e-3 for their transient. The power bench keeps 1e-4, because its power-down current at ff_hot read 5.78 uA at 1e-3 against 6.40 uA, and the P1dB bench too, whose figure moved 0.08 dB.
+With every row on the extracted core and the fourth-cut loop, the clean-clone CI run took 30.5 minutes (run C3). Each wake run took about 16.5 minutes and each function run 10.5, and two function runs could only start once the wake runs had ended. At reltol 1e-3 in place of the configuration's 1e-4, the wake and function benches at tt ran in 475 and 293 s against 993 and 633 s, with wake_ns 133.70 against 133.7 ns and code_err_db 0.14155 against 0.1414 dB, so those two benches set reltol 1e-3 for their transient. Over the five corners the next clean-clone run (run C4) gave wake_ns within 0.1 ns and code_err_db within 0.016 dB of run C3, and took 18.7 minutes. The power bench keeps 1e-4, because its power-down current at ff_hot read 5.78 uA at 1e-3 against 6.40 uA, and the P1dB bench too, whose figure moved 0.08 dB.
