@@ -9,7 +9,7 @@ CORNER  ?= tt
 include rtl/rtl.mk
 include layout/layout.mk
 
-.PHONY: all build size sim test check signoff mc300 mc50-bcs crossings clean
+.PHONY: all build size sim touchstone test check signoff mc300 mc50-bcs crossings clean
 
 all: build
 
@@ -49,6 +49,15 @@ size: build/sizer/switch.json $(CHAIN_EXT) \
 # The whole channel with its sequencer, codes applied through the logic.
 sim: build layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
+
+# The 64 states' S-parameters at one corner for system designers, as
+# build/touchstone/CORNER/state_NN.s2p. They are generated and not committed.
+touchstone: build layout
+	rm -rf build/touchstone/$(CORNER) build/touchstone/sim_$(CORNER)
+	signoff sim $(CONFIG) states --corner $(CORNER) --samples 0 --out build/touchstone/sim_$(CORNER)
+	mkdir -p build/touchstone/$(CORNER)
+	cp build/touchstone/sim_$(CORNER)/spec/states/$(CORNER)/state_*.s2p build/touchstone/$(CORNER)/
+	test $$(ls build/touchstone/$(CORNER)/state_*.s2p | wc -l) -eq 64
 
 # ---------------------------------------------------------------- checks
 test: build

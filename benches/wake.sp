@@ -12,8 +12,10 @@ vdd      vdd     0   {vdd}
 * en rises at 200 ns, drops for a 50 ns gap at 550 ns, drops again at 950 ns
 * and returns at 1040 ns. The synchroniser sees that edge just after HOLD has
 * ended, so bias_en drops for about one clock before the last wake-up.
+* rst_n falls at 1400 ns with the channel on, which must mute at once and
+* drop bias_en MUTE_CYCLES clocks later.
 vclk     clk     0   pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-vrst     rst_n   0   pwl(0 0 100n 0 100.1n {vdd})
+vrst     rst_n   0   pwl(0 0 100n 0 100.1n {vdd} 1400n {vdd} 1400.1n 0)
 ven      en      0   pwl(0 0 200n 0 200.1n {vdd} 550n {vdd} 550.1n 0 600n 0 600.1n {vdd}
 +                        950n {vdd} 950.1n 0 1040n 0 1040.1n {vdd})
 vcode    code    0   0
@@ -59,15 +61,17 @@ save rfout bias_en rcos rsin
 * same figures. The power bench stays at 1e-4, because its power-down
 * current moved 10 % at 1e-3.
 option reltol=1e-3
-tran 20p 1390n 0 20p
+tran 20p 1520n 0 20p
 
 meas tran reference_in integ v(rcos) from=500n to=550n
 meas tran reference_quad integ v(rsin) from=500n to=550n
 let reference_gain = 20 * log10(2 * 2 / 50n * sqrt(reference_in^2 + reference_quad^2) / 0.0632)
-meas tran bias_off_s when v(bias_en)=0.6 fall=last
-meas tran bias_on_s when v(bias_en)=0.6 rise=last
+meas tran bias_off_s when v(bias_en)=0.6 fall=1 td=950n
+meas tran bias_on_s when v(bias_en)=0.6 rise=1 td=960n
+meas tran reset_off_s when v(bias_en)=0.6 fall=1 td=1400n
 let bias_off_ns = bias_off_s * 1e9
 let bias_on_ns = bias_on_s * 1e9
+let reset_off_ns = reset_off_s * 1e9
 echo "reference_gain_db $&reference_gain" > wake.facts
 echo "bias_off_ns $&bias_off_ns" >> wake.facts
 echo "bias_on_ns $&bias_on_ns" >> wake.facts
@@ -79,6 +83,8 @@ echo "enable2_ns 600" >> wake.facts
 echo "end2_ns 950" >> wake.facts
 echo "enable3_ns 1040" >> wake.facts
 echo "end3_ns 1390" >> wake.facts
+echo "reset_ns 1400" >> wake.facts
+echo "reset_bias_off_ns $&reset_off_ns" >> wake.facts
 wrdata wake.txt v(rfout)
 .endc
 .end

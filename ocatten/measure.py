@@ -31,6 +31,8 @@ START_FRACTION = 0.9
 
 COMPRESSION_DB = 1.0
 
+MUTE_DROP_DB = 20.0
+
 TOUCHSTONE_OPTION = ["#", "HZ", "S", "RI", "R"]
 TOUCHSTONE_COLUMNS = 9
 
@@ -552,7 +554,41 @@ def measure_wake(path, facts_path):
     result = {"wake_ns": max(figures.values())}
     result.update(figures)
     result["bias_gap_ns"] = (bias_on - bias_off) * 1e9
+    result.update(reset_order(centre, envelope, final, facts, facts_path, windows[-1][1], time[-1]))
     return _finite(result, path)
+
+
+def reset_order(centre, envelope, settled, facts, facts_path, last_end, data_end):
+    """Mute and bias removal after rst_n falls in the active window.
+
+    The output counts as muted once its envelope stays MUTE_DROP_DB below the
+    settled level of the last window. The lead is the time from that point
+    to the fall of bias_en, negative when the bias goes first."""
+    reset = _fact(facts, "reset_ns", facts_path) * 1e-9
+    bias_off = _fact(facts, "reset_bias_off_ns", facts_path) * 1e-9
+    if not last_end <= reset < bias_off <= data_end:
+        raise MeasureError(f"{facts_path}: rst_n falls at {reset * 1e9:.6g} ns and bias_en at "
+                           f"{bias_off * 1e9:.6g} ns, not in that order after the last window "
+                           f"({last_end * 1e9:.6g} ns) and within the data")
+    after = centre >= reset
+    if np.any(np.isnan(envelope[after])):
+        raise MeasureError(f"{facts_path}: fewer than {MIN_POINTS_PER_PERIOD} samples "
+                           "in an RF period after reset")
+    threshold = settled * 10 ** (-MUTE_DROP_DB / 20)
+    above = np.flatnonzero(after & (envelope > threshold))
+    if len(above) == 0:
+        muted = reset
+    elif above[-1] == len(centre) - 1:
+        raise MeasureError(f"{facts_path}: the output never falls {MUTE_DROP_DB} dB "
+                           "below its settled level after reset")
+    else:
+        last = above[-1]
+        level = 20 * np.log10(envelope[last:last + 2] / threshold)
+        fraction = level[0] / (level[0] - level[1])
+        muted = centre[last] + fraction * (centre[last + 1] - centre[last])
+    return {"reset_mute_ns": (muted - reset) * 1e9,
+            "reset_bias_ns": (bias_off - reset) * 1e9,
+            "reset_lead_ns": (bias_off - muted) * 1e9}
 
 
 def measure_startup(path, facts_path):

@@ -340,7 +340,17 @@ def settle_ns(tau_ns, depth):
     return tau_ns * math.log(depth / (1 - 10 ** (-0.5 / 20)))
 
 
-def write_wake(folder, taus_ns, gain_db=REFERENCE_GAIN_DB, end_ns=1160.0, bias_off_ns=640.0, bias_on_ns=655.0):
+RESET_NS = 1160.0
+MUTE_TAU_NS = 3.0
+
+
+def mute_ns(depth):
+    """Time for a 31.5 dB exponential fall to pass 20 dB below its start."""
+    return MUTE_TAU_NS * math.log(depth / (10 ** (-20 / 20) - (1 - depth)))
+
+
+def write_wake(folder, taus_ns, gain_db=REFERENCE_GAIN_DB, end_ns=1300.0, bias_off_ns=640.0, bias_on_ns=655.0,
+               reset_bias_off_ns=1245.0, mute_depth_db=31.5):
     final = EMF_V / 2 * 10 ** (gain_db / 20)
     muted = final * 10 ** (-31.5 / 20)
     depth = 1 - muted / final
@@ -356,11 +366,20 @@ def write_wake(folder, taus_ns, gain_db=REFERENCE_GAIN_DB, end_ns=1160.0, bias_o
         inside = (time >= enable * 1e-9) & (time < end * 1e-9)
         age = time[inside] - enable * 1e-9
         envelope[inside] = final * (1 - depth * np.exp(-age / (tau * 1e-9)))
+
+    # on from the last window to rst_n, then an exponential fall to mute
+    reset_muted = final * 10 ** (-mute_depth_db / 20)
+    held = (time >= WINDOWS_NS[-1][1] * 1e-9) & (time < RESET_NS * 1e-9)
+    envelope[held] = final
+    falling = time >= RESET_NS * 1e-9
+    age = time[falling] - RESET_NS * 1e-9
+    envelope[falling] = reset_muted + (final - reset_muted) * np.exp(-age / (MUTE_TAU_NS * 1e-9))
     voltage = 0.01 + envelope * np.sin(2 * np.pi * TONE_HZ * time + 0.3)
     table = write_table(folder / "wake.txt", ["time", "v(out)"],
                         np.column_stack([time, voltage]))
     facts = {"tone_hz": TONE_HZ, "source_emf_v": EMF_V, "reference_gain_db": REFERENCE_GAIN_DB,
-             "bias_off_ns": bias_off_ns, "bias_on_ns": bias_on_ns}
+             "bias_off_ns": bias_off_ns, "bias_on_ns": bias_on_ns,
+             "reset_ns": RESET_NS, "reset_bias_off_ns": reset_bias_off_ns}
     for number, (enable, end) in enumerate(WINDOWS_NS, start=1):
         facts[f"enable{number}_ns"] = enable
         facts[f"end{number}_ns"] = end
@@ -376,6 +395,29 @@ def test_wake_settling_of_exponential_envelope(tmp_path, taus_ns):
     assert figures["wake2_ns"] == pytest.approx(expected[1], abs=0.3)
     assert figures["wake_ns"] == pytest.approx(max(expected), abs=0.3)
     assert figures["bias_gap_ns"] == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("reset_bias_off_ns", [1245.0, 1163.0])
+def test_wake_reset_mutes_before_bias(tmp_path, reset_bias_off_ns):
+    table, facts, depth = write_wake(tmp_path, (20.0, 20.0), reset_bias_off_ns=reset_bias_off_ns)
+    figures = measure.measure_wake(table, facts)
+    expected = mute_ns(depth)
+    assert figures["reset_mute_ns"] == pytest.approx(expected, abs=0.5)
+    assert figures["reset_bias_ns"] == pytest.approx(reset_bias_off_ns - RESET_NS)
+    assert figures["reset_lead_ns"] == pytest.approx(reset_bias_off_ns - RESET_NS - expected, abs=0.5)
+
+
+def test_wake_reset_without_mute_fails(tmp_path):
+    table, facts, _ = write_wake(tmp_path, (20.0, 20.0), mute_depth_db=10.0)
+    with pytest.raises(MeasureError, match="never falls 20.0 dB"):
+        measure.measure_wake(table, facts)
+
+
+@pytest.mark.parametrize("reset_bias_off_ns", [1150.0, 1400.0])
+def test_wake_reset_bias_out_of_order_fails(tmp_path, reset_bias_off_ns):
+    table, facts, _ = write_wake(tmp_path, (20.0, 20.0), reset_bias_off_ns=reset_bias_off_ns)
+    with pytest.raises(MeasureError, match="not in that order"):
+        measure.measure_wake(table, facts)
 
 
 @pytest.mark.parametrize("bias_off_ns, bias_on_ns", [(590.0, 655.0), (640.0, 645.0), (660.0, 655.0)])
