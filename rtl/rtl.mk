@@ -11,7 +11,7 @@ RTL_KIT_UDP   := $(RTL_STDCELL)/verilog/sg13g2_udp.v
 RTL_BUILD     := build/rtl
 RTL_PORTS     := clk,rst_n,en,code[5:0],att[5:0],bias_en,ready
 
-.PHONY: rtl rtl-cosim rtl-cells rtl-smoke rtl-clean
+.PHONY: rtl rtl-cosim rtl-cells rtl-smoke seq-rtl rtl-clean
 .DELETE_ON_ERROR:
 
 rtl: rtl-cosim rtl-cells
@@ -55,3 +55,10 @@ rtl-smoke: $(RTL_BUILD)/sequencer_cosim.vvp
 	ngspice -b tests/cases/sequencer_cosim.sp > $(RTL_BUILD)/sequencer_cosim.log 2>&1
 	grep -E '^[a-z_0-9]+ = ' $(RTL_BUILD)/sequencer_cosim.log
 	grep -q '^failures = 0$$' $(RTL_BUILD)/sequencer_cosim.log
+
+# ------------------------------------------------------------ self-checking testbench
+seq-rtl: $(RTL_BUILD)/sg13g2_lgcp_1.v
+	python3 -m ocatten.seq_rtl $(RTL_BUILD)/seq_rtl > $(RTL_BUILD)/seq_rtl.txt
+	cat $(RTL_BUILD)/seq_rtl.txt
+	grep -q '^failures = 0$$' $(RTL_BUILD)/seq_rtl.txt
+	grep -q '^unknown_outputs = 0$$' $(RTL_BUILD)/seq_rtl.txt
