@@ -7,7 +7,9 @@
 Every instance lists its nets in the port order of the cell's .subckt in the
 kit's SPICE library, so a cell whose Liberty pins differ from its SPICE pins
 stops the build. Bus bits become flat node names (code[5] is code_5) because
-ngspice reserves brackets for XSPICE vectors.
+ngspice reserves brackets for XSPICE vectors. Cells whose .subckt holds no
+device (fill) are left out. With a SPEF file, each net gets a grounded
+capacitor of its total extracted capacitance, coupling included.
 """
 
 import argparse
@@ -19,8 +21,9 @@ SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
 def read_subckts(path):
-    """Pin lists of every .subckt in a SPICE library, continuation lines joined."""
+    """Pin lists and device counts of every .subckt in a SPICE library."""
     pins = {}
+    devices = {}
     with open(path) as handle:
         lines = handle.read().splitlines()
     joined = []
@@ -29,11 +32,65 @@ def read_subckts(path):
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    current = None
     for line in joined:
         fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            pins[fields[1]] = [f for f in fields[2:] if "=" not in f]
-    return pins
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1]
+            pins[current] = [f for f in fields[2:] if "=" not in f]
+            devices[current] = 0
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            devices[current] += 1
+    return pins, devices
+
+
+def read_spef(path):
+    """Total capacitance in farads of every *D_NET, by unescaped net name."""
+    scale = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6}
+    unit = None
+    names = {}
+    caps = {}
+    in_map = False
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                in_map = False
+                continue
+            if fields[0] == "*C_UNIT":
+                if len(fields) != 3 or fields[2].upper() not in scale:
+                    raise ValueError(f"{path}: unknown capacitance unit {line.strip()}")
+                unit = float(fields[1]) * scale[fields[2].upper()]
+            elif fields[0] == "*NAME_MAP":
+                in_map = True
+            elif in_map and len(fields) == 2 and fields[0].startswith("*"):
+                names[fields[0]] = fields[1]
+            elif fields[0] == "*D_NET":
+                in_map = False
+                if len(fields) != 3 or unit is None:
+                    raise ValueError(f"{path}: unreadable line {line.strip()}")
+                name = names.get(fields[1], fields[1])
+                caps[name.replace("\\", "")] = float(fields[2]) * unit
+    if not caps:
+        raise ValueError(f"{path}: no *D_NET")
+    return caps
+
+
+def net_bits(module):
+    """Bit number of every net name in the module, bus bits as name[index]."""
+    bits = {}
+    for name, info in module["netnames"].items():
+        offset = info.get("offset", 0)
+        if len(info["bits"]) == 1:
+            bits[name] = info["bits"][0]
+        for position, bit in enumerate(info["bits"]):
+            bits.setdefault(f"{name}[{offset + position}]", bit)
+    return bits
 
 
 def flat(name, index, width):
@@ -49,13 +106,15 @@ def main():
     parser.add_argument("--name", default="sequencer_cells")
     parser.add_argument("--ports", required=True,
                         help="subcircuit port order, e.g. clk,rst_n,code[5:0]")
+    parser.add_argument("--spef", help="extracted parasitics, one capacitor a net")
+    parser.add_argument("--title", default="kit-cell netlist of the sequencer")
     args = parser.parse_args()
 
     errors = []
     with open(args.json) as handle:
         design = json.load(handle)
     module = design["modules"][args.top]
-    kit = read_subckts(args.kit_spice)
+    kit, devices = read_subckts(args.kit_spice)
 
     # Port bits to flat node names
     names = {}
@@ -88,10 +147,14 @@ def main():
     # Instances
     instances = []
     counts = {}
+    dropped = {}
     for index, (cell_name, cell) in enumerate(sorted(module["cells"].items()), 1):
         kind = cell["type"]
         if kind not in kit:
             errors.append(f"{cell_name}: {kind} has no .subckt in the kit")
+            continue
+        if devices[kind] == 0:
+            dropped[kind] = dropped.get(kind, 0) + 1
             continue
         signal = set(kit[kind]) - set(SUPPLIES)
         connected = set(cell["connections"])
@@ -113,6 +176,27 @@ def main():
         counts[kind] = counts.get(kind, 0) + 1
         instances.append(f"X{index} {' '.join(nodes)} {kind}")
 
+    # Wire capacitance
+    capacitors = []
+    if args.spef:
+        try:
+            caps = read_spef(args.spef)
+        except (OSError, ValueError) as error:
+            errors.append(str(error))
+            caps = {}
+        bits = net_bits(module)
+        connected = set(names.values())
+        for net, farads in sorted(caps.items()):
+            if net not in bits or isinstance(bits[net], str):
+                errors.append(f"SPEF net {net} is not a net of {args.top}")
+                continue
+            node = names.get(bits[net])
+            if node not in connected:
+                errors.append(f"SPEF net {net} reaches no cell or port")
+                continue
+            if farads > 0:
+                capacitors.append((node, farads))
+
     if errors:
         for error in errors:
             print(f"netlist_spice: {error}", file=sys.stderr)
@@ -122,14 +206,25 @@ def main():
     rule = "* " + "-" * 76
     with open(args.output, "w") as handle:
         handle.write(f"{rule}\n* {args.output.split('/')[-1]}  "
-                     f"kit-cell netlist of the sequencer\n{rule}\n")
+                     f"{args.title}\n{rule}\n")
         for kind in sorted(counts):
             handle.write(f"* {counts[kind]:3d}  {kind}\n")
+        for kind in sorted(dropped):
+            handle.write(f"* {dropped[kind]:3d}  {kind} left out, no devices\n")
+        if capacitors:
+            total = sum(farads for _, farads in capacitors)
+            handle.write(f"* wire capacitance {total * 1e15:.2f} fF on "
+                         f"{len(capacitors)} nets, from {args.spef.split('/')[-1]}\n")
         handle.write("\n.subckt {} {} vdd vss\n".format(args.name, " ".join(order)))
         handle.write("\n".join(instances) + "\n")
+        if capacitors:
+            handle.write("\n* wire capacitance\n")
+            for index, (node, farads) in enumerate(capacitors, 1):
+                handle.write(f"C{index} {node} vss {farads * 1e15:.4g}f\n")
         handle.write(f".ends {args.name}\n")
     print(f"netlist_spice: {len(instances)} cells, "
-          f"{sum(n for k, n in counts.items() if 'df' in k)} flops -> {args.output}")
+          f"{sum(n for k, n in counts.items() if 'df' in k)} flops, "
+          f"{len(capacitors)} wire capacitors -> {args.output}")
 
 
 if __name__ == "__main__":
