@@ -3,11 +3,11 @@ power: channel and sequencer as kit cells, active then powered down
 * power.sp  supply current with the clock running
 * ----------------------------------------------------------------------------
 .include ../cells/ocatten.sp
-.include ../build/rtl/sequencer_cells.sp
+.include ../build/flow/sequencer_routed.sp
 
-* The synthesised netlist has no clock tree. The buffers ahead of the clock
-* gate run through power-down, so once the flow exists this include must be
-* the routed netlist with its clock buffers and the ungated clock wire loads.
+* The sequencer is its routed netlist, with the clock tree and each net's
+* extracted wire capacitance. The ungated clock net and its two synchroniser
+* flops run through power-down.
 
 * supply
 vdd      vdd     0   {vdd}

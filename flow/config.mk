@@ -12,6 +12,9 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SEQ_FLOW_DIR)/sequencer.sdc
 
+# The platform marks sg13g2_lgcp_1 as don't-use. That only keeps the tools
+# from adding one, and the clock gate instantiated in the RTL is kept.
+
 # ---------------------------------------------------------------- corners
 # The stock flow repairs a single corner unless both are listed.
 export CORNERS        = slow fast
@@ -46,5 +49,6 @@ export CTS_ARGS = -clk_nets gated_clk -sink_clustering_enable -repair_clock_nets
 export MAKE_TRACKS   = $(SEQ_FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(SEQ_FLOW_DIR)/fastroute.tcl
 
-# Decaps would add leakage to the power-down current.
+# Fill without decap cells, whose gate leakage would add to the power-down
+# current.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
