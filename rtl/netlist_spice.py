@@ -186,6 +186,7 @@ def main():
             caps = {}
         bits = net_bits(module)
         connected = set(names.values())
+        placed = set()
         for net, farads in sorted(caps.items()):
             if net not in bits or isinstance(bits[net], str):
                 errors.append(f"SPEF net {net} is not a net of {args.top}")
@@ -194,6 +195,10 @@ def main():
             if node not in connected:
                 errors.append(f"SPEF net {net} reaches no cell or port")
                 continue
+            if node in placed:
+                errors.append(f"SPEF net {net} is a second name of node {node}")
+                continue
+            placed.add(node)
             if farads > 0:
                 capacitors.append((node, farads))
 
