@@ -8,13 +8,14 @@ CORNER  ?= tt
 
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
 
 .PHONY: all build size sim test check signoff mc300 mc50-bcs crossings clean
 
 all: build
 
 # ---------------------------------------------------------------- build
-build: rtl
+build: rtl model
 
 # ---------------------------------------------------------------- sizer
 # Switch figures from the PDK and the drawn switch, then the section values.
