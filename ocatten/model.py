@@ -504,11 +504,8 @@ def fit(frequency, s21, power_path, startup_path, startup_facts):
     """Every model parameter from the transistor runs."""
     if len(frequency) < 3:
         raise MeasureError("a fit needs at least three frequencies")
-    reference = fit_reference(frequency, s21[0])
-    weights = bit_weights(s21 / s21[0])
-    sections = [fit_section(frequency, weights[bit])
-                for bit in range(measure.BIT_COUNT)]
 
+    # compression
     power = measure.read_plain(power_path, ["pin_dbm", "pout_dbm"])
     if len(power) != len(POWER_DBM) or not np.allclose(power[:, 0], POWER_DBM):
         raise MeasureError(f"{power_path}: levels are not {POWER_DBM}")
@@ -516,11 +513,18 @@ def fit(frequency, s21, power_path, startup_path, startup_facts):
     small_signal_db = float(power[0, 1] - power[0, 0])
     vsat = saturation_voltage(small_signal_db, p1db)
 
+    # wake-up
     start = measure.measure_startup(startup_path, startup_facts)
     if "start_ns" not in start:
         raise MeasureError(f"{startup_path}: the driver current stays at "
                            f"{start['final_ma']:.3g} mA, so the bias never started")
     tau_wake = wake_time_constant(start["start_ns"])
+
+    # small-signal sections
+    reference = fit_reference(frequency, s21[0])
+    weights = bit_weights(s21 / s21[0])
+    sections = [fit_section(frequency, weights[bit])
+                for bit in range(measure.BIT_COUNT)]
     facts = {"p1db_dbm": p1db, "start_ns": start["start_ns"]}
     return pack_parameters(reference, sections, vsat, tau_wake), facts
 

@@ -210,3 +210,29 @@ def test_compiled_model_follows_the_fitted_responses(tmp_path):
     expected = model.reference_response(REFERENCE, frequency) \
         * model.code_response(SECTIONS, frequency)
     assert np.abs(s21 / expected - 1).max() < 1e-5
+
+
+def test_compiled_model_wakes_with_its_time_constant(tmp_path):
+    osdi = ROOT / model.OSDI
+    assert osdi.is_file(), "build/model/ocatten.osdi missing (make build)"
+    parameters = model.pack_parameters(REFERENCE, SECTIONS, 1.0, 20e-9)
+    model.write_parameters(tmp_path / "fit.lib", parameters, "test fit, 1.2 V, 27 C")
+    deck = "\n".join([
+        "model wake test", *model._model_lines(tmp_path / "fit.lib", 1.2),
+        "vdd   vdd     0   1.2",
+        "ven   bias_en 0   pwl(0 0 20n 0 20.1n 1.2)",
+        "vsrc  source  0   dc 0 sin(0 0.01 2.4G)",
+        "rsrc  source  rfin 50",
+        "rload rfout   0   50",
+        "xdut  rfin rfout 0 0 0 0 0 0 bias_en vdd 0 ocatten",
+        ".control", f"pre_osdi {osdi}", "set num_threads=1",
+        "set wr_singlescale", "set wr_vecnames",
+        "tran 5p 200n 0 5p", "wrdata wake.txt v(rfout)", ".endc", ".end"])
+    model.run_ngspice(tmp_path, "wake", deck, kit=False)
+    table = measure.read_wrdata(tmp_path / "wake.txt", 2)
+    centre, envelope = measure.tone_envelope(table[:, 0], table[:, 1], 2.4e9)
+    final = envelope[-20:].mean()
+    crossing = centre[np.flatnonzero(envelope >= 0.9 * final)[0]]
+    assert crossing - 20.05e-9 == pytest.approx(20e-9 * math.log(10), rel=0.03)
+    assert 20 * math.log10(2 * final / 0.01) == pytest.approx(
+        measure.db(model.reference_response(REFERENCE, [2.4e9]))[0], abs=0.02)
