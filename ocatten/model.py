@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import warnings
@@ -556,9 +557,15 @@ def bench():
     temp = _environment("SIGNOFF_TEMP")
     osdi = _osdi()
 
-    # transistor runs
+    # Outputs of an earlier run in the same folder are removed first, so a
+    # deck that stops early can never leave old state files to be read.
     transistor = folder / "transistor"
-    transistor.mkdir(parents=True, exist_ok=True)
+    model = folder / "model"
+    for old in (transistor, model):
+        shutil.rmtree(old, ignore_errors=True)
+
+    # transistor runs
+    transistor.mkdir(parents=True)
     channel = transistor / "channel.sp"
     channel.write_text(channel_top(TOP_CELL, netlist))
     circuit = _circuit_lines(header, netlist, channel)
@@ -578,7 +585,6 @@ def bench():
                      f"ocatten model fitted at {corner}, {vdd:g} V, {temp} C")
 
     # model runs
-    model = folder / "model"
     circuit = _model_lines(parameter_file, vdd)
     run_ngspice(model, "states",
                 states_deck("model: all 64 states", circuit, GRID_POINTS, osdi), kit=False)
@@ -608,6 +614,8 @@ def sweep(parameter_file, folder, points):
     osdi = _osdi()
     read_parameters(parameter_file)
     vdd = _parameter_supply(parameter_file)
+    for old in [*Path(folder).glob("state_*.s2p"), Path(folder, "figures.txt")]:
+        old.unlink(missing_ok=True)
     run_ngspice(folder, "states",
                 states_deck("model: all 64 states, fine grid",
                             _model_lines(parameter_file, vdd), points, osdi), kit=False)
