@@ -9,13 +9,14 @@ CORNER  ?= tt
 include rtl/rtl.mk
 include layout/layout.mk
 include flow/flow.mk
+include model/model.mk
 
 .PHONY: all build size sim touchstone test check signoff mc300 mc50-bcs crossings clean
 
 all: build
 
 # ---------------------------------------------------------------- build
-build: rtl flow
+build: rtl flow model
 
 # ---------------------------------------------------------------- sizer
 # Switch figures from the PDK and the drawn switch, then the section values.
