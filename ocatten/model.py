@@ -65,8 +65,13 @@ ERROR_PATTERN = re.compile(r"error|timestep too small|aborted|failed|"
                            r"cannot|not found|no such", re.IGNORECASE)
 
 # The kit's operating point often fails gmin stepping and then converges by
-# source stepping, so that note alone is not an error.
+# source stepping, so that note alone is not an error. When source stepping
+# fails too, ngspice finds the point by a transient, which serves here because
+# the .sp decks hold no latch; the run must then report that transient's
+# success before anything else.
 RECOVERED_PATTERN = re.compile(r"gmin stepping failed", re.IGNORECASE)
+FALLBACK_PATTERN = re.compile(r"source stepping failed", re.IGNORECASE)
+FALLBACK_DONE = "Transient op finished successfully"
 
 
 # ----------------------------------------------------------------------------
@@ -449,10 +454,33 @@ def run_ngspice(folder, name, text, kit=True):
     output = log.read_text(errors="replace")
     if status != 0:
         raise MeasureError(f"{deck}: ngspice exited with status {status} (see {log})")
-    for line in output.splitlines():
-        if ERROR_PATTERN.search(line) and not RECOVERED_PATTERN.search(line):
-            raise MeasureError(f"{deck}: ngspice reported '{line.strip()}' (see {log})")
+    fallbacks = check_log(output, f"{deck}", f"{log}")
+    if fallbacks:
+        print(f"model bench: {deck.name} found {fallbacks} operating points by "
+              "ngspice's transient fallback", file=sys.stderr)
     return log
+
+
+def check_log(output, deck, log):
+    """Fail on any sign of an error; return how many operating points came
+    from the transient fallback."""
+    fallbacks = 0
+    awaiting = None
+    for line in output.splitlines():
+        if awaiting and FALLBACK_DONE in line:
+            awaiting = None
+            fallbacks += 1
+        elif awaiting and ERROR_PATTERN.search(line):
+            raise MeasureError(f"{deck}: ngspice reported '{awaiting}' and then "
+                               f"'{line.strip()}' (see {log})")
+        elif not awaiting and FALLBACK_PATTERN.search(line):
+            awaiting = line.strip()
+        elif not awaiting and ERROR_PATTERN.search(line) and not RECOVERED_PATTERN.search(line):
+            raise MeasureError(f"{deck}: ngspice reported '{line.strip()}' (see {log})")
+    if awaiting:
+        raise MeasureError(f"{deck}: ngspice reported '{awaiting}' and no transient operating point "
+                           f"followed (see {log})")
+    return fallbacks
 
 
 def state_errors(frequency, s21, label):

@@ -176,6 +176,32 @@ def test_ngspice_error_fails_the_run(tmp_path):
         model.run_ngspice(tmp_path, "broken", deck)
 
 
+FALLBACK_LOG = """Warning: singular matrix:  check node xdut.xron.xcore.h4
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+{finish}
+Note: only 2 ports 1 and 2 are supported by wrs2p
+"""
+
+
+def test_transient_fallback_is_counted():
+    log = FALLBACK_LOG.format(finish="Note: Transient op finished successfully")
+    assert model.check_log(log + log, "deck", "log") == 2
+
+
+@pytest.mark.parametrize("finish", ["", "Error: Transient op failed, timestep too small"])
+def test_fallback_without_success_fails(finish):
+    with pytest.raises(MeasureError, match="source stepping failed"):
+        model.check_log(FALLBACK_LOG.format(finish=finish), "deck", "log")
+
+
+def test_gmin_failure_alone_is_recovered():
+    assert model.check_log("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n",
+                           "deck", "log") == 0
+
+
 def test_bench_outside_signoff_prints_no_figure():
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}

@@ -149,3 +149,19 @@ With no mismatch the extracted 16 dB bit read 0.18 dB light at ss_cold and 0.02 
 ## 31 CI went past half an hour
 
 With every row on the extracted core and the fourth-cut loop, the clean-clone CI run took 30.5 minutes (run C3). Each wake run took about 16.5 minutes and each function run 10.5, and two function runs could only start once the wake runs had ended. At reltol 1e-3 in place of the configuration's 1e-4, the wake and function benches at tt ran in 475 and 293 s against 993 and 633 s, with wake_ns 133.70 against 133.7 ns and code_err_db 0.14155 against 0.1414 dB, so those two benches set reltol 1e-3 for their transient. Over the five corners the next clean-clone run (run C4) gave wake_ns within 0.1 ns and code_err_db within 0.016 dB of run C3, and took 18.7 minutes. The power bench keeps 1e-4, because its power-down current at ff_hot read 5.78 uA at 1e-3 against 6.40 uA, and the P1dB bench too, whose figure moved 0.08 dB.
+
+## 32 The model's reference path left the phase behind
+
+A plain low-pass and all-pass pair for the reference path left 9 to 12 deg of phase residual against the transistors at tt, and a biquad alone for each bit moved the model's RMS phase by 0.3 deg. The reference path became a coupling high-pass, a second-order low-pass with one zero and a first-order all-pass, and each bit a biquad followed by a first-order shelf, fitted over all 16 grid frequencies. The model then agrees with the transistors within 0.007 dB of reference gain and 0.09 deg of RMS phase at every corner (model bench, `signoff sim` at each corner).
+
+## 33 The stock clock tree buffered the ungated clock
+
+With its default settings the flow's clock tree synthesis gave the ungated clock nine buffers for its three sinks (the clock gate and the two en synchroniser flops), and every one of them would toggle through power-down. The tree is now built on the gated clock alone, so clk drives its three sinks directly and only three buffers sit behind the clock gate. The 6.5 fF of routed wire on clk is charged by whatever drives the clk pin, not from vdd, and is about 0.86 uA at 1.32 V and 100 MHz.
+
+## 34 The model's ideal ports broke the states measurement
+
+The model's S11 and S22 are exactly zero, so the states measurement rejected its output at -inf dB. The model bench repeats the RMS definition from the states measurement's own band and interpolation helpers, and fails unless that gives the states measurement's figures on the transistor run.
+
+## 35 The model bench refused a recovered operating point
+
+In the clean-clone run C5 the swapped-coil fault was not counted as caught, because at ss_cold_bcs one of the 64 operating points of the model bench's transistor states run failed gmin and source stepping and was found by ngspice's transient fallback, and the bench took that warning for an error. The same fallback serves the states and mc_bits benches, whose decks hold no latch either. The bench now accepts a failed source stepping only when ngspice reports the transient operating point finished successfully right after, and prints how many points came that way. With the patch applied, the bench at ss_cold_bcs then gave 15.1 deg of model RMS phase with one such point.
