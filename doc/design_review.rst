@@ -9,7 +9,7 @@ ocatten design review
 1 Plan review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. The figures of its last column are from the first cut (runs S1 and M1). The current figures of the same benches are those of run C4 in the README, and the repairs since the first cut are the findings DR-13 to DR-25 of section 3. Every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
+The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. The figures of its last column are from the first cut (runs S1 and M1). The current figures of the same benches are those of run C6 in the README, and the repairs since the first cut are the findings DR-13 to DR-25 of section 3. Every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
 
 .. list-table::
    :header-rows: 1
@@ -43,13 +43,13 @@ The plan was reviewed before design work by reviewers who worked concrete failin
    * - DR-5
      - A free-running clock on 16 flops draws about 52 uA at ff_hot, and d_cosim draws no current.
      - serious
-     - sg13g2_lgcp_1 gates every flop but the two en synchroniser flops in OFF, and the power bench simulates the synthesised netlist of kit cells at transistor level. clk must run during power-down.
-     - power pd_ua at ff_hot and active_mw at tt.
+     - sg13g2_lgcp_1 gates every flop but the two en synchroniser flops in OFF, and the power bench simulates the routed netlist of kit cells at transistor level with its wire capacitance. The clock tree is built on the gated clock alone, so clk drives its three ungated sinks directly. clk must run during power-down.
+     - power pd_ua at ff_hot and active_mw at tt on the routed netlist (run C6). Fixed.
    * - DR-6
      - Edge-driven wake-up loses a burst after a short en gap.
      - serious
      - The sequencer follows the synchronised level of en through OFF, SETTLE, ON and HOLD.
-     - wake bench with a 50 ns gap (window 2). The self-checking seq_rtl bench is not built yet.
+     - seq_rtl (every state, en low for 1 to 11 clocks, en high for 1 to 13 clocks, rst_n pulses with en high; run C6) and the wake bench with a 50 ns gap (window 2). Fixed.
    * - DR-7
      - The driver's capacitive input makes the 4 and 16 dB bits read 0.06 to 0.13 dB low.
      - serious
@@ -59,7 +59,7 @@ The plan was reviewed before design work by reviewers who worked concrete failin
      - One gain per code gives a relative phase of exactly 0 in the model.
      - serious
      - Per-bit complex weights blended by each bit's control.
-     - The model is not built yet.
+     - model bench rms_amp_db and rms_phase_deg beside the transistors' at every corner (row model_phase, run C6), tests/test_model.py, and the swapped-coil fault. Fixed.
    * - DR-9
      - The self-biased drain leaves 0.2 to 0.35 V of swing, short of the P1dB target.
      - minor
@@ -74,12 +74,12 @@ The plan was reviewed before design work by reviewers who worked concrete failin
      - Reset removes the bias in the same instant as it forces mute.
      - minor
      - Reset forces att to mute at once and clears bias_en MUTE_CYCLES later through a clocked path.
-     - tests/cases/sequencer_cosim.sp under d_cosim. The seq_rtl assertion and the rst_n pulse in the wake bench are not built yet.
+     - seq_rtl's assertion that bias_en never falls within MUTE_CYCLES clocks of mute, the logic fault bias_with_mute, and the rst_n pulse of the wake bench (rows reset_order and reset_hold, run C6). Fixed.
    * - DR-12
      - Slow transistors with the kinder passive corner lose 0.65 dB of gain.
      - minor
      - The plan's constant-gm bias was replaced (section 3), and the Vgs over R bias holds the current, not gm times Rf, over the rppd corner, so the case is open for the new bias.
-     - Run X2 on the extracted core (runs/crossings.txt) and the fifth corner ss_cold_bcs in CI (run C4). The channel gain misses 2 dB at ss, 1.08 V, 85 C with bcs passives (1.96 dB) and at ff, 1.08 V, 85 C with wcs passives (1.86 dB), listed in signoff/pending.
+     - Run X2 on the extracted core (runs/crossings.txt) and the fifth corner ss_cold_bcs in CI (run C6). The channel gain misses 2 dB at ss, 1.08 V, 85 C with bcs passives (1.96 dB) and at ff, 1.08 V, 85 C with wcs passives (1.86 dB), listed in signoff/pending.
 
 2 Second review of the plan
 ===========================
@@ -101,16 +101,16 @@ A second reading of the plan and the specification gave three more cases, each w
    * - R2-2
      - A bit error with a sign and only an upper limit passes a 16 dB bit that gives 15.6 dB.
      - bit_err_db and code_err_db are the largest absolute errors. The model's gain_err_db will be absolute too.
-     - tests/test_measure.py with a 16 dB bit 0.4 dB low. Fixed for bit_err_db and code_err_db. The model is not built yet.
+     - tests/test_measure.py with a 16 dB bit 0.4 dB low, and the model bench's gain_err_db, an absolute difference (row model_agreement, run C6). Fixed.
    * - R2-3
      - The power bench simulates the synthesised netlist without the clock buffers that run through power-down.
      - Simulate the routed netlist of the sequencer with its clock tree and wire loads in the power bench.
-     - Not built yet, because the OpenROAD flow comes later. The power bench now says that its include must become the routed netlist. Run S1 gives 6.13 uA at ff_hot on the synthesised netlist, which leaves room for about 100 fF of clocked capacitance at 1.32 V and 100 MHz (1.3 uA for each 10 fF) before the 20 uA limit.
+     - The power bench simulates the routed netlist with its three clock buffers behind the gate and the routed capacitance of every net. pd_ua at ff_hot is 6.62 uA in run C6, against 6.40 uA on the synthesised netlist in run C4. Fixed.
 
 3 Review of the first cut
 =========================
 
-The landed first cut was read by a reviewer who had no part in it, and each failing case was run on it one bench at one corner. A second reviewer then read the revised plan. Their findings DR-13 to DR-25 are kept below. Run X2 is `make crossings` (runs/crossings.txt, its commit on its first line), run M3 is `make mc300` (runs/mc_bits_300.txt), and run C4 is the clean-clone CI run whose figures fill the README and the datasheet. Every row of run C4 runs on the extracted section chain. Every other figure names its bench and corner, run by `signoff sim`.
+The landed first cut was read by a reviewer who had no part in it, and each failing case was run on it one bench at one corner. A second reviewer then read the revised plan. Their findings DR-13 to DR-25 are kept below. Run X2 is `make crossings` (runs/crossings.txt, its commit on its first line), run M3 is `make mc300` (runs/mc_bits_300.txt), and run C6 is the clean-clone CI run whose figures fill the README and the datasheet. Every row of run C6 runs on the extracted section chain. Every other figure names its bench and corner, run by `signoff sim`.
 
 .. list-table::
    :header-rows: 1
@@ -125,32 +125,32 @@ The landed first cut was read by a reviewer who had no part in it, and each fail
      - The sections were bent far from matched into the driver's input (53 - j40 Ohm), so the weights followed the rppd corner: the 16 dB bit read -0.27 dB at ss, 1.08 V, -40 C with bcs passives, and the RMS amplitude error was 0.70 dB at ss, 1.08 V, 85 C with bcs passives.
      - serious
      - The driver is matched with a 1.3 nH input coil (a lumped model outside the drawn core) and an Rf of about 240 Ohm, so S11 of the driver alone is -12.9 to -16.9 dB at every corner and crossing. The sections were re-sized near matched into the driver's input at every corner and crossing. The slow cold crossing with bcs passives is the fifth corner of signoff/ocatten.toml.
-     - amp at every corner and crossing, states and mc_bits at the fifth corner (run C4, X2). tests/test_sizer.py fails a section that moves over 0.05 dB between the sheets. Open: on the extracted core the 16 dB bit moves 0.16 dB between ss_cold and ss_cold_bcs, which the sizer does not predict, and it is trimmed to centre between them (doc/failures.md item 30); the sizer gives 0.054 and 0.078 dB for the 0.5 and 1 dB bits (pending sheet-rule).
+     - amp at every corner and crossing, states and mc_bits at the fifth corner (run C6, X2). tests/test_sizer.py fails a section that moves over 0.05 dB between the sheets. Open: on the extracted core the 16 dB bit moves 0.16 dB between ss_cold and ss_cold_bcs, which the sizer does not predict, and it is trimmed to centre between them (doc/failures.md item 30); the sizer gives 0.054 and 0.078 dB for the 0.5 and 1 dB bits (pending sheet-rule).
    * - DR-14
      - Fast transistors at -40 C give about 0.7 times typical Ron, outside the spread sized for, and 0.59 and 0.56 dB of RMS amplitude error.
      - serious
      - Ron is held by the replica loop of DR-20, and the refinement runs over the four corners, the fifth and the seven crossings.
-     - states at ff, 1.32 V, -40 C with both passives (run X2), and the ron_error row of the project's own at every corner (run C4).
+     - states at ff, 1.32 V, -40 C with both passives (run X2), and the ron_error row of the project's own at every corner (run C6).
    * - DR-15
      - The drawn switches' source and drain metal adds to the model's Coff and retunes the coils (RMS phase 5.76 deg at ss_cold with estimated capacitors).
      - serious
      - One 240 um switch was drawn (layout/switch.tcl) and extracted. With the generator's vias the metal gave 69 to 111 fF, and with vias at each strip's own end 36 fF, which still doubles the model's Coff (0.373 against 0.183 fF/um). The kit bench takes its figures from that switch, the sections were sized against it, and the core's switches are drawn the same way.
-     - Every channel row of signoff/ocatten.toml on the extracted core, its switch fingers merged exactly into instances of m fingers (layout/merge_fingers.py), at every corner (run C4) and crossing (run X2).
+     - Every channel row of signoff/ocatten.toml on the extracted core, its switch fingers merged exactly into instances of m fingers (layout/merge_fingers.py), at every corner (run C6) and crossing (run X2).
    * - DR-16
      - The bias loop's stability was not shown, and the Miller capacitor's right-half-plane zero left no margin by estimate.
      - serious
      - A bias_loop bench with a Tian probe at the compare node. The loop had a negative margin at two crossings (-35 deg at ff, 1.32 V, -40 C, wcs), and a 3.2 kOhm rppd in series with XCC mends it.
-     - bias_margin, a row of the project's own at 45 deg, at every corner (run C4) and crossing (run X2).
+     - bias_margin, a row of the project's own at 45 deg, at every corner (run C6) and crossing (run X2).
    * - DR-17
      - The sizer left out the rppd's own end capacitance, about 110 fF along the chain.
      - minor
      - The sizer stamps 90 aF/um2 and 25 aF/um on each half of every strip.
-     - tests/test_sizer.py, states at every corner (run C4).
+     - tests/test_sizer.py, states at every corner (run C6).
    * - DR-18
      - The channel's gain fell by 4.4 dB across the band, 1.4 dB of it from the chain's mismatch into the driver.
      - minor
      - The driver match of DR-13, and the gain at 1, 2.4 and 4 GHz at every corner in the datasheet.
-     - states gain_1g_db, gain_2g4_db and gain_4g_db (run C4), tests/test_measure.py.
+     - states gain_1g_db, gain_2g4_db and gain_4g_db (run C6), tests/test_measure.py.
    * - DR-19
      - Only the rppd body follows the sheet, so fixed heads of unequal share moved a matched 16 dB Pi by +0.19 dB between the sheets.
      - serious
@@ -160,32 +160,32 @@ The landed first cut was read by a reviewer who had no part in it, and each fail
      - Ron's spread moves near-matched sections beyond the RMS limit (0.70 and 0.73 dB at 0.7 and 1.5 times Ron by estimate).
      - serious
      - A replica loop (cells/ron_loop.sp) sets the gate drivers' high level so that a replica switch's Ron equals an rppd strip's, and returns vgh to vdd in power-down so that mute holds. Its fourth cut feeds the replica and a string of section strips from one node, so the amplifier's offset counts once and no mirror enters Ron (doc/failures.md item 28). Ron is held within 0.6 % at every corner and crossing, with 2.19 % sigma from the loop's own mismatch.
-     - ron_margin, ron_error, ron_sigma and ron_start rows of the project's own (run C4: 67.5 deg, 0.40 %, 2.19 % and 95.0 ns at worst), and ron_loop and ron_start at every crossing (run X2). The bit-error rows are met at 0.216 dB at ss_cold and 0.177 dB at ss_cold_bcs (run C4), and 300 samples at ss_cold give 0.224 dB with every sample monotonic (run M3).
+     - ron_margin, ron_error, ron_sigma and ron_start rows of the project's own (run C6: 67.5 deg, 0.40 %, 2.19 % and 95.0 ns at worst), and ron_loop and ron_start at every crossing (run X2). The bit-error rows are met at 0.216 dB at ss_cold and 0.177 dB at ss_cold_bcs (run C6), and 300 samples at ss_cold give 0.224 dB with every sample monotonic (run M3).
    * - DR-21
      - A coil 20 % high is caught by no row.
      - serious
-     - The coil-swap fault and the model's rms_phase_deg row come with the model.
-     - Not built yet (pending fault-circuit and model).
+     - The coil-swap fault fails the project's row model_phase, which holds the model's RMS phase to the specification's 5 deg.
+     - fault swapped_coils (run C6). Fixed.
    * - DR-22
      - The gate-drive fault patched a schematic that the drawn core replaces.
      - serious
      - The patch exchanges the att inputs of XGD2 and XGD1 in cells/ocatten.sp.
-     - The swapped_gate_drive fault of signoff/ocatten.toml on rms_amplitude, on the extracted core (run C4).
+     - The swapped_gate_drive fault of signoff/ocatten.toml on rms_amplitude, on the extracted core (run C6).
    * - DR-23
      - The bias loop bench without its load reads the phase margin high.
      - minor
      - bias_loop holds the bias loaded by drv_amp, with the input coil and 50 Ohm terminations.
-     - bias_loop at every corner (run C4).
+     - bias_loop at every corner (run C6).
    * - DR-24
      - A cascode has no headroom at 1.08 V.
      - minor
      - The input is matched by the series coil and Rf, with no cascode.
-     - amp and p1db at ss_cold (run C4).
+     - amp and p1db at ss_cold (run C6).
    * - DR-25
      - A slow cold fifth corner would not run the mismatch rows, which are locked to ss_cold.
      - minor
      - mc_monotonic_bcs and mc_bit_error_bcs, rows of the project's own with the same figures and limits, run 50 samples at ss_cold_bcs.
-     - Those rows (run C4): mc_monotonic_bcs is met at 0.423 dB and mc_bit_error_bcs at 0.177 dB.
+     - Those rows (run C6): mc_monotonic_bcs is met at 0.423 dB and mc_bit_error_bcs at 0.177 dB.
 
 4 Changes since the plan
 ========================

@@ -22,15 +22,15 @@ Every block is one hand-written SPICE subcircuit in cells/, and the sequencer is
 
 ## 2 Results
 
-Every figure below is from run C4, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit 7a5345c, which ran both configurations of signoff/ whole in 18.7 minutes on 8 cores. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF OPEN for ocatten, where the only rows missed are the six of parts not built yet (the model, the sequencer's bench and its flow). The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml.
+Every figure below is from run C6, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit 978539d, which ran both configurations of signoff/ whole in 26.1 minutes on 8 cores. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF PASS for ocatten. The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml. All four planted faults were caught: the open vias of the 16 dB shunt arms by LVS, the exchanged 1 and 2 dB gate drives by rms_amplitude, the exchanged coil values by the model's RMS phase (model_phase) and bias_en cleared with mute by the sequencer's testbench (logic_bench).
 
-The drawn core, extracted (signoff/att_chain.toml, with the series gates at vgh from the Ron loop), is given in the following table. DRC gave no error and LVS matched, and the open-via layout fault was caught by LVS. The core measures 26517 um2.
+The drawn core, extracted (signoff/att_chain.toml, with the series gates at vgh from the Ron loop), is given in the following table. DRC gave no error and LVS matched. The core measures 26517 um2, and the whole macro an estimated 196286 um2 (doc/datasheet.md, section 7).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | chain_il | max 6 | 5.183 | 5.429 | 5.544 | 4.954 |  | dB | layout |
 
-Every row of signoff/ocatten.toml runs on the extracted section chain, with the driver, bias, Ron loop and gate drivers as schematics with the kit's junction areas and estimated wire loads. The extracted netlist has each switch's parallel fingers merged into one instance of m fingers (layout/merge_fingers.py), which the kit's model multiplies exactly, and KLU solves it. signoff's Netlist column reads schematic whenever any block of a run is a schematic, so it says schematic here too. Every locked row and every row of the project's own is given in the following table. Mismatch rows give the worst of their fixed-seed samples (50, or 30 for ron_sigma, whose figure is the sigma). An empty cell is a corner that the row does not ask for, and a row with no figure is a part not built yet. The planted gate-drive fault was caught by rms_amplitude.
+Every row of signoff/ocatten.toml runs on the extracted section chain, with the driver, bias, Ron loop and gate drivers as schematics with the kit's junction areas and estimated wire loads. The extracted netlist has each switch's parallel fingers merged into one instance of m fingers (layout/merge_fingers.py), which the kit's model multiplies exactly, and KLU solves it. signoff's Netlist column reads schematic whenever any block of a run is a schematic, so it says schematic here too. Every locked row and every row of the project's own is given in the following table. Mismatch rows give the worst of their fixed-seed samples (50, or 30 for ron_sigma, whose figure is the sigma). An empty cell is a corner that the row does not ask for. The model rows compare the Verilog-A model, fitted at each corner to its own transistor runs, with those runs. The sequencer's rows come from its Icarus testbench and its routed block, at one corner (tt) because no corner bears on them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ Every row of signoff/ocatten.toml runs on the extracted section chain, with the 
 | mc_monotonic | min 0 |  | 0.3888 |  |  |  | dB | schematic |
 | mc_bit_error | max 0.3 |  | 0.2158 |  |  |  | dB | schematic |
 | wake_time | max 300 | 133.7 | 137.6 | 134.8 | 130.9 | 133.5 | ns | schematic |
-| powerdown_current | max 20 |  |  |  | 6.402 |  | uA | schematic |
-| active_power | max 21 | 18.68 |  |  |  |  | mW | schematic |
+| powerdown_current | max 20 |  |  |  | 6.617 |  | uA | schematic |
+| active_power | max 21 | 18.69 |  |  |  |  | mW | schematic |
 | s11 | max -10 (stretch) | -7.497 | -7.478 | -7.082 | -7.477 | -7.79 | dB | schematic |
 | s22 | max -10 (stretch) | -8.202 | -8.089 | -8.459 | -8.261 | -6.893 | dB | schematic |
 | p1db | min -6 (stretch) | -4.779 | -5.222 | -4.709 | -5.316 | -5.074 | dBm | schematic |
@@ -50,12 +50,12 @@ Every row of signoff/ocatten.toml runs on the extracted section chain, with the 
 | function | max 1 | 0.1415 | 0.2512 | 0.3721 | 0.1263 | 0.09705 | dB | schematic |
 | amp_stability | min 1 | 1.043 | 1.053 | 1.059 | 1.036 | 1.034 |  | schematic |
 | bias_start | max 100 | 39.63 | 63.55 | 44.43 | 22.24 | 36.94 | ns | schematic |
-| model_agreement | max 0.5 |  |  |  |  |  |  | not run |
-| logic_bench | max 0 |  |  |  |  |  |  | not run |
-| logic_reset | max 0 |  |  |  |  |  |  | not run |
-| flow_setup | min 0 |  |  |  |  |  |  | not run |
-| flow_hold | min 0 |  |  |  |  |  |  | not run |
-| flow_violations | max 0 |  |  |  |  |  |  | not run |
+| model_agreement | max 0.5 | 0.00608 | 0.005611 | 0.005705 | 0.002451 | 0.003695 | dB | schematic |
+| logic_bench | max 0 | 0 |  |  |  |  |  | configured |
+| logic_reset | max 0 | 0 |  |  |  |  |  | configured |
+| flow_setup | min 0 | 6.847 |  |  |  |  | ns | configured |
+| flow_hold | min 0 | 0.1446 |  |  |  |  | ns | configured |
+| flow_violations | max 0 | 0 |  |  |  |  |  | configured |
 | mc_monotonic_bcs | min 0 |  |  |  |  | 0.4226 | dB | schematic |
 | mc_bit_error_bcs | max 0.3 |  |  |  |  | 0.1772 | dB | schematic |
 | bias_margin | min 45 | 93.24 | 112.9 | 88.29 | 70.8 | 95.97 | deg | schematic |
@@ -63,6 +63,9 @@ Every row of signoff/ocatten.toml runs on the extracted section chain, with the 
 | ron_error | max 3 | 0.1794 | 0.3207 | 0.07767 | 0.02832 | 0.4036 | % | schematic |
 | ron_sigma | max 3 |  |  |  |  | 2.186 | % | schematic |
 | ron_start | max 100 | 54.01 | 82.65 | 95.03 | 69.72 | 79.27 | ns | schematic |
+| reset_order | min 0 | 82.9 | 82.21 | 82.72 | 83.34 | 83 | ns | schematic |
+| reset_hold | min 80 | 85.12 | 85.13 | 85.13 | 85.12 | 85.13 | ns | schematic |
+| model_phase | max 5 | 2.263 | 2.187 | 2.345 | 2.719 | 2.923 | deg | schematic |
 
 The reference-state gain of the channel at three frequencies, from the same states runs, is given in the following table.
 
@@ -74,7 +77,7 @@ The reference-state gain of the channel at three frequencies, from the same stat
 | ff_hot | 5.27 | 4.11 | 2.63 |
 | ss_cold_bcs | 5.47 | 4.54 | 3.21 |
 
-The corner crossings of process, supply, temperature and passives that the five corners do not pair were run by `make crossings` (run X2, runs/crossings.txt, on 2026-12-23 at commit cbe884d, whose circuits are those of run C4). Their worst figures are given in the following table. The channel gain misses 2 dB at two of them.
+The corner crossings of process, supply, temperature and passives that the five corners do not pair were run by `make crossings` (run X2, runs/crossings.txt, on 2026-12-23 at commit cbe884d, whose circuits are those of run C6). Their worst figures are given in the following table. The channel gain misses 2 dB at two of them.
 
 | Crossing | Chain loss (dB) | Gain (dB) | RMS amplitude (dB) | RMS phase (deg) | Bit error (dB) | Driver S11 (dB) | Driver mu | Bias margin (deg) | Ron margin (deg) | Ron error (%) | Ron start (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -99,11 +102,11 @@ and the tests and the whole sign-off by
 
     make check
 
-`make layout` draws the core into build/layout/att_chain.gds and writes its extracted netlist with merged switch fingers (build/extracted/att_chain_m.spice), `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. Run M3, `make mc300` on 2026-12-23 at commit cbe884d with the circuits of run C4, gave a largest bit error of 0.224 dB and a smallest step of 0.386 dB over 300 samples, in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit gave 0.177 and 0.423 dB at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
+`make build` compiles the model (build/model/ocatten.osdi), builds the sequencer's d_cosim view and kit-cell netlist, and runs the sequencer's OpenROAD flow into build/flow, whose routed netlist the power bench simulates. `make seq-rtl` runs the sequencer's self-checking testbench, `make touchstone CORNER=tt` writes the 64 states' S-parameters at one corner into build/touchstone/tt (generated, not committed), and `make model-grid` and `make model-temp` write the model's fine-grid and temperature records into runs/. `make layout` draws the core into build/layout/att_chain.gds and writes its extracted netlist with merged switch fingers (build/extracted/att_chain_m.spice), `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. Run M3, `make mc300` on 2026-12-23 at commit cbe884d with the circuits of run C6, gave a largest bit error of 0.224 dB and a smallest step of 0.386 dB over 300 samples, in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit gave 0.177 and 0.423 dB at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
 
 The sign-off command `signoff` is a required tool, and it is not part of this repository. Only its last line SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The locked limits in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml are copies of the specification's, and are never edited here.
 
-The other tools are ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout with its Python module and the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with the packages of requirements.txt, which .ci/run installs.
+The other tools are ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Magic, Netgen, KLayout with its Python module and the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with the packages of requirements.txt, which .ci/run installs.
 
 ## 4 Ports
 
