@@ -58,7 +58,7 @@ The extracted core alone, with its coils, its series gates at vgh from the Ron l
 
 ### 4.2 Channel
 
-The following table gives every locked row and every row of the project's own, on the extracted core with the driver, bias, Ron loop and gate drivers as schematics. Mismatch rows give the worst of their fixed-seed samples (50, or 30 for ron_sigma, whose figure is the sigma over the samples). An empty cell is a corner that the row does not ask for, and a row with no figure is a part not built yet.
+The following table gives every locked row and every row of the project's own, on the extracted core with the driver, bias, Ron loop and gate drivers as schematics. Mismatch rows give the worst of their fixed-seed samples (50, or 30 for ron_sigma, whose figure is the sigma over the samples). An empty cell is a corner that the row does not ask for. The model's rows (model_agreement, model_phase) and the sequencer's (logic_bench to flow_violations) are described in sections 4.3 and 5.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
