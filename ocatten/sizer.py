@@ -696,6 +696,61 @@ def section_wire(nets):
     return wire
 
 
+# ---------------------------------------------------------------- committed cells
+# The section values as drawn, read back from cells/ so that the chain can be
+# judged without solving it again.
+CELLS = {0.5: "att_t0p5", 1.0: "att_t1", 2.0: "att_t2", 4.0: "att_t4", 8.0: "att_pi8", 16.0: "att_pi16"}
+COILS = {8.0: "xl8", 16.0: "xl16"}
+CMIM_F_UM2 = 1.5e-15
+CMIM_EDGE_F_UM = 40e-18
+
+
+def cell_devices(path):
+    """Instance name, nets and parameters of every device in a cell file."""
+    found = {}
+    for raw in Path(path).read_text().splitlines():
+        words = raw.split("$")[0].split()
+        if not words or words[0][0] in "*." or "=" in words[0]:
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        found[words[0].lower()] = {"nets": [net.lower() for net in nets[:-1]], "model": nets[-1].lower(),
+                                   "params": {key: spice_value(value) for key, value in params.items()}}
+    return found
+
+
+def drawn_strips(devices, prefix):
+    """(width, length) in um of every rppd strip whose name starts with prefix."""
+    return [(device["params"]["w"] * 1e6, device["params"]["l"] * 1e6) for name, device in sorted(devices.items())
+            if name.startswith(prefix) and device["model"] == "rppd"]
+
+
+def committed_sections(folder="cells"):
+    """Sections as drawn in the cell files, with the coils from the channel top."""
+    coils = cell_devices(Path(folder, "ocatten.sp"))
+    found = {}
+    for bit in BITS:
+        devices = cell_devices(Path(folder, f"{CELLS[bit]}.sp"))
+        section = new_section(bit)
+        r1, r2 = drawn_strips(devices, "xr1a"), drawn_strips(devices, "xr2")
+        r2_ohms = sum(rppd_ohms(width, length) for width, length in r2)
+        series = devices["xmse"]["params"]["w"] * 1e6
+        if section.form == "T":
+            plate = devices["xcph"]["params"]
+            side = (plate["w"] * 1e6, plate["l"] * 1e6)
+            found[bit] = dataclasses.replace(
+                section, series_um=series, shunt_um=devices["xmsh"]["params"]["w"] * 1e6,
+                r1=rppd_ohms(*r1[0]) / len(r1), t_length_um=r1[0][1],
+                r2=r2_ohms, r2_strips=len(r2), width_um=r2[0][0],
+                extra=CMIM_F_UM2 * side[0] * side[1] + CMIM_EDGE_F_UM * 2 * sum(side))
+        else:
+            found[bit] = dataclasses.replace(
+                section, series_um=series, shunt_um=devices["xmsa"]["params"]["w"] * 1e6,
+                r1=sum(rppd_ohms(width, length) for width, length in r1), r1_strips=len(r1),
+                r2=r2_ohms, r2_strips=len(r2), width_um=r1[0][0], extra=coils[COILS[bit]]["params"]["l"])
+    return found
+
+
 def design(table, drivers=None, wire=None):
     """drivers maps corners to driver Touchstone files; a corner without one is loaded by 50 Ohm."""
     device = nominal_switch(table)
@@ -723,8 +778,14 @@ def chain_figures(solved, condition, wire, middle):
             "loss_50": loss_50.max(), "loss_load": loss_load.max(), "gain": gain}
 
 
-def report(table, drivers=None, wire=None, out=sys.stdout):
-    device, alone, solved, conditions = design(table, drivers, wire)
+def report(table, drivers=None, wire=None, out=sys.stdout, given=None):
+    """Solve and print the sections, or only print the chain of given sections."""
+    if given:
+        device = nominal_switch(table)
+        conditions = conditions_for(table, device, BAND_HZ, drivers)
+        solved = given
+    else:
+        device, alone, solved, conditions = design(table, drivers, wire)
     middle = int(np.argmin(np.abs(BAND_HZ - F_WEIGHT)))
     print(f"held switch: ron {device.ron_ohm_um:.0f} ohm um at the typical sheet, coff {device.coff_f_per_um * 1e15:.3f} fF/um, "
           f"cj {device.cj_f_per_um * 1e15:.3f} fF/um", file=out)
@@ -782,12 +843,14 @@ def main(argv=None):
     parser.add_argument("--switch", help="switch table from ocatten.kitbench (JSON)")
     parser.add_argument("--drivers", help="folder with driver_CORNER.s2p from the amp bench; missing corners see 50 Ohm")
     parser.add_argument("--extracted", help="extracted att_chain netlist, whose capacitance to vss replaces the wire estimate")
+    parser.add_argument("--cells", help="judge the sections drawn in this cell folder instead of solving them")
     parser.add_argument("--json", help="write the solved sections here")
     args = parser.parse_args(argv)
     table = load_switch(args.switch)
     drivers = driver_files(args.drivers, table) if args.drivers else None
     wire = section_wire(net_capacitance(args.extracted)) if args.extracted else None
-    solved = report(table, drivers, wire)
+    given = committed_sections(args.cells) if args.cells else None
+    solved = report(table, drivers, wire, given=given)
     if args.json:
         Path(args.json).write_text(json.dumps({str(bit): dataclasses.asdict(section) for bit, section in solved.items()},
                                               indent=1) + "\n")

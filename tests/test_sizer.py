@@ -296,3 +296,15 @@ def test_extracted_wire_replaces_the_estimate():
 def test_extracted_netlist_without_chain_fails():
     with pytest.raises(ValueError, match="att_chain"):
         sizer.net_capacitance(CASES / "no_chain.spice")
+
+
+# ---------------------------------------------------------------- committed cells
+def test_committed_cells_read_back():
+    given = sizer.committed_sections(Path(__file__).parent.parent / "cells")
+    assert given[1.0].r1 == pytest.approx(4.31, abs=0.01)
+    assert given[1.0].arms()["r1"].parallel == 7
+    assert given[8.0].r1 == pytest.approx(111.2, abs=0.1)
+    assert given[8.0].r1_strips == 2
+    assert given[16.0].r2_strips == 4
+    assert given[16.0].extra == pytest.approx(2.93e-9)
+    assert given[1.0].extra == pytest.approx(34.7e-15, abs=0.1e-15)
