@@ -11,7 +11,7 @@ include layout/layout.mk
 include flow/flow.mk
 include model/model.mk
 
-.PHONY: all build size sim touchstone test check signoff mc300 mc50-bcs crossings clean
+.PHONY: all build size size-cells sim touchstone test check signoff mc300 mc50-bcs crossings clean
 
 all: build
 
@@ -46,6 +46,11 @@ size: build/sizer/switch.json $(CHAIN_EXT) \
 		$(foreach corner,$(SIZER_CORNERS) $(SIZER_CROSSINGS),build/sizer/driver_$(corner).s2p)
 	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer --json build/sizer/solved.json \
 	  --extracted $(CHAIN_EXT)
+
+# The committed cells judged on the same inputs, with no refit
+size-cells: build/sizer/switch.json $(CHAIN_EXT) \
+		$(foreach corner,$(SIZER_CORNERS) $(SIZER_CROSSINGS),build/sizer/driver_$(corner).s2p)
+	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer --extracted $(CHAIN_EXT) --cells cells
 
 # ---------------------------------------------------------------- channel
 # The whole channel with its sequencer, codes applied through the logic.

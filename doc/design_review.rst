@@ -79,7 +79,7 @@ The plan was reviewed before design work by reviewers who worked concrete failin
      - Slow transistors with the kinder passive corner lose 0.65 dB of gain.
      - minor
      - The plan's constant-gm bias was replaced (section 3), and the Vgs over R bias holds the current, not gm times Rf, over the rppd corner, so the case is open for the new bias.
-     - Run X2 on the extracted core (runs/crossings.txt) and the fifth corner ss_cold_bcs in CI (run C6). The channel gain misses 2 dB at ss, 1.08 V, 85 C with bcs passives (1.96 dB) and at ff, 1.08 V, 85 C with wcs passives (1.86 dB), listed in signoff/pending.
+     - Run X2 on the extracted core (runs/crossings.txt) and the fifth corner ss_cold_bcs in CI (run C6). The channel gain misses 2 dB at ss, 1.08 V, 85 C with bcs passives (1.96 dB) and at ff, 1.08 V, 85 C with wcs passives (1.86 dB), listed in signoff/pending. Shunt-only 0.5 and 1 dB bits gave 3.2 and 3.3 dB there on a hand-edited estimate of the extracted core (run A3, doc/failures.md item 38), not drawn yet.
 
 2 Second review of the plan
 ===========================
@@ -110,7 +110,7 @@ A second reading of the plan and the specification gave three more cases, each w
 3 Review of the first cut
 =========================
 
-The landed first cut was read by a reviewer who had no part in it, and each failing case was run on it one bench at one corner. A second reviewer then read the revised plan. Their findings DR-13 to DR-25 are kept below. Run X2 is `make crossings` (runs/crossings.txt, its commit on its first line), run M3 is `make mc300` (runs/mc_bits_300.txt), and run C6 is the clean-clone CI run whose figures fill the README and the datasheet. Every row of run C6 runs on the extracted section chain. Every other figure names its bench and corner, run by `signoff sim`.
+The landed first cut was read by a reviewer who had no part in it, and each failing case was run on it one bench at one corner. A second reviewer then read the revised plan. Their findings DR-13 to DR-25 are kept below. Run X2 is `make crossings` (runs/crossings.txt, its commit on its first line), run M3 is `make mc300` (runs/mc_bits_300.txt), and run C6 is the clean-clone CI run whose figures fill the README and the datasheet. Every row of run C6 runs on the extracted section chain. Runs A1 to A3 are the third attempts at the sheet shift, the sizer's agreement and the chain loss (doc/datasheet.md, section 8). Every other figure names its bench and corner, run by `signoff sim`.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ The landed first cut was read by a reviewer who had no part in it, and each fail
      - The sections were bent far from matched into the driver's input (53 - j40 Ohm), so the weights followed the rppd corner: the 16 dB bit read -0.27 dB at ss, 1.08 V, -40 C with bcs passives, and the RMS amplitude error was 0.70 dB at ss, 1.08 V, 85 C with bcs passives.
      - serious
      - The driver is matched with a 1.3 nH input coil (a lumped model outside the drawn core) and an Rf of about 240 Ohm, so S11 of the driver alone is -12.9 to -16.9 dB at every corner and crossing. The sections were re-sized near matched into the driver's input at every corner and crossing. The slow cold crossing with bcs passives is the fifth corner of signoff/ocatten.toml.
-     - amp at every corner and crossing, states and mc_bits at the fifth corner (run C6, X2). tests/test_sizer.py fails a section that moves over 0.05 dB between the sheets. Open: on the extracted core the 16 dB bit moves 0.16 dB between ss_cold and ss_cold_bcs, which the sizer does not predict, and it is trimmed to centre between them (doc/failures.md item 30); the sizer gives 0.054 and 0.078 dB for the 0.5 and 1 dB bits (pending sheet-rule).
+     - amp at every corner and crossing, states and mc_bits at the fifth corner (run C6, X2). tests/test_sizer.py fails a section that moves over 0.05 dB between the sheets. Open: on the extracted core the 16 dB bit moves 0.16 dB between ss_cold and ss_cold_bcs, and it is trimmed to centre between them (doc/failures.md item 30). The shift comes from the neighbouring sections and the driver input that terminate it, which the sizer's per-section check does not see (run A1, item 36); the sizer gives 0.054 and 0.078 dB for the 0.5 and 1 dB bits (pending sheet-rule).
    * - DR-14
      - Fast transistors at -40 C give about 0.7 times typical Ron, outside the spread sized for, and 0.59 and 0.56 dB of RMS amplitude error.
      - serious

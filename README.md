@@ -90,7 +90,7 @@ The corner crossings of process, supply, temperature and passives that the five 
 | tt_bcs | 4.971 | 3.477 | 0.328 | 2.79 | 0.09599 | -14.87 | 1.033 | 87.85 | 67.53 | 0.2061 | 52.09 |
 | tt_wcs | 5.402 | 3.056 | 0.2914 | 2.15 | 0.1459 | -15.57 | 1.053 | 97.44 | 70.9 | 0.149 | 57.69 |
 
-Every figure that is still unmet, and every part not built yet, stands in signoff/pending with its reason.
+Every part of the specification is built. Every figure that is still unmet stands in signoff/pending with its reason and its recorded attempts, and doc/datasheet.md (section 6) lists them. Two of them, the chain loss and the channel gain at the two crossings, are not shown out of reach: shunt-only 0.5 and 1 dB bits met both on a hand-edited estimate of the extracted core (run A3, doc/failures.md item 38), and that form is not drawn yet.
 
 ## 3 Use
 
@@ -102,7 +102,7 @@ and the tests and the whole sign-off by
 
     make check
 
-`make build` compiles the model (build/model/ocatten.osdi), builds the sequencer's d_cosim view and kit-cell netlist, and runs the sequencer's OpenROAD flow into build/flow, whose routed netlist the power bench simulates. `make seq-rtl` runs the sequencer's self-checking testbench, `make touchstone CORNER=tt` writes the 64 states' S-parameters at one corner into build/touchstone/tt (generated, not committed), and `make model-grid` and `make model-temp` write the model's fine-grid and temperature records into runs/. `make layout` draws the core into build/layout/att_chain.gds and writes its extracted netlist with merged switch fingers (build/extracted/att_chain_m.spice), `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. Run M3, `make mc300` on 2026-12-23 at commit cbe884d with the circuits of run C6, gave a largest bit error of 0.224 dB and a smallest step of 0.386 dB over 300 samples, in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit gave 0.177 and 0.423 dB at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
+`make build` compiles the model (build/model/ocatten.osdi), builds the sequencer's d_cosim view and kit-cell netlist, and runs the sequencer's OpenROAD flow into build/flow, whose routed netlist the power bench simulates. `make seq-rtl` runs the sequencer's self-checking testbench, `make touchstone CORNER=tt` writes the 64 states' S-parameters at one corner into build/touchstone/tt (generated, not committed), and `make model-grid` and `make model-temp` write the model's fine-grid and temperature records into runs/. `make layout` draws the core into build/layout/att_chain.gds and writes its extracted netlist with merged switch fingers (build/extracted/att_chain_m.spice), `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, `make size-cells` judges the committed cells on the same inputs without solving them, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. Run M3, `make mc300` on 2026-12-23 at commit cbe884d with the circuits of run C6, gave a largest bit error of 0.224 dB and a smallest step of 0.386 dB over 300 samples, in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit gave 0.177 and 0.423 dB at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
 
 The sign-off command `signoff` is a required tool, and it is not part of this repository. Only its last line SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The locked limits in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml are copies of the specification's, and are never edited here.
 

@@ -176,18 +176,19 @@ The clock tree is built on the gated clock alone, so clk drives only the clock g
 
 ## 6 Unmet targets
 
-The following design targets and rows are not met, and each stands in signoff/pending with its attempts, which doc/failures.md records. Every row of the specification that is built is met at the five corners.
+The following design targets and rows are not met, and each stands in signoff/pending with its attempts, which doc/failures.md records. Every row of the specification is met at the five corners, and the channel gain misses its limit at two crossings (section 4.5).
 
 | Item | Target | Best figure | Recorded attempts |
 |---|---|---|---|
 | Driver gain at 4 GHz | 11 dB at tt, 9.5 dB worst | 8.2 dB at tt, 6.7 dB worst (crossing) | 3 |
-| Chain loss | 4.5 dB worst | 5.54 dB at ss_hot | 2 |
+| Chain loss | 4.5 dB worst | 5.54 dB at ss_hot (4.13 dB estimated with shunt-only 0.5 and 1 dB bits, not drawn) | 3 |
 | Bit error with no mismatch | 0.10 dB | 0.13 dB at the corners, 0.22 dB at a crossing | 3 |
 | Bit weight change, bcs to wcs sheet | 0.05 dB | 0.16 dB on the 16 dB bit, centred by a trim | 3 |
-| Channel gain at two crossings | 2 dB | 1.86 dB | 3 |
+| Channel gain at two crossings | 2 dB | 1.86 dB (3.2 dB estimated with shunt-only 0.5 and 1 dB bits, not drawn) | 3 |
 | RMS amplitude with Ron unheld (sizer) | 0.3 dB at 0.7 and 1.5 times typical Ron | 0.76 dB, so Ron is held by the replica loop | 3 |
-| Sizer refitted to the extracted core | predicts the states bench | 0.53 dB predicted against 0.256 dB measured | 1 |
 | S11, S22 (stretch) | -10 dB | -7.08 and -6.89 dB | stretch rows, not pursued past the plan (DR-10) |
+
+The chain loss and the crossing gain are not shown out of reach. Run A3 made the 0.5 and 1 dB bits shunt-only sections at the chain's output, which removes 8.9 Ohm of series resistance, and on a hand-edited estimate of the extracted core that gave 4.13 dB of loss at ss_hot and 3.2 dB of gain at the worst crossing, for 0.05 dB more nominal bit error and up to 0.9 deg more RMS phase (doc/failures.md item 38). The layout generator cannot draw that form yet, so it is not in this release. Run A1 found that the 16 dB bit's sheet shift comes from the sections and the driver input that terminate it, which the sizer does not model, and run A2 showed that the sizer predicts the states bench within 0.04 dB for the committed cells (items 36 and 37).
 
 The input P1dB stretch row is met, at -5.32 dBm at worst. The extracted netlist keeps the kit's rppd with its own capacitance while Magic also extracts the poly heads, so every extracted figure carries about 0.5 dB of pessimistic loss at ss_hot.
 
@@ -218,6 +219,6 @@ Run C6 made every figure of sections 4.1, 4.2, 5 and the model table of section 
 
 signoff noted that the operating points of some mismatch samples of mc_bits and ron_loop converged only through ngspice's transient fallback, after gmin and source stepping had failed, as in run C4 (29 of 100 and 2 of 30 there). Their figures lie within the spread of the other samples, and with no mismatch the ron_loop operating point gives the same vgh as the settled end of the ron_start transient at every corner, within 1 uV.
 
-Run X2, `make crossings` at commit cbe884d, made section 4.5, and run M3, `make mc300` at the same commit, the 300-sample record of section 4.4. The model's fine-grid and temperature records of section 4.3 are `make model-grid` and `make model-temp` at commit 5d9b438. No section, driver, bias or Ron loop netlist changed after commit cbe884d.
+Runs A1, A2 and A3 are the third attempts of section 6, run one bench at one corner at a time by `signoff sim` on 2026-12-23 from the circuits of run C6, with variants that were not kept: A1 on the schematic (mc_bits at ss_cold, ss_cold_bcs, ss_hot and ff_hot, states at tt), A2 the sizer with `--cells` at the five corners and the states bench at ff_hot on the extracted core, and A3 the chain bench on the schematic at ss_hot and tt, states at four corners, and on the hand-edited extracted estimate the chain and states benches at the five corners, states at the two crossings that miss 2 dB and mc_bits at ss_cold and ss_cold_bcs. Run X2, `make crossings` at commit cbe884d, made section 4.5, and run M3, `make mc300` at the same commit, the 300-sample record of section 4.4. The model's fine-grid and temperature records of section 4.3 are `make model-grid` and `make model-temp` at commit 5d9b438. No section, driver, bias or Ron loop netlist changed after commit cbe884d.
 
 Not run: noise, the channel's transients with the model in place of the transistors, a mismatch run of the Ron loop at corners other than ss_cold_bcs, the transient benches on the finger-by-finger extraction (the merged netlist gives the same states figures to every printed digit, doc/failures.md item 29), a gate-level simulation of the routed sequencer outside the power bench, DRC and LVS of the routed sequencer beyond the flow's own route checks, and any layout of the driver, bias, Ron loop, gate drivers and coils, whose areas are estimates.

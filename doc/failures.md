@@ -144,7 +144,7 @@ Item 24 left the wake, function, power, P1dB and mismatch rows on the schematic,
 
 ## 30 The 16 dB bit follows the rppd sheet
 
-With no mismatch the extracted 16 dB bit read 0.18 dB light at ss_cold and 0.02 dB light at ss_cold_bcs (mc_bits, `signoff sim` at each corner), so its weight moves 0.16 dB between the sheets where the sizer predicts 0.002 dB. The schematic shows the same shift (+0.06 and +0.20 dB). The bypass switch's Ron follows the rppd strip through the Ron loop, so the reference state loses more on the wcs sheet, while the engaged Pi's loss is only second order in the sheet. The sizer's model of the chain does not reproduce the shift, and it stays in the sheet-rule row. Both arms of the section were trimmed for a weight 0.1 dB heavier (shunt strips 2.58 to 2.565 um, series strips 1.87 to 1.895 um), which centred the bit at -0.07 and +0.08 dB at the two corners.
+With no mismatch the extracted 16 dB bit read 0.18 dB light at ss_cold and 0.02 dB light at ss_cold_bcs (mc_bits, `signoff sim` at each corner), so its weight moves 0.16 dB between the sheets where the sizer predicts 0.002 dB. The schematic shows the same shift (+0.06 and +0.20 dB). The cause first given here, the bypass switch's held Ron following the rppd strip, was wrong (item 36), and the shift stays in the sheet-rule row. Both arms of the section were trimmed for a weight 0.1 dB heavier (shunt strips 2.58 to 2.565 um, series strips 1.87 to 1.895 um), which centred the bit at -0.07 and +0.08 dB at the two corners.
 
 ## 31 CI went past half an hour
 
@@ -165,3 +165,19 @@ The model's S11 and S22 are exactly zero, so the states measurement rejected its
 ## 35 The model bench refused a recovered operating point
 
 In the clean-clone run C5 the swapped-coil fault was not counted as caught, because at ss_cold_bcs one of the 64 operating points of the model bench's transistor states run failed gmin and source stepping and was found by ngspice's transient fallback, and the bench took that warning for an error. The same fallback serves the states and mc_bits benches, whose decks hold no latch either. The bench now accepts a failed source stepping only when ngspice reports the transient operating point finished successfully right after, and prints how many points came that way. With the patch applied, the bench at ss_cold_bcs then gave 15.1 deg of model RMS phase with one such point.
+
+## 36 The 16 dB bit's sheet shift comes from its terminations
+
+Run A1 split the 16 dB bit's shift on the schematic with no mismatch at 2.4 GHz (mc_bits and copies of the section, `signoff sim` at ss_cold and ss_cold_bcs). The section alone between 50 Ohm ports moves +0.019 dB between the two corners with its gates at vgh, and the held Ron follows the sizer's replica scale within 0.6 %, so the bypass switch is not the cause. In the chain with 50 Ohm ports the bit moves -0.075 dB, and in the channel -0.144 dB. The sections on either side and the driver's input resistance follow the sheet, and the bypassed section couples them while the engaged one isolates them. The sizer weighs each section's sheet shift alone into 50 Ohm, so it cannot see this term.
+
+As a third attempt the Pi was set about 1.3 times above 50 Ohm (shunt arms 102.1 Ohm at 3.66 um, series strips 2.475 um), solved in ngspice so that its own first-order sheet sensitivity cancels the channel's. The shift fell to 0.0002 dB on the schematic, but the smallest step at ss_hot fell from 0.35 to 0.19 dB, the engaged section's S11 rose from -14.5 to -10.2 dB at ss_cold, the channel's input match at tt fell 1.2 dB and the code errors rose at the wcs corners. It buys a design target with margin on rows of the specification (the smallest step), so the variant was not drawn and the cells stay as trimmed in item 30.
+
+## 37 The sizer's refit was a different circuit
+
+Run A2 judged the committed cells with the sizer on the extracted core's capacitance and the driver's input impedance, with no refit (`--cells`). It predicts 0.364 dB RMS amplitude at ff_hot against 0.349 dB from the states bench on the extracted core, with every bit within 0.037 dB, and within 0.03 dB of run C6 at the other four corners. The 0.53 dB of the earlier record was the sizer's prediction for its own refitted values, whose objective pulls every single bit to its weight at 2.4 GHz and lets the band edges go, and under the same model the committed cells score better at every corner but ss_hot. The double count of rppd head capacitance suspected then was not the cause, because the extracted netlist carries the same double count and dropping it from the sizer made the agreement worse (0.405 dB). Stamping the extracted capacitance that the sizer's net mapping misses (21 fF on the inner strip nodes and 131 fF on floating poly bodies) gave 0.348 dB at ff_hot but moved the 8 and 16 dB bits up to 0.09 dB away from the bench, so some other term of the Pi model is off and that stamping was left out. The cells are not refitted.
+
+## 38 The chain's loss is mostly series resistance
+
+Run A3 split the reference-state loss at ss_hot and 4 GHz on the schematic (4.10 dB) by shorting or removing one group of elements at a time in the chain bench. The series path of the six sections gives 3.18 dB, the bypass switches' junction capacitance 0.54 dB, the off shunt switches 0.28 dB and the rppd capacitance and bleed the rest. About 28 Ohm of the series path is bypass Ron and 12.4 Ohm the T bits' series arms, 8.9 Ohm of it in the 0.5 and 1 dB bits, whose arms carry more current than their small bypass switches. With every gate at the full 1.08 V supply the extracted core still loses 5.04 dB, and wider bypass switches trade Ron against junction capacitance (at most 0.12 dB, with the 16 dB bit 0.23 dB heavier).
+
+As a third attempt the 0.5 and 1 dB bits were made shunt-only sections at the chain's output (their series arms and bypass switches removed, shunt arms trimmed to 127 and 276 Ohm on the schematic states bench at tt). The layout generator cannot draw that form yet, so the extracted figures come from the drawn core with those elements removed from its netlist by hand. On that estimate the loss falls from 5.54 to 4.13 dB at ss_hot (3.68 to 4.13 dB at the five corners) and the channel gain at the two crossings that miss 2 dB rises to 3.2 and 3.3 dB. The cost is in the bits: RMS phase rises 0.35 to 0.9 deg, RMS amplitude 0.08 dB at ss_cold_bcs, the largest nominal bit error from 0.13 to 0.18 dB, and the 1 dB bit now moves about 0.09 dB between the sheets, because its shunt arm and the held Ron both follow the sheet. The form is not drawn, and the chain-loss and crossing-gain rows stay open with it as their next step.
