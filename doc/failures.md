@@ -180,4 +180,4 @@ Run A2 judged the committed cells with the sizer on the extracted core's capacit
 
 Run A3 split the reference-state loss at ss_hot and 4 GHz on the schematic (4.10 dB) by shorting or removing one group of elements at a time in the chain bench. The series path of the six sections gives 3.18 dB, the bypass switches' junction capacitance 0.54 dB, the off shunt switches 0.28 dB and the rppd capacitance and bleed the rest. About 28 Ohm of the series path is bypass Ron and 12.4 Ohm the T bits' series arms, 8.9 Ohm of it in the 0.5 and 1 dB bits, whose arms carry more current than their small bypass switches. With every gate at the full 1.08 V supply the extracted core still loses 5.04 dB, and wider bypass switches trade Ron against junction capacitance (at most 0.12 dB, with the 16 dB bit 0.23 dB heavier).
 
-As a third attempt the 0.5 and 1 dB bits were made shunt-only sections at the chain's output (their series arms and bypass switches removed, shunt arms trimmed to 127 and 276 Ohm on the schematic states bench at tt). The layout generator cannot draw that form yet, so the extracted figures come from the drawn core with those elements removed from its netlist by hand. On that estimate the loss falls from 5.54 to 4.13 dB at ss_hot (3.68 to 4.13 dB at the five corners) and the channel gain at the two crossings that miss 2 dB rises to 3.2 and 3.3 dB. The cost is in the bits: RMS phase rises 0.35 to 0.9 deg, RMS amplitude 0.08 dB at ss_cold_bcs, the largest nominal bit error from 0.13 to 0.18 dB, and the 1 dB bit now moves about 0.09 dB between the sheets, because its shunt arm and the held Ron both follow the sheet. The form is not drawn, and the chain-loss and crossing-gain rows stay open with it as their next step.
+As a third attempt the 0.5 and 1 dB bits were made shunt-only sections at the chain's output (their series arms and bypass switches removed, shunt arms trimmed on the schematic states bench at tt to 127 Ohm, one 2 by 0.71 um strip, and 276 Ohm, three 2 by 0.44 um strips, with the shunt switches and phase capacitors unchanged). The layout generator cannot draw that form yet, so the extracted figures come from the drawn core with those elements removed from its netlist by hand. On that estimate the loss falls from 5.54 to 4.13 dB at ss_hot (3.68 to 4.13 dB at the five corners) and the channel gain at the two crossings that miss 2 dB rises to 3.2 and 3.3 dB. The cost is in the bits: RMS phase rises 0.35 to 0.9 deg, RMS amplitude 0.08 dB at ss_cold_bcs, the largest nominal bit error from 0.13 to 0.18 dB, and the 1 dB bit now moves about 0.09 dB between the sheets, because its shunt arm and the held Ron both follow the sheet. The form is not drawn, and the chain-loss and crossing-gain rows stay open with it as their next step.
