@@ -36,12 +36,14 @@ $(CHAIN_GDS): layout/att_chain.tcl layout/sizes.py layout/finish_gds.py $(SECTIO
 	$(PYTHON_EXE) layout/finish_gds.py $(LAYOUT_DIR)/att_chain_magic.gds $@
 
 # ---------------------------------------------------------------- netlist
-# signoff's own extraction, then the parallel fingers merged for the
-# channel's benches.
-$(CHAIN_EXT): $(CHAIN_GDS) signoff/att_chain.toml
+# signoff's extraction of Magic's netlist through a configuration with no
+# extracted key, then the parallel fingers merged and the resistor bodies
+# folded for every bench of both configurations.
+$(CHAIN_EXT): $(CHAIN_GDS) layout/chain.toml
 	rm -f $@
-	signoff extract signoff/att_chain.toml att_chain
+	signoff extract layout/chain.toml att_chain
 	test -s $@
+	grep -q "extracted by Magic" $@
 
 $(CHAIN_MERGED): $(CHAIN_EXT) layout/merge_fingers.py
 	rm -f $@

@@ -8,13 +8,24 @@ carries every extracted capacitor and junction unchanged and simulates
 several times faster. A finger drawn drain-for-source is the same device
 with its drain and source values exchanged.
 
+Each poly resistor's capacitance is counted once. Magic puts the heads,
+contacts and metal on the terminals and the body on a floating node, while
+the kit's rppd and rhigh models at postsim=0 add half of body and head at
+each terminal again. The resistors keep their postsim=0 resistance with the
+model's capacitance set to zero (a=0 p=0), and each floating body is folded
+half into each end of its own resistor.
+
 Usage: python3 layout/merge_fingers.py IN.spice OUT.spice
 """
 
+import collections
 import re
 import sys
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$")
+RES = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd|rhigh)\s+(.*)$")
+CAP = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+GROUND = "vss"
 
 
 def params(text):
@@ -66,6 +77,106 @@ def merge(lines):
     return text, len(order)
 
 
+# ---------------------------------------------------------------- resistor bodies
+def farads(text):
+    """Magic writes plain floats, and the SPICE suffixes are read too."""
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def body_owners(resistors, couplings, floating):
+    """Pair every floating body with one resistor.
+
+    A body couples most strongly to its own two terminals, but also to the
+    terminals of its neighbours in a row, so the pairs are taken greedily
+    from the strongest coupling to a resistor's non-ground terminals down.
+    A dummy strip with both ends on vss takes a body left over, which
+    couples to no other net.
+    """
+    if len(resistors) != len(floating):
+        raise SystemExit(f"merge_fingers: {len(resistors)} resistors but "
+                         f"{len(floating)} floating bodies")
+    pairs = sorted(((-sum(couplings[body].get(net, 0.0) for net in set(ends) - {GROUND}), row, column)
+                    for row, (_, ends) in enumerate(resistors)
+                    for column, body in enumerate(floating)))
+    taken_rows, taken_columns, chosen = set(), set(), []
+    for _, row, column in pairs:
+        if row not in taken_rows and column not in taken_columns:
+            taken_rows.add(row)
+            taken_columns.add(column)
+            chosen.append((row, column))
+    owners = {}
+    for row, column in chosen:
+        name, ends = resistors[row]
+        body = floating[column]
+        signal = [couplings[body].get(net, 0.0) for net in set(ends) - {GROUND}]
+        strongest = max((value for net, value in couplings[body].items() if net != GROUND),
+                        default=0.0)
+        if signal and min(signal) < 0.2 * strongest:
+            raise SystemExit(f"merge_fingers: body {body} of {name} hardly couples to {ends}")
+        owners[body] = ends
+    return owners
+
+
+def fold_bodies(lines):
+    """Return the lines with each resistor body folded into its ends."""
+    used = collections.Counter()
+    couplings = collections.defaultdict(dict)
+    resistors = []
+    ports = set()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            ports.update(words[2:])
+        elif words[0].startswith("X"):
+            nets = [w for w in words[1:] if "=" not in w][:-1]
+            used.update(nets)
+            hit = RES.match(line.strip())
+            if hit:
+                resistors.append((hit.group(1), (hit.group(2), hit.group(3))))
+        elif CAP.match(line.strip()):
+            _, a, b, value = CAP.match(line.strip()).groups()
+            couplings[a][b] = couplings[a].get(b, 0.0) + farads(value)
+            couplings[b][a] = couplings[b].get(a, 0.0) + farads(value)
+    floating = sorted(net for net in couplings
+                      if used[net] == 0 and net not in ports and net != GROUND)
+    if not resistors:
+        return list(lines), 0
+    owners = body_owners(resistors, couplings, floating)
+
+    # Every capacitor on a body moves half to each end of its resistor, and
+    # a capacitor that then joins a net to itself is dropped.
+    def spread(net):
+        if net in owners:
+            a, b = owners[net]
+            return [(a, 0.5), (b, 0.5)]
+        return [(net, 1.0)]
+
+    folded = collections.defaultdict(float)
+    out = []
+    for line in lines:
+        hit = CAP.match(line.strip())
+        if hit and (hit.group(2) in owners or hit.group(3) in owners):
+            for a, wa in spread(hit.group(2)):
+                for b, wb in spread(hit.group(3)):
+                    if a != b:
+                        folded[tuple(sorted((a, b)))] += farads(hit.group(4)) * wa * wb
+            continue
+        hit = RES.match(line.strip())
+        if hit:
+            line = line.rstrip("\n") + " a=0 p=0\n"
+        out.append(line)
+    extra = [f"Cbody{index} {a} {b} {value:.5g}\n"
+             for index, ((a, b), value) in enumerate(sorted(folded.items()))]
+    end = next(i for i in range(len(out) - 1, -1, -1) if out[i].lower().startswith(".ends"))
+    return out[:end] + extra + out[end:], len(owners)
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
@@ -75,12 +186,14 @@ def main():
     if fingers == 0:
         raise SystemExit(f"merge_fingers: no MOS instance in {sys.argv[1]}")
     text, devices = merge(lines)
+    text, bodies = fold_bodies(text)
     head = (f"* generated by layout/merge_fingers.py from {sys.argv[1]}: "
-            f"{fingers} fingers merged into {devices} devices\n")
+            f"{fingers} fingers merged into {devices} devices, "
+            f"{bodies} resistor bodies folded into their ends\n")
     with open(sys.argv[2], "w") as f:
         f.write(head)
         f.writelines(text)
-    print(f"merge_fingers: {fingers} fingers -> {devices} devices")
+    print(f"merge_fingers: {fingers} fingers -> {devices} devices, {bodies} resistor bodies folded")
 
 
 if __name__ == "__main__":

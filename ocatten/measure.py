@@ -31,6 +31,12 @@ START_FRACTION = 0.9
 
 COMPRESSION_DB = 1.0
 
+RMS_AMPLITUDE_LIMIT_DB = 0.5
+RMS_PHASE_LIMIT_DEG = 5.0
+SOURCE_PHASES_DEG = np.arange(0.0, 360.0, 45.0)
+SOURCE_REFLECTION = 0.2
+SOURCE_BISECTIONS = 20
+
 MUTE_DROP_DB = 20.0
 
 TOUCHSTONE_OPTION = ["#", "HZ", "S", "RI", "R"]
@@ -370,15 +376,10 @@ def measure_states(folder, summary_name="states_summary.csv"):
     s = np.stack(states, axis=1)
 
     # errors against the reference state
-    codes = np.arange(1, STATE_COUNT)
     s21 = s[:, :, 1, 0]
     if np.any(s21[:, 0] == 0):
         raise MeasureError(f"{paths[0]}: S21 of the reference state is zero")
-    grid, ratio = band_curve(frequency, s21[:, 1:] / s21[:, :1], folder)
-    amplitude_error = -db(ratio) - LSB_DB * codes
-    phase_error = np.degrees(np.angle(ratio))
-    rms_amplitude = np.sqrt(np.mean(amplitude_error ** 2, axis=1))
-    rms_phase = np.sqrt(np.mean(phase_error ** 2, axis=1))
+    grid, rms_amplitude, rms_phase = source_errors(frequency, s, 0.0, folder)
 
     _, gain_db = band_curve(frequency, db(s21[:, 0]), folder)
     _, s11_db = band_curve(frequency, db(s[:, :, 0, 0]), folder)
@@ -390,6 +391,14 @@ def measure_states(folder, summary_name="states_summary.csv"):
         "s11_max_db":    float(s11_db.max()),
         "s22_max_db":    float(s22_db.max()),
     }, folder)
+
+    # source match the channel needs
+    amplitude, phase = worst_under_source(frequency, s, SOURCE_REFLECTION, folder)
+    figures.update(_finite({
+        "src_gamma_max":     source_gamma_max(frequency, s, folder),
+        "src_rms_amp_db":    amplitude,
+        "src_rms_phase_deg": phase,
+    }, folder))
 
     # reference-state gain across the band, for the datasheet
     for name, target in FLATNESS_HZ.items():
@@ -404,6 +413,60 @@ def measure_states(folder, summary_name="states_summary.csv"):
     except OSError as error:
         raise MeasureError(f"{summary}: cannot write ({error.strerror})") from None
     return figures
+
+
+# ----------------------------------------------------------------------------
+# source reflection
+# ----------------------------------------------------------------------------
+
+def source_errors(frequency, s, gamma, label):
+    """RMS amplitude and phase errors over the band from a source of reflection gamma.
+
+    Each state's transducer S21 is S21 (1 - gamma) / (1 - gamma S11) into a
+    matched load, and (1 - gamma) cancels against the reference state.
+    """
+    codes = np.arange(1, STATE_COUNT)
+    s21 = s[:, :, 1, 0]
+    s11 = s[:, :, 0, 0]
+    ratio = s21[:, 1:] / s21[:, :1] * (1 - gamma * s11[:, :1]) / (1 - gamma * s11[:, 1:])
+    grid, ratio = band_curve(frequency, ratio, label)
+    amplitude_error = -db(ratio) - LSB_DB * codes
+    phase_error = np.degrees(np.angle(ratio))
+    rms_amplitude = np.sqrt(np.mean(amplitude_error ** 2, axis=1))
+    rms_phase = np.sqrt(np.mean(phase_error ** 2, axis=1))
+    return grid, rms_amplitude, rms_phase
+
+
+def worst_under_source(frequency, s, magnitude, label):
+    """Worst RMS amplitude and phase over the band and the source phases."""
+    amplitude = phase = 0.0
+    for angle in SOURCE_PHASES_DEG:
+        gamma = magnitude * np.exp(1j * np.radians(angle))
+        _, rms_amplitude, rms_phase = source_errors(frequency, s, gamma, label)
+        amplitude = max(amplitude, float(rms_amplitude.max()))
+        phase = max(phase, float(rms_phase.max()))
+    return amplitude, phase
+
+
+def source_holds(frequency, s, magnitude, label):
+    amplitude, phase = worst_under_source(frequency, s, magnitude, label)
+    return amplitude <= RMS_AMPLITUDE_LIMIT_DB and phase <= RMS_PHASE_LIMIT_DEG
+
+
+def source_gamma_max(frequency, s, label):
+    """Largest source reflection at which both RMS limits hold, by bisection."""
+    if not source_holds(frequency, s, 0.0, label):
+        return 0.0
+    low, high = 0.0, 1.0
+    if source_holds(frequency, s, high, label):
+        return high
+    for _ in range(SOURCE_BISECTIONS):
+        middle = 0.5 * (low + high)
+        if source_holds(frequency, s, middle, label):
+            low = middle
+        else:
+            high = middle
+    return low
 
 
 # ----------------------------------------------------------------------------

@@ -236,6 +236,54 @@ def test_states_missing_file_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# source reflection
+# ----------------------------------------------------------------------------
+
+def ideal_states(s11_of_code):
+    """Exact 0.5 dB steps into a matched load, with each state's own S11."""
+    frequency = STATE_FREQUENCY
+    states = []
+    for code in range(64):
+        s21 = from_db(-3.0 - 0.5 * code + 0 * frequency, 20.0)
+        s11 = s11_of_code(code) + 0 * s21
+        states.append(two_port(s11, s21, s21, 0 * s21))
+    return frequency, np.stack(states, axis=1)
+
+
+def test_source_on_matched_states_changes_nothing():
+    frequency, s = ideal_states(lambda code: 0.0)
+    amplitude, phase = measure.worst_under_source(frequency, s, 0.5, "matched")
+    assert amplitude == pytest.approx(0.0, abs=1e-9)
+    assert phase == pytest.approx(0.0, abs=1e-9)
+    assert measure.source_gamma_max(frequency, s, "matched") == 1.0
+
+
+def test_source_on_one_mismatched_state_gives_its_closed_form():
+    # state 37 alone reflects 0.5, so only it moves, by 1 / (1 - gamma 0.5),
+    # and the RMS over 63 states is its own error over sqrt(63)
+    reflection = 0.5
+    frequency, s = ideal_states(lambda code: reflection if code == 37 else 0.0)
+    magnitude = 0.2
+    amplitude, phase = measure.worst_under_source(frequency, s, magnitude, "one state")
+    worst_db = abs(20 * np.log10(1 - magnitude * reflection))
+    worst_deg = np.degrees(np.arctan(magnitude * reflection))
+    assert amplitude == pytest.approx(worst_db / np.sqrt(63), rel=1e-6)
+    assert phase == pytest.approx(worst_deg / np.sqrt(63), rel=1e-6)
+
+    # the amplitude limit binds first, at a source in phase with the state
+    bound = (1 - 10 ** (-measure.RMS_AMPLITUDE_LIMIT_DB * np.sqrt(63) / 20)) / reflection
+    assert measure.source_gamma_max(frequency, s, "one state") == pytest.approx(bound, abs=1e-5)
+
+
+def test_source_figures_printed_by_states(tmp_path):
+    write_states(tmp_path, lambda i, code: 0.1, lambda i, code: 2.0)
+    figures = measure.measure_states(tmp_path)
+    assert 0.0 < figures["src_gamma_max"] <= 1.0
+    assert figures["src_rms_amp_db"] == pytest.approx(0.1, abs=0.05)
+    assert figures["src_rms_phase_deg"] == pytest.approx(2.0, abs=0.5)
+
+
+# ----------------------------------------------------------------------------
 # codes and function
 # ----------------------------------------------------------------------------
 
