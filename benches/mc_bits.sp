@@ -28,9 +28,27 @@ xdut     rfin rfout att5 att4 att3 att2 att1 att0 bias_en vdd 0 ocatten
 vin      rfin   0   dc 0 ac 1 portnum 1 z0 50
 vout     rfout  0   dc 0 ac 0 portnum 2 z0 50
 
+* ---------------------------------------------------------------- Ron check
+* A section switch of 10 um and one strip at 1 mV, the switch gate at the
+* channel's own vgh, as in the ron_loop bench. Both have mm_ok=0, so each
+* sample reads the error of its own loop, and a loop that did not settle
+* on its target shows here even when the operating point came from the
+* transient fallback.
+bcg      check_gate   0  v = v(xdut.vgh)
+vcd      check_drain  0  dc 1m
+vcs      check_strip  0  dc 1m
+XMCHK    check_drain  check_gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=4 mm_ok=0
+XRCHK    check_strip  0 0 rppd w=4u l=1.425u b=0 mm_ok=0
+
 .control
 set num_threads=1
 op
+let ron = v(check_drain)/(-i(vcd))
+let rstrip = v(check_strip)/(-i(vcs))
+let ron_error_pct = 100*(ron/rstrip - 1)
+let ron_error_abs_pct = abs(ron_error_pct)
+echo "ron_error_pct = $&ron_error_pct"
+echo "ron_error_abs_pct = $&ron_error_abs_pct"
 let supply = v(vdd)
 setplot const
 let high = op1.supply
