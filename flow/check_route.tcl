@@ -18,6 +18,19 @@ puts "check_setup end"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
+# Worst slack of the paths from the code bus, for its setup and hold to clk
+foreach kind {max min} {
+    set worst ""
+    foreach path [find_timing_paths -from [get_ports {code[*]}] -path_delay $kind \
+                      -group_path_count 100 -endpoint_path_count 1] {
+        set slack [get_property $path slack]
+        if {$worst eq "" || $slack < $worst} {
+            set worst $slack
+        }
+    }
+    puts [format "code slack %s %.4f" $kind $worst]
+}
+
 # ---------------------------------------------------------------- route
 # A net with two or more terminals and no wire is unrouted.
 set block [ord::get_db_block]

@@ -55,6 +55,8 @@ def parse_check_log(text):
     figures = {
         "setup_slack_ns": one_number(text, rf"worst slack max {NUMBER}", "setup slack"),
         "hold_slack_ns": one_number(text, rf"worst slack min {NUMBER}", "hold slack"),
+        "code_setup_slack_ns": one_number(text, rf"code slack max {NUMBER}", "code setup slack"),
+        "code_hold_slack_ns": one_number(text, rf"code slack min {NUMBER}", "code hold slack"),
     }
     for name in ("unrouted_nets", "antenna_violations", "cells"):
         figures[name] = int(one_number(text, rf"{name} (\d+)", name))
@@ -62,10 +64,29 @@ def parse_check_log(text):
         figures[name] = one_number(text, rf"{name} {NUMBER}", name)
 
     # OpenSTA reports an unconstrained design as a huge slack
-    for name in ("setup_slack_ns", "hold_slack_ns"):
+    for name in ("setup_slack_ns", "hold_slack_ns", "code_setup_slack_ns", "code_hold_slack_ns"):
         if abs(figures[name]) > 1e3:
             raise ReportError(f"{name} of {figures[name]} means no path was timed")
     return figures
+
+
+def parse_input_delay(text):
+    """Clock period and input delay of the code bus, from the SDC's own variables."""
+    period = one_number(text, rf"set period\s+{NUMBER}", "SDC period")
+    share = one_number(text, rf"set io_share\s+{NUMBER}", "SDC io_share")
+    return period, period * share
+
+
+def code_window(corners, period, input_delay):
+    """Setup and hold of the code bus to clk at the macro's pins.
+
+    The SDC lets the code arrive input_delay after the edge, so code may
+    settle as late as that plus the setup slack, and change as early as
+    input_delay less the hold slack.
+    """
+    setup = max(period - input_delay - c["code_setup_slack_ns"] for c in corners.values())
+    hold = max(input_delay - c["code_hold_slack_ns"] for c in corners.values())
+    return setup, hold
 
 
 def parse_route_log(text):
@@ -148,6 +169,9 @@ def main():
     for corner, figures in corners.items():
         print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
+    code_setup, code_hold = code_window(corners, *parse_input_delay(read(Path(args.sdc))))
+    print(f"code_setup_ns = {code_setup:.4f}")
+    print(f"code_hold_ns = {code_hold:.4f}")
     print(f"drc_violations = {drc}")
     print(f"unrouted_nets = {unrouted}")
     print(f"antenna_violations = {antenna}")

@@ -31,6 +31,18 @@ def test_check_log_known_answer():
     assert figures["antenna_violations"] == 0
     assert figures["cells"] == 88
     assert figures["core_area_um2"] == pytest.approx(3265.92)
+    assert figures["code_setup_slack_ns"] == pytest.approx(7.8180)
+    assert figures["code_hold_slack_ns"] == pytest.approx(1.6742)
+
+
+def test_code_window_from_the_sdc():
+    period, delay = flow_report.parse_input_delay((ROOT / "flow" / "sequencer.sdc").read_text())
+    assert (period, delay) == (pytest.approx(10.0), pytest.approx(2.0))
+    corners = {"slow": {"code_setup_slack_ns": 7.818, "code_hold_slack_ns": 1.674},
+               "fast": {"code_setup_slack_ns": 7.9, "code_hold_slack_ns": 1.9}}
+    setup, hold = flow_report.code_window(corners, period, delay)
+    assert setup == pytest.approx(0.182)
+    assert hold == pytest.approx(0.326)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -40,6 +52,7 @@ def test_check_log_known_answer():
     ("Found 0 unannotated", "Found 3 unannotated"),
     ("check_setup end", "Warning: There is 1 unclocked register/latch pin.\ncheck_setup end"),
     ("worst slack max 6.8473", "worst slack max 1e+30"),
+    ("code slack min 1.6742\n", ""),
 ])
 def test_check_log_garbled(old, new):
     text = (CASES / "check_slow.log").read_text()
