@@ -13,8 +13,8 @@ ratt     code   att 100
 
 * chain, coils, drivers and their Ron loop
 xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 0 att_chain
-xl8      l8   n8    coil l=0.572n
-xl16     l16  n16   coil l=2.93n
+xl8      l8   n8    0  coil l=0.572n
+xl16     l16  n16   0  coil l=2.93n
 xgd5     att  gs5 gp5 vgh 0 gate_drv
 xgd4     att  gs4 gp4 vgh 0 gate_drv
 xgd3     att  gs3 gp3 vgh 0 gate_drv

@@ -14,8 +14,8 @@
 XCHAIN rfin  chain l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 vss att_chain
 
 * phase coils, 0.572 and 2.93 nH from the sizer
-XL8    l8    n8    coil l=0.572n
-XL16   l16   n16   coil l=2.93n
+XL8    l8    n8    vss   coil l=0.572n
+XL16   l16   n16   vss   coil l=2.93n
 
 * gate drivers, bit 0 is 0.5 dB
 * Their high level is vgh from the Ron loop, so every switch's on-resistance
@@ -30,7 +30,7 @@ XGD0   att0  gs0   gp0  vgh vss gate_drv
 * driver input coil, 1.3 nH
 * Makes the driver's input capacitance one half of a 50 Ohm low-pass
 * section. It is a lumped model outside the drawn core, like the Pi coils.
-XLIN   chain drvin coil l=1.3n
+XLIN   chain drvin vss   coil l=1.3n
 
 * driver and its bias
 XAMP   drvin rfout vbp  vdd vss drv_amp
