@@ -42,15 +42,15 @@ build/sizer/driver_%.s2p: cells/drv_amp.sp cells/bias.sp cells/coil.sp benches/a
 	  signoff sim $$config amp --corner $* --out build/sizer/amp_$*
 	cp build/sizer/amp_$*/spec/amp/$*/amp.s2p $@
 
-size: build/sizer/switch.json $(CHAIN_EXT) \
+size: build/sizer/switch.json $(CHAIN_MERGED) \
 		$(foreach corner,$(SIZER_CORNERS) $(SIZER_CROSSINGS),build/sizer/driver_$(corner).s2p)
 	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer --json build/sizer/solved.json \
-	  --extracted $(CHAIN_EXT)
+	  --extracted $(CHAIN_MERGED)
 
 # The committed cells judged on the same inputs, with no refit
-size-cells: build/sizer/switch.json $(CHAIN_EXT) \
+size-cells: build/sizer/switch.json $(CHAIN_MERGED) \
 		$(foreach corner,$(SIZER_CORNERS) $(SIZER_CROSSINGS),build/sizer/driver_$(corner).s2p)
-	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer --extracted $(CHAIN_EXT) --cells cells
+	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer --extracted $(CHAIN_MERGED) --cells cells
 
 # ---------------------------------------------------------------- channel
 # The whole channel with its sequencer, codes applied through the logic.

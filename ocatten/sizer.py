@@ -25,6 +25,14 @@ F_WEIGHT = 2.4e9
 F_PHASE = 3.0e9
 COIL_Q = 10.0
 COIL_Q_FREQUENCY = 2.4e9
+# spiral of 10 um TopMetal2, as cells/coil.sp estimates it
+COIL_TRACK_M = 1e-3
+COIL_TRACK_POWER = 0.67
+COIL_TURNS = 3.0
+COIL_TURNS_POWER = 0.42
+COIL_CROSSING_F = 1.30e-15
+COIL_SIDEWALL_F_M = 58.4e-12
+COIL_SUBSTRATE_F_M = 94.7e-12
 ORDER = (8.0, 2.0, 16.0, 4.0, 1.0, 0.5)
 BITS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 
@@ -177,14 +185,19 @@ class Network:
     def inductor(self, a, b, henries, ohms):
         self.admittance(a, b, 1 / (ohms + 1j * self.omega * henries))
 
-    def rppd(self, a, b, arm, device):
-        """An arm of series strips (each of parallel copies): body on the sheet corner, heads fixed, end capacitance."""
+    def rppd(self, a, b, arm, device, stamp=True):
+        """An arm of series strips (each of parallel copies): body on the sheet corner, heads fixed.
+
+        The kit's end capacitance is stamped unless an extracted netlist,
+        which counts each strip's capacitance once, gives it instead.
+        """
         ohms = (arm.ohms - arm.head_ohms) * device.body_scale + arm.head_ohms * device.head_scale
         ends = [a] + [self.node() for _ in range(arm.series - 1)] + [b]
         for first, second in zip(ends, ends[1:]):
             self.resistor(first, second, ohms / arm.series)
             for node in (first, second):
-                self.capacitor(node, 0, arm.parallel * arm.end_farads)
+                if stamp:
+                    self.capacitor(node, 0, arm.parallel * arm.end_farads)
 
     def switch(self, drain, source, width_um, on, device):
         if on:
@@ -295,14 +308,15 @@ class Section:
         return {"r1": r1, "r2": Arm(self.r2, self.width_um, self.r2_strips)}
 
     def y(self, frequency, engaged, device, wire=None):
+        stamp = not wire
         wire = wire or {}
         arms = self.arms()
         if self.form == "T":
             # in 1, out 2, middle 3, shunt drain 4
             net = Network(4, frequency)
-            net.rppd(1, 3, arms["r1"], device)
-            net.rppd(3, 2, arms["r1"], device)
-            net.rppd(3, 4, arms["r2"], device)
+            net.rppd(1, 3, arms["r1"], device, stamp)
+            net.rppd(3, 2, arms["r1"], device, stamp)
+            net.rppd(3, 4, arms["r2"], device, stamp)
             if self.extra:
                 net.capacitor(3, 4, self.extra * device.c_scale)
             net.switch(1, 2, self.series_um, not engaged, device)
@@ -311,12 +325,16 @@ class Section:
         else:
             # in 1, out 2, coil end 3, shunt drains 4 and 5
             net = Network(5, frequency)
-            net.rppd(1, 4, arms["r1"], device)
-            net.rppd(2, 5, arms["r1"], device)
+            net.rppd(1, 4, arms["r1"], device, stamp)
+            net.rppd(2, 5, arms["r1"], device, stamp)
             net.switch(4, 0, self.shunt_um, engaged, device)
             net.switch(5, 0, self.shunt_um, engaged, device)
-            net.rppd(1, 3, arms["r2"], device)
+            net.rppd(1, 3, arms["r2"], device, stamp)
             net.inductor(3, 2, self.extra, coil_resistance(self.extra))
+            winding, substrate = coil_capacitance(self.extra)
+            net.capacitor(3, 2, winding)
+            net.capacitor(3, 0, substrate / 2)
+            net.capacitor(2, 0, substrate / 2)
             net.switch(1, 2, self.series_um, not engaged, device)
             nodes = {"in": 1, "out": 2, "lc": 3, "draina": 4, "drainb": 5}
         for name, node in nodes.items():
@@ -328,6 +346,15 @@ class Section:
 
 def coil_resistance(henries):
     return 2 * math.pi * COIL_Q_FREQUENCY * henries / COIL_Q
+
+
+def coil_capacitance(henries):
+    """Winding and total substrate capacitance of the spiral in cells/coil.sp."""
+    scale = henries / 1e-9
+    track = COIL_TRACK_M * scale ** COIL_TRACK_POWER
+    turns = COIL_TURNS * scale ** COIL_TURNS_POWER
+    winding = turns * COIL_CROSSING_F + COIL_SIDEWALL_F_M * track / turns ** 2
+    return winding, COIL_SUBSTRATE_F_M * track
 
 
 def relative(section, frequency, device, z_load=Z0):

@@ -72,7 +72,10 @@ def ladder(section, frequency, engaged):
     else:
         leg = terminated(strips(arms["r1"], omega), 0, shunt_switch)
         coil = 2 * math.pi * sizer.COIL_Q_FREQUENCY * section.extra / sizer.COIL_Q + 1j * omega * section.extra
-        body = shunt(leg) @ strips(arms["r2"], omega) @ shunt(wire) @ series(coil) @ shunt(leg)
+        winding, substrate = sizer.coil_capacitance(section.extra)
+        coil = 1 / (1 / coil + 1j * omega * winding)
+        ends = shunt(1j * omega * substrate / 2)
+        body = shunt(leg) @ strips(arms["r2"], omega) @ shunt(wire) @ ends @ series(coil) @ ends @ shunt(leg)
     y = to_y(body) + np.array([[bypass, -bypass], [-bypass, bypass]]).transpose(2, 0, 1)
     return to_abcd(y), cj_series + wire
 
@@ -308,3 +311,11 @@ def test_committed_cells_read_back():
     assert given[16.0].r2_strips == 4
     assert given[16.0].extra == pytest.approx(2.93e-9)
     assert given[1.0].extra == pytest.approx(34.7e-15, abs=0.1e-15)
+
+
+def test_coil_capacitance_of_the_largest_coil():
+    # a 2.93 nH spiral of 10 um TopMetal2 has about 2 mm of track, and
+    # about 190 fF to substrate by the kit's extraction figures
+    winding, substrate = sizer.coil_capacitance(2.93e-9)
+    assert substrate == pytest.approx(190e-15, rel=0.05)
+    assert 5e-15 < winding < 20e-15
