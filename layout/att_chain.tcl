@@ -493,6 +493,84 @@ proc t_section {name x0} {
     return [list $width [expr {min($yh - $mhy, $ybottom) - 0.5}]]
 }
 
+# ---------------------------------------------------------------- shunt section
+# The shunt arm hangs on the axis below a plain stretch of line, with the
+# phase capacitor to its right and the switch under both. The bit's unused
+# series gate is a bare pin at the bottom edge.
+proc shunt_section {name x0} {
+    global section strap_half cell_bottom
+    array set s $section($name)
+    lassign [lindex $s(r2) 0] w2 l2
+    foreach item $s(r2) {
+        if {[lrange $item 0 1] ne [list $w2 $l2]} { error "$name: shunt strips must match" }
+    }
+    lassign [strip_half $w2 $l2] hx2 hy2
+    lassign [mos_half $s(msh)] mhx mhy
+    set capw 0.0
+    if {[info exists s(cph)]} { set capw [expr {[lindex $s(cph) 0] + 1.2}] }
+    set core [expr {max($hx2, $mhx + 3.0)}]
+    set xc [expr {$x0 + $strap_half + 1.5 + $core}]
+    set width [expr {$xc - $x0 + $core + max(2.5, $capw + 1.5) + $strap_half + 1.0}]
+    line_stub $x0 [expr {$x0 + $width}]
+
+    # shunt arm, top head tapped into the line
+    set yr -3.2
+    set count [llength $s(r2)]
+    for {set k 0} {$k < $count} {incr k} {
+        set y [expr {$yr - $hy2 - $k * (2 * $hy2 + 0.6)}]
+        resistor rppd ${name}_r2_$k $xc $y $w2 $l2 0
+        if {$k == 0} {
+            head_via $xc $y $w2 $l2 top $xc
+            line_tap $xc [head_y $xc $y $w2 $l2 top] 0.5
+        } else {
+            lassign [head $xc [expr {$y + 2 * $hy2 + 0.6}] $w2 $l2 bottom] a1 b1 a2 b2
+            lassign [head $xc $y $w2 $l2 top] c1 d1 c2 d2
+            set half [expr {min(0.5, ($a2 - $a1) / 2.0)}]
+            draw metal2 [expr {$xc - $half}] $d1 [expr {$xc + $half}] $b2
+        }
+        set ylast $y
+    }
+    set ydrain [head_y $xc $ylast $w2 $l2 bottom]
+    head_via $xc $ylast $w2 $l2 bottom $xc
+    set yarm [expr {$ylast - $hy2}]
+
+    # phase capacitor, top plate up to the line on TopMetal1
+    set xcap [expr {$xc + $core + 1.0 + $capw / 2.0}]
+    if {[info exists s(cph)]} {
+        lassign $s(cph) cw cl
+        set ycap [expr {$yr - 0.5 - $capw / 2.0}]
+        put cap_cmim ${name}_cph $xcap $ycap w $cw l $cl
+        set yv -1.1
+        draw metal5 [expr {$xcap - 1.7}] [expr {$yv - 0.3}] [expr {$xcap + 0.9}] [expr {$yv + 1.2}]
+        via 5 [expr {$xcap - 0.65}] [expr {$yv - 0.2}] [expr {$xcap + 0.65}] [expr {$yv + 1.1}]
+        draw metal6 [expr {$xcap - 1.07}] [expr {$ycap + $cw / 2.0 - 1.5}] [expr {$xcap + 1.07}] [expr {$yv + 1.0}]
+        set yarm [expr {min($yarm, $ycap - $capw / 2.0 - 2.0)}]
+        draw metal5 [expr {$xcap - 0.5}] [expr {$yarm + 0.6}] [expr {$xcap + 0.5}] [expr {$ycap - $capw / 2.0 + 0.1}]
+    }
+
+    # shunt switch, drain bus to the arm and the capacitor, source to the rail
+    set yh [expr {$yarm - 0.6 - $mhy}]
+    lassign [nmos_switch ${name}_msh $xc $yh $s(msh) [expr {$xcap + 0.5}] {}] d sb g
+    draw metal3 [expr {$xc - 0.5}] [lindex $d 1] [expr {$xc + 0.5}] $ydrain
+    if {[info exists s(cph)]} {
+        set yv [stack $xcap [expr {[lindex $d 3] - 0.4}] 3 5 1]
+        draw metal5 [expr {$xcap - 0.5}] [expr {$yv - 0.3}] [expr {$xcap + 0.5}] [expr {$yarm + 0.7}]
+    }
+    set xv [expr {$xc + $mhx + 2.6}]
+    source_to_vss $sb 1 [expr {$xv + 0.3}]
+    draw metal1 [expr {$xv - 0.3}] $cell_bottom [expr {$xv + 0.3}] [expr {[lindex $sb 3] - 0.1}]
+
+    # gate line on the axis, spare series gate pin left of it
+    set xp [gate_x $g $xc]
+    set yres [gate_resistor ${name}_rgp $xp $s(rgp) $s(gp)]
+    gate_line $g $xp $yres
+    set xs [expr {$xc - $core}]
+    draw metal2 [expr {$xs - 0.25}] $cell_bottom [expr {$xs + 0.25}] [expr {$cell_bottom + 1.0}]
+    port_label $s(gs) metal2 $xs [expr {$cell_bottom + 0.3}]
+
+    return [list $width [expr {$yh - $mhy - 0.5}]]
+}
+
 # ---------------------------------------------------------------- chain
 proc build_chain {} {
     global sections section bleed chain_end rail_top cell_bottom drawing
@@ -518,6 +596,8 @@ proc build_chain {} {
         array set s $section($name)
         if {$s(kind) eq "pi"} {
             lassign [pi_section $name $x] width bottom
+        } elseif {$s(kind) eq "shunt"} {
+            lassign [shunt_section $name $x] width bottom
         } else {
             lassign [t_section $name $x] width bottom
         }
@@ -536,8 +616,10 @@ set cell_bottom -1000.0
 lassign [build_chain] bounds depth
 set gate_rows 0.0
 foreach name $sections {
+    array unset s
     array set s $section($name)
-    set gate_rows [expr {max($gate_rows, [gate_height $s(rgs)], [gate_height $s(rgp)])}]
+    set gate_rows [expr {max($gate_rows, [gate_height $s(rgp)])}]
+    if {[info exists s(rgs)]} { set gate_rows [expr {max($gate_rows, [gate_height $s(rgs)])}] }
 }
 set cell_bottom [expr {$depth - $gate_rows}]
 set rail_top [expr {$cell_bottom + $rail_height}]

@@ -148,6 +148,12 @@ def ideal_pi(weight_db):
     return Z0 * (k + 1) / (k - 1), Z0 * (k * k - 1) / (2 * k)
 
 
+def ideal_shunt(weight_db):
+    """Shunt arm across a line between two Z0 ports; R1 is zero."""
+    k = 10 ** (weight_db / 20)
+    return 0.0, Z0 / (2 * (k - 1))
+
+
 # ---------------------------------------------------------------- nodal two-port
 class Network:
     """Admittance stamps on numbered nodes. Node 0 is ground, 1 and 2 the ports."""
@@ -205,6 +211,15 @@ class Network:
         c = full[:, inner][:, :, :2]
         d = full[:, inner][:, :, inner]
         return a - b @ np.linalg.solve(d, c)
+
+
+def s_from_abcd(abcd, z_load=Z0):
+    """S21 and S11 into a given load, with the source at Z0."""
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    z_load = np.asarray(z_load, complex)
+    z_in = (a * z_load + b) / (c * z_load + d)
+    s21 = 2 * z_load / (a * z_load + b + Z0 * (c * z_load + d))
+    return s21, (z_in - Z0) / (z_in + Z0)
 
 
 def s_from_y(y, z_source=Z0, z_load=Z0):
@@ -277,17 +292,20 @@ class Section:
     shunt_um: float
     r1: float = 0.0
     r2: float = 0.0
-    extra: float = 0.0  # phase capacitor (T) or coil inductance (Pi)
-    width_um: float = 2.0  # every strip (Pi), the shunt arm (T)
+    extra: float = 0.0  # phase capacitor (T, shunt) or coil inductance (Pi)
+    width_um: float = 2.0  # every strip (Pi), the shunt arm (T, shunt)
     r1_strips: int = 1  # series strips of the Pi shunt arms
     r2_strips: int = 1
     t_length_um: float = 0.5  # T series strips
 
     @property
     def name(self):
-        return f"{'t' if self.form == 'T' else 'pi'}{self.weight_db:g}".replace(".", "p")
+        prefix = {"T": "t", "Pi": "pi", "shunt": "s"}[self.form]
+        return f"{prefix}{self.weight_db:g}".replace(".", "p")
 
     def arms(self):
+        if self.form == "shunt":
+            return {"r2": Arm(self.r2, self.width_um, self.r2_strips)}
         if self.form == "T":
             r1 = parallel_arm(self.r1, self.t_length_um)
         else:
@@ -297,6 +315,18 @@ class Section:
     def y(self, frequency, engaged, device, wire=None):
         wire = wire or {}
         arms = self.arms()
+        if self.form == "shunt":
+            # line 1, spare port 2, drain 3; in and out are both the line
+            net = Network(3, frequency)
+            net.rppd(1, 3, arms["r2"], device)
+            if self.extra:
+                net.capacitor(1, 3, self.extra * device.c_scale)
+            net.switch(3, 0, self.shunt_um, engaged, device)
+            for name, node in (("in", 1), ("out", 1), ("drain", 3)):
+                farads = wire.get(name, WIRE_F / 2 if name != "drain" else 0.0)
+                if farads:
+                    net.capacitor(node, 0, farads)
+            return net.two_port()
         if self.form == "T":
             # in 1, out 2, middle 3, shunt drain 4
             net = Network(4, frequency)
@@ -326,20 +356,33 @@ class Section:
         return net.two_port()
 
 
+def section_abcd(section, frequency, engaged, device, wire=None):
+    """ABCD of a section. A shunt section's Y has no series part, so it is built from its input admittance."""
+    y = section.y(frequency, engaged, device, wire)
+    if section.form != "shunt":
+        return abcd_from_y(y)
+    abcd = np.zeros_like(y)
+    abcd[:, 0, 0] = abcd[:, 1, 1] = 1.0
+    abcd[:, 1, 0] = y[:, 0, 0]
+    return abcd
+
+
 def coil_resistance(henries):
     return 2 * math.pi * COIL_Q_FREQUENCY * henries / COIL_Q
 
 
 def relative(section, frequency, device, z_load=Z0):
     """Attenuation in dB and phase in degrees of the engaged state against the reference state."""
-    s21_ref, _ = s_from_y(section.y(frequency, False, device), z_load=z_load)
-    s21_att, s11_att = s_from_y(section.y(frequency, True, device), z_load=z_load)
+    s21_ref, _ = s_from_abcd(section_abcd(section, frequency, False, device), z_load)
+    s21_att, s11_att = s_from_abcd(section_abcd(section, frequency, True, device), z_load)
     ratio = s21_att / s21_ref
     return -20 * np.log10(np.abs(ratio)), np.degrees(np.angle(ratio)), s11_att
 
 
 def solve(section, device):
     """Weight and match at 2.4 GHz, and equal phase near 3 GHz where the section has a phase element."""
+    if section.form == "shunt":
+        return solve_shunt(section, device)
     if section.form == "T":
         r1, r2 = ideal_t(section.weight_db)
     else:
@@ -363,14 +406,32 @@ def solve(section, device):
     return dataclasses.replace(section, r1=values[0], r2=values[1], extra=values[2] if phased else 0.0)
 
 
+def solve_shunt(section, device):
+    """Weight at 2.4 GHz and equal phase near 3 GHz. A lone shunt arm cannot be matched."""
+    _, r2 = ideal_shunt(section.weight_db)
+    r2 = max(r2 - device.ron_ohm_um / section.shunt_um, 0.2 * r2)
+    scale = np.array([r2, 1e-13])
+
+    def residuals(x):
+        trial = dataclasses.replace(section, r1=0.0, r2=x[0] * scale[0], extra=x[1] * scale[1])
+        weight = relative(trial, F_WEIGHT, device)[0]
+        phase = relative(trial, F_PHASE, device)[1]
+        return [(weight[0] - section.weight_db) * 100, phase[0] / 2]
+
+    fit = least_squares(residuals, [1.0, 0.2], bounds=(1e-3, 1e3), xtol=1e-12, ftol=1e-12)
+    return dataclasses.replace(section, r1=0.0, r2=fit.x[0] * scale[0], extra=fit.x[1] * scale[1])
+
+
 # ---------------------------------------------------------------- switch sizes
 # Bypass widths trade reference loss against the junctions that load the
 # line. With Ron held, the shunt switches no longer need a small Ron share,
 # so they are kept narrow because their off capacitance hangs on the line in
 # the reference state.
+# The 0.5 and 1 dB bits are shunt arms alone, because their T arms and small
+# bypass switches carried a quarter of the reference path's resistance.
 SWITCHES = {
-    0.5:  ("T",  30.0,  5.0),
-    1.0:  ("T",  45.0, 10.0),
+    0.5:  ("shunt", 0.0,  5.0),
+    1.0:  ("shunt", 0.0, 10.0),
     2.0:  ("T", 130.0, 10.0),
     4.0:  ("T", 130.0, 20.0),
     8.0:  ("Pi", 180.0, 40.0),
@@ -393,6 +454,7 @@ PI_WIDTH_UM = {8.0: 7.5, 16.0: 6.0}
 PI_WIDTHS_UM = (5.0, 6.0, 7.0, 7.5, 8.0, 9.0, 10.0, 11.0, 12.0)
 PI_AREA_MIN_UM2 = 13.0
 T_SHUNT_WIDTH_UM = {0.5: 2.0, 1.0: 2.0, 2.0: 3.0, 4.0: 4.0}
+SHUNT_WIDTHS_UM = (1.0, 1.5, 2.0, 3.0, 4.0)
 STRIP_MIN_L_UM = 0.5
 STRIP_MAX_W_UM = 20.0
 T_LENGTHS_UM = (0.5, 0.6, 0.75, 0.9, 1.0, 1.25, 1.5, 2.0)
@@ -431,6 +493,10 @@ def layout_options(section):
             for r1_strips in range(1, SERIES_MAX + 1):
                 for r2_strips in range(1, SERIES_MAX + 1):
                     found.append(dataclasses.replace(section, width_um=width, r1_strips=r1_strips, r2_strips=r2_strips))
+    elif section.form == "shunt":
+        for width in SHUNT_WIDTHS_UM:
+            for r2_strips in range(1, 2 * SERIES_MAX + 1):
+                found.append(dataclasses.replace(section, width_um=width, r2_strips=r2_strips))
     else:
         for r2_strips in range(1, SERIES_MAX + 1):
             for length in T_LENGTHS_UM:
@@ -444,6 +510,8 @@ def feasible(section):
         return False
     if section.form == "Pi":
         return min(arm.series * arm.width_um * arm.length_um for arm in arms.values()) >= PI_AREA_MIN_UM2
+    if section.form == "shunt":
+        return True
     return arms["r1"].parallel <= T_PARALLEL_MAX
 
 
@@ -464,7 +532,7 @@ def chain_states(solved, frequency, device, z_load=Z0, wire=None):
     """S21 of the chain for every code 0 to 63, cascaded through ABCD, shape (64, frequencies)."""
     frequency = np.atleast_1d(frequency)
     wire = wire or {}
-    blocks = {(weight, engaged): abcd_from_y(solved[weight].y(frequency, engaged, device, wire.get(weight)))
+    blocks = {(weight, engaged): section_abcd(solved[weight], frequency, engaged, device, wire.get(weight))
               for weight in ORDER for engaged in (False, True)}
     z_l = np.broadcast_to(np.asarray(z_load, complex), frequency.shape)
     result = np.zeros((64, len(frequency)), complex)
@@ -522,7 +590,8 @@ def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIG
     the chain lets the coils and phase capacitors take the tilt as well. Each
     section's own match and sheet shift are held as well, so that the fit
     cannot buy accuracy by bending a section away from 50 Ohm."""
-    names = [(weight, field) for weight in BITS for field in ("r1", "r2", "extra") if field != "extra" or solved[weight].extra]
+    names = [(weight, field) for weight in BITS for field in ("r1", "r2", "extra")
+             if getattr(solved[weight], field)]
     start = np.array([getattr(solved[weight], field) for weight, field in names])
     lower = np.array([max(T_R1_MIN / value, 0.6) if field == "r1" and solved[weight].form == "T" else 0.6
                       for (weight, field), value in zip(names, start)])
@@ -549,7 +618,8 @@ def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIG
             # Reference loss at the band edges, so that the refinement does not buy accuracy with loss.
             if condition.signed_off:
                 found.append(loss_weight * -20 * np.log10(np.abs(s21[0, [0, -1]])))
-        for weight in BITS:
+        # A shunt section cannot be matched, and its sheet shift is set by its strips.
+        for weight in (bit for bit in BITS if trial[bit].form != "shunt"):
             found.append(np.abs(relative(trial[weight], F_WEIGHT, device)[2]) * MATCH_WEIGHT)
             found.append(np.atleast_1d(SHEET_WEIGHT * sheet_shift(trial[weight], device)))
         return np.concatenate(found)
@@ -627,9 +697,11 @@ def conditions_for(table, device, frequency, drivers=None, held=True):
 
 # ---------------------------------------------------------------- extracted wire
 # Per-net capacitance to vss of the extracted core, mapped onto the nodes that
-# Section.y knows. A net between two sections is split between them, and the
-# inner nodes of series strips go to the arm's first end.
-CHAIN_NETS = ("rfin", "n8", "n2", "n16", "n4", "n1", "rfout")
+# Section.y knows. A net is split evenly over the section ends on it, and
+# the inner nodes of series strips go to the arm's first end. The shunt
+# sections hang both their ends on rfout.
+SECTION_NETS = {8.0: ("rfin", "n8"), 2.0: ("n8", "n2"), 16.0: ("n2", "n16"), 4.0: ("n16", "rfout"),
+                1.0: ("rfout", "rfout"), 0.5: ("rfout", "rfout")}
 INSTANCES = {8.0: "xpi8", 2.0: "xt2", 16.0: "xpi16", 4.0: "xt4", 1.0: "xt1", 0.5: "xt0p5"}
 COIL_NETS = {8.0: "l8", 16.0: "l16"}
 GROUNDS = ("vss", "0", "gnd")
@@ -674,14 +746,17 @@ def net_capacitance(path):
 def section_wire(nets):
     """The per-section wire dictionary that chain_states takes, every node present."""
     wire = {}
-    for index, weight in enumerate(ORDER):
+    ends = [net for weight in ORDER for net in SECTION_NETS[weight]]
+    for weight in ORDER:
         prefix = INSTANCES[weight]
-        outer = {"in": CHAIN_NETS[index], "out": CHAIN_NETS[index + 1]}
-        inner = ("lc", "draina", "drainb") if weight in COIL_NETS else ("mid", "drain")
+        outer = dict(zip(("in", "out"), SECTION_NETS[weight]))
+        if weight in COIL_NETS:
+            inner = ("lc", "draina", "drainb")
+        else:
+            inner = ("drain",) if SWITCHES[weight][0] == "shunt" else ("mid", "drain")
         found = {}
         for name, net in outer.items():
-            ends = 1 if net in ("rfin", "rfout") else 2
-            found[name] = nets.get(net, 0.0) / ends
+            found[name] = found.get(name, 0.0) + nets.get(net, 0.0) / ends.count(net)
         for name in inner:
             found[name] = nets.get(f"{prefix}_{name}", 0.0)
         if weight in COIL_NETS:
@@ -689,7 +764,7 @@ def section_wire(nets):
         for net, farads in nets.items():
             strip = net[len(prefix) + 1:] if net.startswith(prefix + "_") else ""
             if strip.startswith(("r1a_", "r2_")) and strip.split("_")[-1].isdigit():
-                found["in" if weight in COIL_NETS else "mid"] += farads
+                found["in" if weight in COIL_NETS or "mid" not in found else "mid"] += farads
             elif strip.startswith("r1b_") and strip.split("_")[-1].isdigit():
                 found["out"] += farads
         wire[weight] = found
@@ -725,6 +800,15 @@ def drawn_strips(devices, prefix):
             if name.startswith(prefix) and device["model"] == "rppd"]
 
 
+def plate_farads(devices):
+    """The phase capacitor's value from its drawn plate, or zero without one."""
+    if "xcph" not in devices:
+        return 0.0
+    plate = devices["xcph"]["params"]
+    side = (plate["w"] * 1e6, plate["l"] * 1e6)
+    return CMIM_F_UM2 * side[0] * side[1] + CMIM_EDGE_F_UM * 2 * sum(side)
+
+
 def committed_sections(folder="cells"):
     """Sections as drawn in the cell files, with the coils from the channel top."""
     coils = cell_devices(Path(folder, "ocatten.sp"))
@@ -734,15 +818,17 @@ def committed_sections(folder="cells"):
         section = new_section(bit)
         r1, r2 = drawn_strips(devices, "xr1a"), drawn_strips(devices, "xr2")
         r2_ohms = sum(rppd_ohms(width, length) for width, length in r2)
+        if "xmse" not in devices:
+            found[bit] = dataclasses.replace(
+                section, form="shunt", series_um=0.0, shunt_um=devices["xmsh"]["params"]["w"] * 1e6,
+                r1=0.0, r2=r2_ohms, r2_strips=len(r2), width_um=r2[0][0], extra=plate_farads(devices))
+            continue
         series = devices["xmse"]["params"]["w"] * 1e6
         if section.form == "T":
-            plate = devices["xcph"]["params"]
-            side = (plate["w"] * 1e6, plate["l"] * 1e6)
             found[bit] = dataclasses.replace(
                 section, series_um=series, shunt_um=devices["xmsh"]["params"]["w"] * 1e6,
                 r1=rppd_ohms(*r1[0]) / len(r1), t_length_um=r1[0][1],
-                r2=r2_ohms, r2_strips=len(r2), width_um=r2[0][0],
-                extra=CMIM_F_UM2 * side[0] * side[1] + CMIM_EDGE_F_UM * 2 * sum(side))
+                r2=r2_ohms, r2_strips=len(r2), width_um=r2[0][0], extra=plate_farads(devices))
         else:
             found[bit] = dataclasses.replace(
                 section, series_um=series, shunt_um=devices["xmsa"]["params"]["w"] * 1e6,
@@ -801,8 +887,9 @@ def report(table, drivers=None, wire=None, out=sys.stdout, given=None):
         arms = section.arms()
         weight, _, s11 = relative(section, F_WEIGHT, device)
         extra = f"{section.extra * 1e9:.3f} nH" if section.form == "Pi" else f"{section.extra * 1e15:.1f} fF"
+        r1_strips = describe_arm(arms["r1"]) if "r1" in arms else "-"
         print(f"{bit:5g} {section.series_um:6.0f} {section.shunt_um:5.0f} {section.r1:8.2f} {section.r2:8.2f} {extra:>10} "
-              f"{describe_arm(arms['r1']):>18} {describe_arm(arms['r2']):>16} {weight[0]:8.3f} "
+              f"{r1_strips:>18} {describe_arm(arms['r2']):>16} {weight[0]:8.3f} "
               f"{sheet_shift(section, device):+8.3f} {bit_sigma_db(section, device):8.4f} "
               f"{20 * np.log10(abs(s11[0])):7.1f}", file=out)
 
