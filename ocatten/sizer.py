@@ -528,23 +528,54 @@ def choose_layout(section, device):
 
 
 # ---------------------------------------------------------------- chain
-def chain_states(solved, frequency, device, z_load=Z0, wire=None):
-    """S21 of the chain for every code 0 to 63, cascaded through ABCD, shape (64, frequencies)."""
+def chain_abcd(solved, frequency, device, wire=None, codes=range(64)):
+    """ABCD of the chain for each code, cascaded in signal order, shape (codes, frequencies, 2, 2)."""
     frequency = np.atleast_1d(frequency)
     wire = wire or {}
     blocks = {(weight, engaged): section_abcd(solved[weight], frequency, engaged, device, wire.get(weight))
               for weight in ORDER for engaged in (False, True)}
-    z_l = np.broadcast_to(np.asarray(z_load, complex), frequency.shape)
-    result = np.zeros((64, len(frequency)), complex)
-    for code in range(64):
+    result = np.zeros((len(codes), len(frequency), 2, 2), complex)
+    for row, code in enumerate(codes):
         total = blocks[ORDER[0], bool(code >> BITS.index(ORDER[0]) & 1)]
         for weight in ORDER[1:]:
             total = total @ blocks[weight, bool(code >> BITS.index(weight) & 1)]
-        a, b = total[:, 0, 0], total[:, 0, 1]
-        c, d = total[:, 1, 0], total[:, 1, 1]
-        # Load voltage over half the source EMF.
-        result[code] = 2 * z_l / (a * z_l + b + Z0 * (c * z_l + d))
+        result[row] = total
     return result
+
+
+def chain_states(solved, frequency, device, z_load=Z0, wire=None):
+    """S21 of the chain for every code 0 to 63, shape (64, frequencies)."""
+    frequency = np.atleast_1d(frequency)
+    total = chain_abcd(solved, frequency, device, wire)
+    z_l = np.broadcast_to(np.asarray(z_load, complex), frequency.shape)
+    a, b = total[..., 0, 0], total[..., 0, 1]
+    c, d = total[..., 1, 0], total[..., 1, 1]
+    # Load voltage over half the source EMF.
+    return 2 * z_l / (a * z_l + b + Z0 * (c * z_l + d))
+
+
+def chain_reflections(solved, frequency, device, z_load=Z0, wire=None):
+    """S11 at rfin of the chain into its load for every code, shape (64, frequencies)."""
+    frequency = np.atleast_1d(frequency)
+    total = chain_abcd(solved, frequency, device, wire)
+    z_l = np.broadcast_to(np.asarray(z_load, complex), frequency.shape)
+    z_in = (total[..., 0, 0] * z_l + total[..., 0, 1]) / (total[..., 1, 0] * z_l + total[..., 1, 1])
+    return (z_in - Z0) / (z_in + Z0)
+
+
+def reflection_distance(a, b):
+    """Distance between two reflections, |a - b| / |1 - conj(a) b|.
+
+    A source of reflection Gs moves the state of b against the state of a by
+    about 8.7 |Gs| times this distance in dB, and a lossless network ahead of
+    both leaves it unchanged."""
+    a, b = np.asarray(a, complex), np.asarray(b, complex)
+    return np.abs(a - b) / np.abs(1 - np.conj(a) * b)
+
+
+def reference_resistance(solved, device, wire=None):
+    """Series resistance of the reference path: the real part of the chain's B at 1 MHz."""
+    return float(chain_abcd(solved, np.array([1e6]), device, wire, codes=[0])[0, 0, 0, 1].real)
 
 
 def abcd_from_y(y):
@@ -582,15 +613,16 @@ class Condition:
     gain_db: object = None
 
 
-def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIGHT, bit_weight=BIT_WEIGHT):
+def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIGHT, bit_weight=BIT_WEIGHT, free=BITS):
     """Solve all sections together in the chain, into the driver, over the band and every corner.
 
     Sized alone into 50 Ohm, every bit reads low at 4 GHz, because the
     reference state carries the switch capacitance and tilts down. Solving in
     the chain lets the coils and phase capacitors take the tilt as well. Each
     section's own match and sheet shift are held as well, so that the fit
-    cannot buy accuracy by bending a section away from 50 Ohm."""
-    names = [(weight, field) for weight in BITS for field in ("r1", "r2", "extra")
+    cannot buy accuracy by bending a section away from 50 Ohm. Only the
+    bits in free are moved."""
+    names = [(weight, field) for weight in free for field in ("r1", "r2", "extra")
              if getattr(solved[weight], field)]
     start = np.array([getattr(solved[weight], field) for weight, field in names])
     lower = np.array([max(T_R1_MIN / value, 0.6) if field == "r1" and solved[weight].form == "T" else 0.6
@@ -864,6 +896,21 @@ def chain_figures(solved, condition, wire, middle):
             "loss_50": loss_50.max(), "loss_load": loss_load.max(), "gain": gain}
 
 
+def source_match(solved, condition, wire):
+    """Reference path resistance, driver resistance at 1 GHz and the largest reflection distance."""
+    reflection = chain_reflections(solved, BAND_HZ, condition.device, condition.z_load, wire)
+    distance = reflection_distance(reflection[0], reflection[1:])
+    code, point = np.unravel_index(np.argmax(distance), distance.shape)
+    z_load = np.broadcast_to(np.asarray(condition.z_load, complex), BAND_HZ.shape)
+    loss = loss_into(chain_states(solved, BAND_HZ, condition.device, condition.z_load, wire)[0], condition.z_load)
+    gain = condition.gain_db - loss if condition.gain_db is not None else np.full(BAND_HZ.shape, np.nan)
+    return {"series": reference_resistance(solved, condition.device, wire), "driver": z_load[0].real,
+            "distance": distance[code, point], "code": code + 1, "frequency": BAND_HZ[point],
+            "s11_ref": 20 * np.log10(np.abs(reflection[0])).max(),
+            "loss_4g": -20 * np.log10(np.abs(chain_states(solved, BAND_HZ[-1:], condition.device, Z0, wire)[0, 0])),
+            "gain_4g": gain[-1]}
+
+
 def report(table, drivers=None, wire=None, out=sys.stdout, given=None):
     """Solve and print the sections, or only print the chain of given sections."""
     if given:
@@ -903,6 +950,15 @@ def report(table, drivers=None, wire=None, out=sys.stdout, given=None):
         print(f"{condition.name:17s} {condition.device.ron_ohm_um:5.0f} {found['amplitude']:6.3f} {found['phase']:6.2f} "
               f"{' '.join(f'{value:+.3f}' for value in found['bits']):>41} {found['loss_50']:7.2f} {found['loss_load']:6.2f} {found['gain']:5.2f} "
               f"{moved[0]['amplitude']:7.3f} {moved[1]['amplitude']:7.3f} {max(m['phase'] for m in moved):7.2f}", file=out)
+
+    # source match: a source of reflection Gs moves a state by about 8.7 |Gs| d dB
+    print(f"{'corner':17s} {'rser':>5} {'rdrv':>5} {'s11ref':>6} {'d_max':>5} {'code':>4} {'at_ghz':>6} "
+          f"{'db_g0p2':>7} {'il50_4g':>7} {'gain_4g':>7}", file=out)
+    for condition in conditions:
+        found = source_match(solved, condition, wire)
+        print(f"{condition.name:17s} {found['series']:5.1f} {found['driver']:5.1f} {found['s11_ref']:6.1f} "
+              f"{found['distance']:5.3f} {found['code']:4d} {found['frequency'] / 1e9:6.1f} "
+              f"{8.686 * 0.2 * found['distance']:7.3f} {found['loss_4g']:7.2f} {found['gain_4g']:7.2f}", file=out)
 
     # an unheld switch, for comparison
     typical = next(c for c in conditions if c.name == "tt")

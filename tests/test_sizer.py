@@ -65,6 +65,10 @@ def ladder(section, frequency, engaged):
     else:
         shunt_switch = 1j * omega * DEVICE.coff_f_per_um * section.shunt_um + cj_shunt
         bypass = section.series_um / DEVICE.ron_ohm_um * np.ones_like(omega, complex)
+    if section.form == "shunt":
+        # no series path, so the ladder is the arm alone and the wire is split over the two ends
+        leg = terminated(strips(arms["r2"], omega), 1j * omega * section.extra, shunt_switch)
+        return shunt(leg), wire / 2
     if section.form == "T":
         phase = 1j * omega * section.extra
         leg = terminated(strips(arms["r2"], omega), phase, shunt_switch) + wire
@@ -276,7 +280,11 @@ def test_extracted_wire_known_answer():
     assert wire[16.0]["lc"] == pytest.approx(4.5e-15)
     assert wire[16.0]["in"] == pytest.approx(1e-15)
     assert wire[16.0]["drainb"] == 0.0
-    assert wire[0.5]["out"] == pytest.approx(8e-15)
+    # rfout holds the 4 dB T's output and both ends of each shunt section
+    assert wire[4.0]["out"] == pytest.approx(1.6e-15, rel=1e-6)
+    assert wire[0.5]["in"] == pytest.approx(1.6e-15, rel=1e-6)
+    assert wire[0.5]["out"] == pytest.approx(1.6e-15, rel=1e-6)
+    assert "mid" not in wire[1.0]
 
 
 def test_extracted_wire_replaces_the_estimate():
@@ -301,10 +309,68 @@ def test_extracted_netlist_without_chain_fails():
 # ---------------------------------------------------------------- committed cells
 def test_committed_cells_read_back():
     given = sizer.committed_sections(Path(__file__).parent.parent / "cells")
-    assert given[1.0].r1 == pytest.approx(4.31, abs=0.01)
-    assert given[1.0].arms()["r1"].parallel == 7
+    assert given[2.0].r1 == pytest.approx(8.51, abs=0.01)
+    assert given[2.0].arms()["r1"].parallel == 4
+    assert given[1.0].form == "shunt"
+    assert given[1.0].series_um == 0.0
+    assert given[1.0].shunt_um == pytest.approx(10.0)
+    assert given[1.0].r2 == pytest.approx(sizer.rppd_ohms(2.0, 0.64), rel=1e-9)
+    assert given[1.0].extra == pytest.approx(37.5e-15, abs=0.1e-15)
     assert given[8.0].r1 == pytest.approx(111.2, abs=0.1)
     assert given[8.0].r1_strips == 2
     assert given[16.0].r2_strips == 4
     assert given[16.0].extra == pytest.approx(2.93e-9)
-    assert given[1.0].extra == pytest.approx(34.7e-15, abs=0.1e-15)
+
+
+# ---------------------------------------------------------------- shunt sections
+def test_shunt_section_is_its_arm_alone(alone):
+    section = alone[1.0]
+    assert section.form == "shunt"
+    omega = 2 * math.pi * BAND
+    leg = terminated(strips(section.arms()["r2"], omega), 1j * omega * section.extra,
+                     1 / (DEVICE.ron_ohm_um / section.shunt_um) + 1j * omega * DEVICE.cj_f_per_um * section.shunt_um)
+    found = sizer.section_abcd(section, BAND, True, DEVICE, {"in": 0.0, "out": 0.0, "drain": 0.0})
+    assert found[:, 0, 1] == pytest.approx(np.zeros_like(BAND), abs=1e-12)
+    assert found[:, 1, 0] == pytest.approx(leg, rel=1e-9)
+
+
+def test_shunt_weight_from_the_ideal_arm():
+    # 421.9 Ohm across a line between 50 Ohm ports is 0.5 dB
+    _, r2 = sizer.ideal_shunt(0.5)
+    assert r2 == pytest.approx(421.9, abs=0.1)
+    assert -20 * math.log10(abs(cascade_s21(shunt(np.array([1 / r2 + 0j])), sizer.Z0)[0])) == pytest.approx(0.5, abs=1e-9)
+
+
+# ---------------------------------------------------------------- source match
+def test_reflection_distance_known_answers():
+    assert sizer.reflection_distance(0.0, 0.3j) == pytest.approx(0.3)
+    assert sizer.reflection_distance(0.4 - 0.2j, 0.4 - 0.2j) == pytest.approx(0.0)
+    # symmetric, and 1 against any other point of the unit circle
+    assert sizer.reflection_distance(0.2, -0.5j) == pytest.approx(sizer.reflection_distance(-0.5j, 0.2))
+    assert sizer.reflection_distance(1.0, 0.3 + 0.1j) == pytest.approx(1.0)
+
+
+def test_reflection_distance_unchanged_by_a_lossless_network():
+    # a series reactance of 30 Ohm ahead of two loads
+    loads = np.array([35 - 12j, 80 + 25j])
+    before = (loads - sizer.Z0) / (loads + sizer.Z0)
+    moved = loads + 30j
+    after = (moved - sizer.Z0) / (moved + sizer.Z0)
+    assert sizer.reflection_distance(*after) == pytest.approx(sizer.reflection_distance(*before), rel=1e-9)
+    assert abs(after[0] - after[1]) != pytest.approx(abs(before[0] - before[1]), rel=1e-3)
+
+
+def test_reference_resistance_adds_the_bypass_path(alone):
+    chain = {bit: dataclasses.replace(section) for bit, section in alone.items()}
+    expected = sum(DEVICE.ron_ohm_um / section.series_um for section in chain.values() if section.form != "shunt")
+    for section in chain.values():
+        if section.form == "T":
+            # two series arms in parallel with the bypass switch
+            arms = 2 * section.arms()["r1"].ohms
+            bypass = DEVICE.ron_ohm_um / section.series_um
+            expected += arms * bypass / (arms + bypass) - bypass
+        elif section.form == "Pi":
+            path = section.r2 + sizer.coil_resistance(section.extra)
+            bypass = DEVICE.ron_ohm_um / section.series_um
+            expected += path * bypass / (path + bypass) - bypass
+    assert sizer.reference_resistance(chain, DEVICE) == pytest.approx(expected, rel=1e-3)
