@@ -613,7 +613,8 @@ class Condition:
     gain_db: object = None
 
 
-def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIGHT, bit_weight=BIT_WEIGHT, free=BITS):
+def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIGHT, bit_weight=BIT_WEIGHT, free=BITS,
+           held=()):
     """Solve all sections together in the chain, into the driver, over the band and every corner.
 
     Sized alone into 50 Ohm, every bit reads low at 4 GHz, because the
@@ -621,9 +622,9 @@ def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIG
     the chain lets the coils and phase capacitors take the tilt as well. Each
     section's own match and sheet shift are held as well, so that the fit
     cannot buy accuracy by bending a section away from 50 Ohm. Only the
-    bits in free are moved."""
+    bits in free are moved, and never a (bit, field) pair listed in held."""
     names = [(weight, field) for weight in free for field in ("r1", "r2", "extra")
-             if getattr(solved[weight], field)]
+             if getattr(solved[weight], field) and (weight, field) not in held]
     start = np.array([getattr(solved[weight], field) for weight, field in names])
     lower = np.array([max(T_R1_MIN / value, 0.6) if field == "r1" and solved[weight].form == "T" else 0.6
                       for (weight, field), value in zip(names, start)])
@@ -856,9 +857,9 @@ def committed_sections(folder="cells"):
                 r1=0.0, r2=r2_ohms, r2_strips=len(r2), width_um=r2[0][0], extra=plate_farads(devices))
             continue
         series = devices["xmse"]["params"]["w"] * 1e6
-        if section.form == "T":
+        if "xmsh" in devices:
             found[bit] = dataclasses.replace(
-                section, series_um=series, shunt_um=devices["xmsh"]["params"]["w"] * 1e6,
+                section, form="T", series_um=series, shunt_um=devices["xmsh"]["params"]["w"] * 1e6,
                 r1=rppd_ohms(*r1[0]) / len(r1), t_length_um=r1[0][1],
                 r2=r2_ohms, r2_strips=len(r2), width_um=r2[0][0], extra=plate_farads(devices))
         else:
