@@ -149,7 +149,7 @@ def ideal_pi(weight_db):
 
 
 def ideal_shunt(weight_db):
-    """Shunt arm across a line between two Z0 ports; R1 is zero."""
+    """Shunt arm across a line between two Z0 ports, with no R1."""
     k = 10 ** (weight_db / 20)
     return 0.0, Z0 / (2 * (k - 1))
 
@@ -316,7 +316,7 @@ class Section:
         wire = wire or {}
         arms = self.arms()
         if self.form == "shunt":
-            # line 1, spare port 2, drain 3; in and out are both the line
+            # line 1, spare port 2, drain 3, with in and out both on the line
             net = Network(3, frequency)
             net.rppd(1, 3, arms["r2"], device)
             if self.extra:
@@ -789,7 +789,7 @@ def section_wire(nets):
             inner = ("drain",) if SWITCHES[weight][0] == "shunt" else ("mid", "drain")
         found = {}
         for name, net in outer.items():
-            found[name] = found.get(name, 0.0) + nets.get(net, 0.0) / ends.count(net)
+            found[name] = nets.get(net, 0.0) / ends.count(net)
         for name in inner:
             found[name] = nets.get(f"{prefix}_{name}", 0.0)
         if weight in COIL_NETS:
@@ -952,7 +952,8 @@ def report(table, drivers=None, wire=None, out=sys.stdout, given=None):
               f"{' '.join(f'{value:+.3f}' for value in found['bits']):>41} {found['loss_50']:7.2f} {found['loss_load']:6.2f} {found['gain']:5.2f} "
               f"{moved[0]['amplitude']:7.3f} {moved[1]['amplitude']:7.3f} {max(m['phase'] for m in moved):7.2f}", file=out)
 
-    # source match: a source of reflection Gs moves a state by about 8.7 |Gs| d dB
+    # source match at each corner and crossing
+    # db_g0p2 is how far a source of reflection 0.2 can move the worst state, 8.7 |Gs| d.
     print(f"{'corner':17s} {'rser':>5} {'rdrv':>5} {'s11ref':>6} {'d_max':>5} {'code':>4} {'at_ghz':>6} "
           f"{'db_g0p2':>7} {'il50_4g':>7} {'gain_4g':>7}", file=out)
     for condition in conditions:
