@@ -267,18 +267,18 @@ CASES = Path(__file__).parent / "cases" / "sizer"
 
 def test_extracted_wire_known_answer():
     nets = sizer.net_capacitance(CASES / "att_chain_small.spice")
-    assert nets["n8"] == pytest.approx(10e-15)
-    assert nets["xt2_drain"] == pytest.approx(1.5e-15)
-    assert nets["rfout"] == pytest.approx(8e-15)
+    assert nets["n8"] == pytest.approx(10e-15, rel=1e-6)
+    assert nets["xt2_drain"] == pytest.approx(1.5e-15, rel=1e-6)
+    assert nets["rfout"] == pytest.approx(8e-15, rel=1e-6)
     assert "n2" not in nets
     wire = sizer.section_wire(nets)
-    assert wire[8.0]["in"] == pytest.approx(6e-15)
-    assert wire[8.0]["out"] == pytest.approx(5e-15)
-    assert wire[2.0]["in"] == pytest.approx(5e-15)
-    assert wire[2.0]["mid"] == pytest.approx(2e-15)
-    assert wire[16.0]["draina"] == pytest.approx(3.5e-15)
-    assert wire[16.0]["lc"] == pytest.approx(4.5e-15)
-    assert wire[16.0]["in"] == pytest.approx(1e-15)
+    assert wire[8.0]["in"] == pytest.approx(6e-15, rel=1e-6)
+    assert wire[8.0]["out"] == pytest.approx(5e-15, rel=1e-6)
+    assert wire[2.0]["in"] == pytest.approx(5e-15, rel=1e-6)
+    assert wire[2.0]["mid"] == pytest.approx(2e-15, rel=1e-6)
+    assert wire[16.0]["draina"] == pytest.approx(3.5e-15, rel=1e-6)
+    assert wire[16.0]["lc"] == pytest.approx(4.5e-15, rel=1e-6)
+    assert wire[16.0]["in"] == pytest.approx(1e-15, rel=1e-6)
     assert wire[16.0]["drainb"] == 0.0
     # rfout holds the 4 dB T's output and both ends of each shunt section
     assert wire[4.0]["out"] == pytest.approx(1.6e-15, rel=1e-6)
