@@ -330,7 +330,9 @@ def test_shunt_section_is_its_arm_alone(alone):
     section = alone[1.0]
     assert section.form == "shunt"
     omega = 2 * math.pi * BAND
-    leg = terminated(strips(section.arms()["r2"], omega), 1j * omega * section.extra,
+    # with a wire dictionary the extraction carries the strip capacitance
+    arm = section.arms()["r2"]
+    leg = terminated(series(arm.ohms + 0 * omega), 1j * omega * section.extra,
                      1 / (DEVICE.ron_ohm_um / section.shunt_um) + 1j * omega * DEVICE.cj_f_per_um * section.shunt_um)
     found = sizer.section_abcd(section, BAND, True, DEVICE, {"in": 0.0, "out": 0.0, "drain": 0.0})
     assert found[:, 0, 1] == pytest.approx(np.zeros_like(BAND), abs=1e-12)
