@@ -3,6 +3,7 @@ chain: section chain with coils and gate drivers, reference state
 * chain.sp  section chain insertion loss, 50 Ohm ports
 * ----------------------------------------------------------------------------
 .include ../cells/ocatten.sp
+.include ../build/layout/chain_coils.sp
 
 * supply and control
 vdd      vdd    0   {vdd}
@@ -12,9 +13,10 @@ vatt     code   0   0
 ratt     code   att 100
 
 * chain, coils, drivers and their Ron loop
+* Coil values come from ocatten.sp through make layout.
 xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 0 att_chain
-xl8      l8   n8    0  coil l=0.572n
-xl16     l16  n16   0  coil l=2.93n
+xl8      l8   n8    0  coil l={l8_coil} w={l8_track}
+xl16     l16  n16   0  coil l={l16_coil} w={l16_track}
 xgd5     att  gs5 gp5 vgh 0 gate_drv
 xgd4     att  gs4 gp4 vgh 0 gate_drv
 xgd3     att  gs3 gp3 vgh 0 gate_drv

@@ -9,8 +9,8 @@ chain_core: drawn section chain with its coils, reference state
 
 * coils, values taken from ocatten.sp by make layout
 xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 0 att_chain
-xl8      l8   n8    0  coil l={l8_coil}
-xl16     l16  n16   0  coil l={l16_coil}
+xl8      l8   n8    0  coil l={l8_coil} w={l8_track}
+xl16     l16  n16   0  coil l={l16_coil} w={l16_track}
 
 * reference state: series gates high, shunt gates low
 * The series gates sit at vgh from the Ron loop, as the gate drivers hold

@@ -25,14 +25,22 @@ F_WEIGHT = 2.4e9
 F_PHASE = 3.0e9
 COIL_Q = 10.0
 COIL_Q_FREQUENCY = 2.4e9
-# spiral of 10 um TopMetal2, as cells/coil.sp estimates it
-COIL_TRACK_M = 1e-3
-COIL_TRACK_POWER = 0.67
-COIL_TURNS = 3.0
-COIL_TURNS_POWER = 0.42
-COIL_CROSSING_F = 1.30e-15
+# spiral of TopMetal2 at a 2 um gap, as cells/coil.sp estimates it
+COIL_TRACK_M = 0.985e-3
+COIL_TRACK_POWER = 0.668
+COIL_TRACK_WIDTH_POWER = 0.226
+COIL_TURNS = 3.12
+COIL_TURNS_POWER = 0.352
+COIL_TURNS_WIDTH_POWER = -0.252
+COIL_RESISTANCE_WIDTH_POWER = -0.774
+COIL_CROSSING_F_M2 = 12.97e-6
 COIL_SIDEWALL_F_M = 58.4e-12
-COIL_SUBSTRATE_F_M = 94.7e-12
+COIL_AREA_F_M2 = 3.233e-6
+COIL_EDGE_F_M = 62.35e-12
+COIL_REFERENCE_W_UM = 10.0
+# The Pi coils sit in series with R2, so their Q hardly matters, and a 3 um
+# track carries about 40 % less substrate capacitance than a 10 um one.
+PHASE_COIL_W_UM = 3.0
 ORDER = (8.0, 2.0, 16.0, 4.0, 1.0, 0.5)
 BITS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 
@@ -385,17 +393,21 @@ def section_abcd(section, frequency, engaged, device, wire=None):
     return abcd
 
 
-def coil_resistance(henries):
-    return 2 * math.pi * COIL_Q_FREQUENCY * henries / COIL_Q
+def coil_resistance(henries, width_um=PHASE_COIL_W_UM):
+    """Q of 10 at 2.4 GHz for a 10 um track, more squares for a narrower one."""
+    narrow = (width_um / COIL_REFERENCE_W_UM) ** COIL_RESISTANCE_WIDTH_POWER
+    return 2 * math.pi * COIL_Q_FREQUENCY * henries / COIL_Q * narrow
 
 
-def coil_capacitance(henries):
+def coil_capacitance(henries, width_um=PHASE_COIL_W_UM):
     """Winding and total substrate capacitance of the spiral in cells/coil.sp."""
     scale = henries / 1e-9
-    track = COIL_TRACK_M * scale ** COIL_TRACK_POWER
-    turns = COIL_TURNS * scale ** COIL_TURNS_POWER
-    winding = turns * COIL_CROSSING_F + COIL_SIDEWALL_F_M * track / turns ** 2
-    return winding, COIL_SUBSTRATE_F_M * track
+    ratio = width_um / COIL_REFERENCE_W_UM
+    width = width_um * 1e-6
+    track = COIL_TRACK_M * scale ** COIL_TRACK_POWER * ratio ** COIL_TRACK_WIDTH_POWER
+    turns = COIL_TURNS * scale ** COIL_TURNS_POWER * ratio ** COIL_TURNS_WIDTH_POWER
+    winding = turns * COIL_CROSSING_F_M2 * width ** 2 + COIL_SIDEWALL_F_M * track / turns ** 2
+    return winding, (COIL_AREA_F_M2 * width + COIL_EDGE_F_M) * track
 
 
 def relative(section, frequency, device, z_load=Z0):
@@ -872,6 +884,10 @@ def plate_farads(devices):
 def committed_sections(folder="cells"):
     """Sections as drawn in the cell files, with the coils from the channel top."""
     coils = cell_devices(Path(folder, "ocatten.sp"))
+    for name in COILS.values():
+        width = coils[name]["params"].get("w", COIL_REFERENCE_W_UM * 1e-6) * 1e6
+        if abs(width - PHASE_COIL_W_UM) > 1e-6:
+            raise ValueError(f"{name} in {folder}/ocatten.sp has a {width:g} um track, the sizer {PHASE_COIL_W_UM:g} um")
     found = {}
     for bit in BITS:
         devices = cell_devices(Path(folder, f"{CELLS[bit]}.sp"))

@@ -75,7 +75,7 @@ def ladder(section, frequency, engaged):
         body = strips(arms["r1"], omega) @ shunt(leg) @ strips(arms["r1"], omega)
     else:
         leg = terminated(strips(arms["r1"], omega), 0, shunt_switch)
-        coil = 2 * math.pi * sizer.COIL_Q_FREQUENCY * section.extra / sizer.COIL_Q + 1j * omega * section.extra
+        coil = sizer.coil_resistance(section.extra) + 1j * omega * section.extra
         winding, substrate = sizer.coil_capacitance(section.extra)
         coil = 1 / (1 / coil + 1j * omega * winding)
         ends = shunt(1j * omega * substrate / 2)
@@ -384,6 +384,15 @@ def test_reference_resistance_adds_the_bypass_path(alone):
 def test_coil_capacitance_of_the_largest_coil():
     # a 2.93 nH spiral of 10 um TopMetal2 has about 2 mm of track, and
     # about 190 fF to substrate by the kit's extraction figures
-    winding, substrate = sizer.coil_capacitance(2.93e-9)
+    winding, substrate = sizer.coil_capacitance(2.93e-9, 10.0)
     assert substrate == pytest.approx(190e-15, rel=0.05)
     assert 5e-15 < winding < 20e-15
+    assert sizer.coil_resistance(1e-9, 10.0) == pytest.approx(2 * math.pi * 2.4e9 * 1e-9 / 10)
+
+
+def test_phase_coil_as_the_channel_simulates_it():
+    # cells/coil.sp at l=2.35n w=3u, as ngspice expands it
+    winding, substrate = sizer.coil_capacitance(2.35e-9, 3.0)
+    assert substrate == pytest.approx(2 * 47.834e-15, rel=1e-3)
+    assert winding == pytest.approx(3.0458e-15, rel=1e-3)
+    assert sizer.coil_resistance(2.35e-9, 3.0) == pytest.approx(8.9984, rel=1e-3)
