@@ -3,21 +3,22 @@
 * ----------------------------------------------------------------------------
 .subckt att_pi16 in out lc gs gp vss
 
-* shunt arms, 73.5 Ohm each
-* All strips share one width. The sizer's 73.9 and 222.6 Ohm left the
-* extracted bit 0.18 dB light at ss_cold and 0.02 dB at ss_cold_bcs, so both
-* arms are trimmed for a weight 0.1 dB heavier, which centres it between the
-* two sheets.
-XR1A   in     draina vss  rppd w=10u l=2.565u b=0
-XR1B   out    drainb vss  rppd w=10u l=2.565u b=0
+* shunt arms, 101.9 Ohm each
+* All strips share one width. The sizer's 101.2 and 280.9 Ohm left the
+* extracted bit 0.16 dB heavy at ss_cold and 0.20 dB at ss_cold_bcs, so both
+* arms are trimmed for a weight 0.18 dB lighter, which centres it between
+* the two sheets. The section sits above 50 Ohm, because its coil's
+* substrate capacitance loads the output end.
+XR1A   in     draina vss  rppd w=7u l=2.475u b=0
+XR1B   out    drainb vss  rppd w=7u l=2.475u b=0
 XMSA   draina gpg    vss  vss  sg13_lv_nmos w=65u l=0.13u ng=26  $ 16.9 Ohm at held Ron, narrow because its off capacitance loads the line
 XMSB   drainb gpg    vss  vss  sg13_lv_nmos w=65u l=0.13u ng=26
 
-* series arm, 225.2 Ohm, then the 2.93 nH coil from lc to out
-XR2_1  in     r2_1   vss  rppd w=10u l=1.895u b=0
-XR2_2  r2_1   r2_2   vss  rppd w=10u l=1.895u b=0
-XR2_3  r2_2   r2_3   vss  rppd w=10u l=1.895u b=0
-XR2_4  r2_3   lc     vss  rppd w=10u l=1.895u b=0
+* series arm, 274.8 Ohm, then the 2.94 nH coil from lc to out
+XR2_1  in     r2_1   vss  rppd w=7u l=1.58u b=0
+XR2_2  r2_1   r2_2   vss  rppd w=7u l=1.58u b=0
+XR2_3  r2_2   r2_3   vss  rppd w=7u l=1.58u b=0
+XR2_4  r2_3   lc     vss  rppd w=7u l=1.58u b=0
 
 * bypass switch
 * Its off capacitance sets the coil, whose rise in weight with frequency

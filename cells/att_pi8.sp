@@ -3,19 +3,20 @@
 * ----------------------------------------------------------------------------
 .subckt att_pi8 in out lc gs gp vss
 
-* shunt arms, 111.4 Ohm each from the sizer
+* shunt arms, 126.9 Ohm each from the sizer
 * All strips share one width. The strip counts set the head share of each
-* arm, which holds the weight within 0.001 dB between the bcs and wcs sheet.
-XR1A_1 in     r1a_1  vss  rppd w=10u l=1.87u b=0
-XR1A_2 r1a_1  draina vss  rppd w=10u l=1.87u b=0
-XR1B_1 out    r1b_1  vss  rppd w=10u l=1.87u b=0
-XR1B_2 r1b_1  drainb vss  rppd w=10u l=1.87u b=0
+* arm, which holds the weight within 0.004 dB between the bcs and wcs sheet.
+XR1A_1 in     r1a_1  vss  rppd w=12u l=2.66u b=0
+XR1A_2 r1a_1  draina vss  rppd w=12u l=2.66u b=0
+XR1B_1 out    r1b_1  vss  rppd w=12u l=2.66u b=0
+XR1B_2 r1b_1  drainb vss  rppd w=12u l=2.66u b=0
 XMSA   draina gpg    vss  vss  sg13_lv_nmos w=40u l=0.13u ng=16  $ 27.5 Ohm at held Ron, narrow because its off capacitance loads the line
 XMSB   drainb gpg    vss  vss  sg13_lv_nmos w=40u l=0.13u ng=16
 
-* series arm, 71.3 Ohm from the sizer, then the 0.57 nH coil from lc to out
-XR2_1  in     r2_1   vss  rppd w=10u l=1.1u b=0
-XR2_2  r2_1   lc     vss  rppd w=10u l=1.1u b=0
+* series arm, 76.5 Ohm from the sizer, then the 0.549 nH coil from lc to out
+XR2_1  in     r2_1   vss  rppd w=12u l=0.91u b=0
+XR2_2  r2_1   r2_2   vss  rppd w=12u l=0.91u b=0
+XR2_3  r2_2   lc     vss  rppd w=12u l=0.91u b=0
 
 * bypass switch
 * Its off capacitance sets the coil, whose rise in weight with frequency

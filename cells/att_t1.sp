@@ -3,15 +3,15 @@
 * ----------------------------------------------------------------------------
 .subckt att_t1 line gp vss
 
-* shunt arm, 118 Ohm from the sizer in the chain, into the driver
+* shunt arm, 97.5 Ohm from the sizer in the chain, into the driver
 * One short strip, so that its fixed heads are as large a share as they can
 * be. The weight still follows the sheet, about 0.1 dB from bcs to wcs.
-XR2    line   drain  vss  rppd w=2u l=0.64u b=0
-XMSH   drain  gpg    vss  vss  sg13_lv_nmos w=10u l=0.13u ng=4  $ 110 Ohm at held Ron, 48 % of the arm
+XR2    line   drain  vss  rppd w=2.2u l=0.555u b=0
+XMSH   drain  gpg    vss  vss  sg13_lv_nmos w=10u l=0.13u ng=4  $ 110 Ohm at held Ron, 53 % of the arm
 
-* phase capacitor, 37.5 fF from the sizer
+* phase capacitor, 60.1 fF from the sizer
 * Gives the engaged arm the reactance that the open switch gives the reference.
-XCPH   line   drain  cap_cmim w=4.95u l=4.95u
+XCPH   line   drain  cap_cmim w=6.275u l=6.275u
 
 * gate resistor, 10 kOhm
 XRGP   gp     gpg    vss  rhigh w=0.5u l=3.27u b=0

@@ -3,25 +3,23 @@
 * ----------------------------------------------------------------------------
 .subckt att_t2 in out gs gp vss
 
-* series arms, 8.52 Ohm each from the sizer
+* series arms, 8.60 Ohm each from the sizer
 * Parallel strips, whose length sets their head share against the shunt arm's,
-* so the weight moves 0.003 dB between the bcs and wcs sheet.
-XR1A1  in     mid    vss  rppd w=17.32u l=2u b=0
-XR1A2  in     mid    vss  rppd w=17.32u l=2u b=0
-XR1A3  in     mid    vss  rppd w=17.32u l=2u b=0
-XR1A4  in     mid    vss  rppd w=17.32u l=2u b=0
-XR1C1  mid    out    vss  rppd w=17.32u l=2u b=0
-XR1C2  mid    out    vss  rppd w=17.32u l=2u b=0
-XR1C3  mid    out    vss  rppd w=17.32u l=2u b=0
-XR1C4  mid    out    vss  rppd w=17.32u l=2u b=0
+* so the weight moves 0.002 dB between the bcs and wcs sheet.
+XR1A1  in     mid    vss  rppd w=17.83u l=1.5u b=0
+XR1A2  in     mid    vss  rppd w=17.83u l=1.5u b=0
+XR1A3  in     mid    vss  rppd w=17.83u l=1.5u b=0
+XR1C1  mid    out    vss  rppd w=17.83u l=1.5u b=0
+XR1C2  mid    out    vss  rppd w=17.83u l=1.5u b=0
+XR1C3  mid    out    vss  rppd w=17.83u l=1.5u b=0
 
-* shunt arm, 106 Ohm from the sizer
-XR2    mid    drain  vss  rppd w=3u l=0.95u b=0
+* shunt arm, 104.0 Ohm from the sizer
+XR2    mid    drain  vss  rppd w=3u l=0.93u b=0
 XMSH   drain  gpg    vss  vss  sg13_lv_nmos w=10u l=0.13u ng=4  $ 110 Ohm at held Ron, 51 % of the arm
 
-* phase capacitor, 117.7 fF from the sizer
+* phase capacitor, 190.7 fF from the sizer
 * Lets the engaged state lag as much as the reference state does.
-XCPH   mid    drain  cap_cmim w=8.86u l=8.86u
+XCPH   mid    drain  cap_cmim w=11.22u l=11.22u
 
 * bypass switch
 XMSE   in     gsg    out  vss  sg13_lv_nmos w=130u l=0.13u ng=52  $ 8.5 Ohm at held Ron

@@ -14,8 +14,8 @@
 XCHAIN rfin  chain l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 vss att_chain
 
 * phase coils, 0.572 and 2.93 nH from the sizer
-XL8    l8    n8    vss   coil l=0.572n w=3u
-XL16   l16   n16   vss   coil l=2.93n w=3u
+XL8    l8    n8    vss   coil l=0.549n w=3u
+XL16   l16   n16   vss   coil l=2.944n w=3u
 
 * gate drivers, bit 0 is 0.5 dB
 * Their high level is vgh from the Ron loop, so every switch's on-resistance

@@ -312,17 +312,17 @@ def test_extracted_netlist_without_chain_fails():
 # ---------------------------------------------------------------- committed cells
 def test_committed_cells_read_back():
     given = sizer.committed_sections(Path(__file__).parent.parent / "cells")
-    assert given[2.0].r1 == pytest.approx(8.51, abs=0.01)
-    assert given[2.0].arms()["r1"].parallel == 4
+    assert given[2.0].r1 == pytest.approx(8.60, abs=0.01)
+    assert given[2.0].arms()["r1"].parallel == 3
     assert given[1.0].form == "shunt"
     assert given[1.0].series_um == 0.0
     assert given[1.0].shunt_um == pytest.approx(10.0)
-    assert given[1.0].r2 == pytest.approx(sizer.rppd_ohms(2.0, 0.64), rel=1e-9)
-    assert given[1.0].extra == pytest.approx(37.5e-15, abs=0.1e-15)
-    assert given[8.0].r1 == pytest.approx(111.2, abs=0.1)
+    assert given[1.0].r2 == pytest.approx(sizer.rppd_ohms(2.2, 0.555), rel=1e-9)
+    assert given[1.0].extra == pytest.approx(60.07e-15, rel=1e-3)
+    assert given[8.0].r1 == pytest.approx(126.9, abs=0.1)
     assert given[8.0].r1_strips == 2
     assert given[16.0].r2_strips == 4
-    assert given[16.0].extra == pytest.approx(2.93e-9)
+    assert given[16.0].extra == pytest.approx(2.944e-9)
 
 
 # ---------------------------------------------------------------- shunt sections
