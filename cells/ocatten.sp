@@ -13,7 +13,9 @@
 * section chain, drawn core
 XCHAIN rfin  chain l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 vss att_chain
 
-* phase coils, 0.572 and 2.93 nH from the sizer
+* phase coils, 0.549 and 2.944 nH from the sizer
+* A 3 um track, because in series with R2 their Q hardly matters, and the
+* narrow spiral has about 40 % less capacitance to substrate.
 XL8    l8    n8    vss   coil l=0.549n w=3u
 XL16   l16   n16   vss   coil l=2.944n w=3u
 
