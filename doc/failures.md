@@ -180,4 +180,24 @@ Run A2 judged the committed cells with the sizer on the extracted core's capacit
 
 Run A3 split the reference-state loss at ss_hot and 4 GHz on the schematic (4.10 dB) by shorting or removing one group of elements at a time in the chain bench. The series path of the six sections gives 3.18 dB, the bypass switches' junction capacitance 0.54 dB, the off shunt switches 0.28 dB and the rppd capacitance and bleed the rest. About 28 Ohm of the series path is bypass Ron and 12.4 Ohm the T bits' series arms, 8.9 Ohm of it in the 0.5 and 1 dB bits, whose arms carry more current than their small bypass switches. With every gate at the full 1.08 V supply the extracted core still loses 5.04 dB, and wider bypass switches trade Ron against junction capacitance (at most 0.12 dB, with the 16 dB bit 0.23 dB heavier).
 
-As a third attempt the 0.5 and 1 dB bits were made shunt-only sections at the chain's output (their series arms and bypass switches removed, shunt arms trimmed on the schematic states bench at tt to 127 Ohm, one 2 by 0.71 um strip, and 276 Ohm, three 2 by 0.44 um strips, with the shunt switches and phase capacitors unchanged). The layout generator cannot draw that form yet, so the extracted figures come from the drawn core with those elements removed from its netlist by hand. On that estimate the loss falls from 5.54 to 4.13 dB at ss_hot (3.68 to 4.13 dB at the five corners) and the channel gain at the two crossings that miss 2 dB rises to 3.2 and 3.3 dB. The cost is in the bits: RMS phase rises 0.35 to 0.9 deg, RMS amplitude 0.08 dB at ss_cold_bcs, the largest nominal bit error from 0.13 to 0.18 dB, and the 1 dB bit now moves about 0.09 dB between the sheets, because its shunt arm and the held Ron both follow the sheet. The form is not drawn, and the chain-loss and crossing-gain rows stay open with it as their next step.
+As a third attempt the 0.5 and 1 dB bits were made shunt-only sections at the chain's output (their series arms and bypass switches removed, shunt arms trimmed on the schematic states bench at tt to 276 Ohm, three 2 by 0.44 um strips, for the 0.5 dB bit and 127 Ohm, one 2 by 0.71 um strip, for the 1 dB bit, with the shunt switches and phase capacitors unchanged). The layout generator cannot draw that form yet, so the extracted figures come from the drawn core with those elements removed from its netlist by hand. On that estimate the loss falls from 5.54 to 4.13 dB at ss_hot (3.68 to 4.13 dB at the five corners) and the channel gain at the two crossings that miss 2 dB rises to 3.2 and 3.3 dB. The cost is in the bits: RMS phase rises 0.35 to 0.9 deg, RMS amplitude 0.08 dB at ss_cold_bcs, the largest nominal bit error from 0.13 to 0.18 dB, and the 1 dB bit now moves about 0.09 dB between the sheets, because its shunt arm and the held Ron both follow the sheet. The form was not drawn then. It is drawn since, and its own failures are items 39 and 40.
+
+## 39 The shunt-only bits detuned their neighbours
+
+The 0.5 and 1 dB bits became shunt-only sections on rfout, each an rppd arm to its shunt switch with a phase capacitor across the arm. The first layout pass stopped because layout/sizes.py compared the shunt strips with their nets as well as their sizes, and it now compares width and length only. Solved alone into 50 Ohm, the arms came out at 202 and 95 Ohm and read heavy in the chain, because the driver's input and the chain behind rfout raise the impedance there, so the arms are solved in the chain into the driver at every corner and crossing. With the series arms gone the load after the 16 and 4 dB sections changed, and at ss_cold_bcs the 16 dB bit read 0.68 dB heavy and the 4 dB bit 0.31 dB heavy at 4 GHz (states), so 50 mismatch samples gave 0.308 dB of bit error there (mc_bits, 50 samples at ss_cold_bcs). A larger 4 dB phase capacitor did not move the 4 GHz rise on the bench, and a minimax refit of the shunt arms either switched the small bits nearly off to offset the large ones or, bounded to 15 %, gained 0.014 dB. The 16, 8, 4 and 2 dB sections were refined in the chain instead (item 42). The chain's loss at ss_hot fell from 5.54 to 3.79 dB (att_chain.toml chain, before the coils' parasitics), and the placement of both shunt bits on rfout gave the lowest worst-case RMS amplitude of the 25 placements that the sizer compared.
+
+## 40 The extracted core counted the rppd capacitance twice
+
+Magic puts each strip's heads, contacts and metal on its terminals and its body on a floating node, and the kit's rppd and rhigh models at postsim=0 add half of body and head at each terminal again. layout/merge_fingers.py now writes every poly resistor with the model's capacitance set to zero (a=0 p=0, which keeps the postsim=0 resistance) and folds each floating body half into each end of its own resistor. A body couples to its neighbours' terminals too, so the owners are taken greedily from the strongest coupling to a resistor's terminals, and a body that hardly couples to its owner stops the script. On the cells of run C6 the chain's loss at ss_hot fell from 5.544 to 5.119 dB (chain at ss_hot) and the channel gain at tt rose from 3.30 to 3.63 dB (states at tt). Both configurations of signoff/ now take that netlist through their extracted key, and layout/chain.toml, which has no extracted key, gives Magic's own netlist to the merge.
+
+## 41 The driver's parasitics took a decibel and the low-frequency mu
+
+With the MIM capacitors as the kit's cap_rfcmim units, 50 pH in each supply return with damped local decoupling, and the input coil's winding and substrate capacitance, the driver's S21 at 4 GHz fell from 8.2 to 7.22 dB at tt (amp at tt). Its smallest mu, 1.045, sat at 0.1 GHz, where the series output capacitor leaves the output port almost reactive and mu tends to one over the magnitude of S22. Doubling the output coupling to 25.6 pF lifted mu at 0.1 GHz to 1.14 at tt and 1.109 at the worst crossing (amp at every corner and crossing), with the gain unchanged.
+
+## 42 The coils' own capacitance broke the phase compensation
+
+Each coil became a spiral estimate with its winding capacitance and half its substrate capacitance at each end (cells/coil.sp). With 10 um tracks the 16 dB bit read 1.25 dB light and lagged 9.7 deg at 4 GHz, and the RMS errors at ss_hot rose to 1.07 dB and 7.7 deg (states at ss_hot, cells of run C6 with each capacitance counted once). A smaller 16 dB coil alone left 0.80 dB at 1.6 nH and 0.91 dB at 2.2 nH, because the same capacitance tilts the reference state, and the sizer's refit with 10 um coils, once it stamped the coils' capacitance, predicted 0.54 dB at worst. The Pi coils sit in series with R2, so their Q hardly matters, and a 3 um track carries about 40 % less substrate capacitance (96 fF against 167 fF at 2.35 nH). With 3 um phase coils the sizer refined the 16, 8, 4 and 2 dB sections in the chain into the driver at every corner and crossing, and the states bench gave 0.29 to 0.45 dB and 3.1 to 3.5 deg at tt, ss_hot, ff_hot and ss_cold_bcs. The 16 dB section now sits above 50 Ohm (S11 -11.2 dB alone) and moves 0.13 dB between the sheets in the sizer.
+
+## 43 Trimming the shunt bits at one frequency tilted the band
+
+With no mismatch the refined 16 dB bit read 0.16 dB heavy at ss_cold and 0.20 dB at ss_cold_bcs, and the 1 dB bit 0.18 dB light at ss_cold (mc_bits at both corners). Trimming each at 2.4 GHz brought every bit within 0.09 dB, but the RMS amplitude error at ff_hot rose from 0.447 to 0.477 dB, because a shunt bit on rfout weighs the driver's input impedance, which falls from about 59 to 33 Ohm across the band, so the 1 dB bit read 0.39 dB heavy at 1 GHz and 0.08 dB light at 4 GHz (states at ff_hot). The shunt arms and their phase capacitors were then refit by the sizer over the band (97.5 Ohm with 60.1 fF and 207 Ohm with 27.0 fF), keeping the 16 dB trim. The bits then read within 0.096 dB at ss_cold and ss_cold_bcs (mc_bits), and the RMS errors were 0.33 to 0.43 dB and 3.5 to 4.0 deg at tt, ss_hot, ff_hot and ss_cold_bcs (states).
