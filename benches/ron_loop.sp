@@ -1,66 +1,53 @@
 ron_loop: Ron replica loop gain and phase margin, Tian probe at the replica gate
 * ----------------------------------------------------------------------------
-* ron_loop.sp  Ron replica loop gain, gate drivers loaded
+* ron_loop.sp  Ron replica loop gain, chain and gate drivers loaded
 * ----------------------------------------------------------------------------
-.include ../cells/ron_loop.sp
+.include ../cells/ocatten.sp
 
 * ---------------------------------------------------------------- loads
-* Section switches behind their 10 kOhm rhigh gate resistors, with drain and
-* source at 0 V as in the chain. A Pi shunt pair is one device of twice the
-* width.
-.subckt switch_load gs gp vss ws=1u ns=1 wp=1u np=1
-XRGS     gs     gsg   vss  rhigh w=0.5u l=3.27u b=0
-XRGP     gp     gpg   vss  rhigh w=0.5u l=3.27u b=0
-XMSE     vss    gsg   vss  vss  sg13_lv_nmos w={ws} l=0.13u ng={ns}
-XMSH     vss    gpg   vss  vss  sg13_lv_nmos w={wp} l=0.13u ng={np}
-.ends switch_load
-
-* Six gate drivers powered from vgh, att inputs held at the reference state.
-.subckt ron_load vgh vss att=0
-vatt     level  vss   {att}
-ratt5    level  att5  1k
-ratt4    level  att4  1k
-ratt3    level  att3  1k
-ratt2    level  att2  1k
-ratt1    level  att1  1k
-ratt0    level  att0  1k
-XGD5     att5   gs5   gp5  vgh  vss  gate_drv
-XGD4     att4   gs4   gp4  vgh  vss  gate_drv
-XGD3     att3   gs3   gp3  vgh  vss  gate_drv
-XGD2     att2   gs2   gp2  vgh  vss  gate_drv
-XGD1     att1   gs1   gp1  vgh  vss  gate_drv
-XGD0     att0   gs0   gp0  vgh  vss  gate_drv
-XSW5     gs5    gp5   vss  switch_load ws=240u ns=96 wp=420u np=168
-XSW4     gs4    gp4   vss  switch_load ws=240u ns=96 wp=260u np=104
-XSW3     gs3    gp3   vss  switch_load ws=170u ns=68 wp=75u  np=30
-XSW2     gs2    gp2   vss  switch_load ws=170u ns=68 wp=40u  np=16
-XSW1     gs1    gp1   vss  switch_load ws=60u  ns=24 wp=40u  np=16
-XSW0     gs0    gp0   vss  switch_load ws=40u  ns=16 wp=20u  np=8
+* The chain with its coils and six gate drivers powered from vgh, wired as
+* in ocatten, with the RF ports at 0 V through 50 Ohm.
+.subckt ron_load vgh att vss
+xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 vss att_chain
+xl8      l8     n8    coil l=0.572n
+xl16     l16    n16   coil l=2.93n
+xgd5     att    gs5   gp5  vgh vss gate_drv
+xgd4     att    gs4   gp4  vgh vss gate_drv
+xgd3     att    gs3   gp3  vgh vss gate_drv
+xgd2     att    gs2   gp2  vgh vss gate_drv
+xgd1     att    gs1   gp1  vgh vss gate_drv
+xgd0     att    gs0   gp0  vgh vss gate_drv
+rin      rfin   vss   50
+rout     rfout  vss   50
 .ends ron_load
 
-* supply and enable
+* supply, enable and code
+* The code is the reference state, in which the bypass switches, the larger
+* gate load, hang on vgh.
 vdd      vdd    0     {vdd}
 ven      enable 0     {vdd}
+vatt     code   0     0
+ratt     code   att   100
 
 * ---------------------------------------------------------------- probes
-* The loop is cut between the follower output and the replica gate, which
-* ron_loop_core brings out. The follower, the decoupling and the gate
-* drivers stay on the driving side. Two copies take the two injections of
-* the Tian probe.
+* The loop is cut between the top of the level shift and the replica gate,
+* which ron_loop_core brings out. The follower, the decoupling, the shift
+* and the gate drivers stay on the driving side. Two copies take the two
+* injections of the Tian probe.
 
 * voltage injection
 ren1     enable bias_en1 100
-xcore1   bias_en1 vgh1 vdd 0 drive1 gate1 ron_loop_core
-vprobe1  gate1  drive1 dc 0 ac 1
-iprobe1  0      drive1 dc 0 ac 0
-xload1   vgh1   0     ron_load
+xcore1   bias_en1 vgh1 vdd 0 lift1 gate1 ron_loop_core
+vprobe1  gate1  lift1 dc 0 ac 1
+iprobe1  0      lift1 dc 0 ac 0
+xload1   vgh1   att   0    ron_load
 
 * current injection
 ren2     enable bias_en2 100
-xcore2   bias_en2 vgh2 vdd 0 drive2 gate2 ron_loop_core
-vprobe2  gate2  drive2 dc 0 ac 0
-iprobe2  0      drive2 dc 0 ac 1
-xload2   vgh2   0     ron_load
+xcore2   bias_en2 vgh2 vdd 0 lift2 gate2 ron_loop_core
+vprobe2  gate2  lift2 dc 0 ac 0
+iprobe2  0      lift2 dc 0 ac 1
+xload2   vgh2   att   0    ron_load
 
 * ---------------------------------------------------------------- Ron check
 * A section switch of 10 um and one strip, both at 1 mV as in the chain,
@@ -84,10 +71,20 @@ let vgh_v = v(vgh2)
 echo "vgh_v = $&vgh_v"
 let vsense_mv = v(xcore2.sense)*1e3
 echo "vsense_mv = $&vsense_mv"
-let shift_mv = (v(drive2) - v(vgh2))*1e3
+let shift_mv = (v(lift2) - v(vgh2))*1e3
 echo "shift_mv = $&shift_mv"
 let target_mv = v(xcore2.target)*1e3
 echo "target_mv = $&target_mv"
+
+* bridge balance
+* The replica's Ron against an eighth of the strip string, from the three
+* bridge nodes alone. It holds only the loop's own offset and gain error.
+let sense = v(xcore2.sense)
+let target = v(xcore2.target)
+let feed = v(xcore2.feed)
+let bridge_error_pct = 100*(sense*(feed - target)/(target*(feed - sense)) - 1)
+echo "bridge_error_pct = $&bridge_error_pct"
+
 alter vcg dc = $&vgh_v
 op
 let ron = v(check_drain)/(-i(vcd))
@@ -100,7 +97,7 @@ echo "ron_error_abs_pct = $&ron_error_abs_pct"
 ac dec 40 1k 10G
 
 * return ratio, T = (Tv Ti - 1)/(Tv + Ti + 2)
-let tv = -v(drive1)/v(gate1)
+let tv = -v(lift1)/v(gate1)
 let ti = (1 + i(vprobe2))/(-i(vprobe2))
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)

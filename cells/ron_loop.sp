@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * ron_loop.sp  replica loop holding switch Ron to rppd
 * ----------------------------------------------------------------------------
-.subckt ron_loop_core bias_en vgh vdd vss drive gate
+.subckt ron_loop_core bias_en vgh vdd vss lift gate
 
 * enable inverter
 XMIP  enb    bias_en vdd  vdd   sg13_lv_pmos w=1u    l=0.13u ng=1   $ minimum inverter
@@ -20,8 +20,9 @@ XMPN  nbias  pbias  vdd   vdd   sg13_lv_pmos w=4u    l=1u    ng=1   $ 1 unit, NM
 
 * NMOS mirror
 XMNB  nbias  nbias  vss   vss   sg13_lv_nmos w=2u    l=1u    ng=1   $ mirror unit
-XMNX  x      nbias  vss   vss   sg13_lv_nmos w=6u    l=1u    ng=3   $ 3 units, the unit given to XM1B
-XMNH  vgh    nbias  vss   vss   sg13_lv_nmos w=6.4u  l=1u    ng=4   $ 3.2 units, sets the shift to 0.6 of the replica Vds
+XMNX  x      nbias  vss   vss   sg13_lv_nmos w=16u   l=1u    ng=8   $ 8 units, slews x and pulls vgh down at start
+XMNH  vgh    nbias  vss   vss   sg13_lv_nmos w=16u   l=1u    ng=8   $ 8 units, keeps XMP on so XM1 stays saturated at ff_hot
+XMNW  wide   nbias  vss   vss   sg13_lv_nmos w=2u    l=1u    ng=1   $ 1 unit, wide PMOS diode
 
 * bridge
 * One current splits from feed into the replica leg and the strip leg.
@@ -110,24 +111,30 @@ XCC   ref    nulling cap_cmim w=12.25u l=12.25u                     $ Miller, ss
 XRZ   nulling first vss         rppd w=1u l=100u b=0                $ left-half-plane zero, lifts the fast cold margin
 
 * follower
-* XM1 holds drive one Vsg above ref and XMP sources the gate charge, so the
-* decoupling node stays low impedance to the loop.
-XM1   x      ref    drive drive sg13_lv_pmos w=20u   l=0.5u  ng=4   $ weak inversion, saturates in 0.1 V
-XMP   drive  x      vdd   vdd   sg13_lv_pmos w=8u    l=0.13u ng=2   $ pass device, its Vsg keeps XM1 saturated at 1.32 V
-XCD   drive  vss    cap_cmim w=40u l=40u                            $ decoupling
+* XM1 holds vgh one Vsg above ref and XMP sources the gate charge, so vgh
+* stays low impedance to the loop and to the gate drivers.
+XM1   x      ref    vgh   vgh   sg13_lv_pmos w=10u   l=0.25u ng=2   $ short, so its Cgs pulls ref little in a droop
+XMP   vgh    x      vdd   vdd   sg13_lv_pmos w=8u    l=0.13u ng=2   $ pass device, its Vsg keeps XM1 saturated at 1.32 V
+
+* decoupling
+* The first nanosecond of a code change's gate charge comes from these
+* alone, before XMP has turned on. 9.4 pF holds the droop of all six bits
+* within 5 % of vgh at ff_hot.
+XCD1  vgh    vss    cap_cmim w=56u l=56u                            $ half of 9.4 pF
+XCD2  vgh    vss    cap_cmim w=56u l=56u                            $ half of 9.4 pF
 
 * class-AB pull-down
-* XM1B follows ref without a current limit, so drive tracks ref down while
+* XM1B follows ref without a current limit, so vgh tracks ref down while
 * it slews and the stage-1 output winds down less. It is kept small because
-* ref starts at vss and would otherwise pull drive far below its target.
-XM1B  pull   ref    drive drive sg13_lv_pmos w=2u    l=0.5u  ng=1   $ under a unit in balance, small start kick
+* ref starts at vss and would otherwise pull vgh far below its target.
+XM1B  pull   ref    vgh   vgh   sg13_lv_pmos w=2u    l=0.5u  ng=1   $ under a unit in balance, small start kick
 XMNS  pull   bias_en vss  vss   sg13_lv_nmos w=4u    l=0.13u ng=1   $ enable switch, no current in power-down
 
 * slew pull-down
-* Apart from XM1B, drive falls at the sink currents alone.
+* Apart from XM1B, vgh falls at the sink currents alone.
 * XMNK runs at half a load unit in balance and adds pull-down while first
 * sits above balance at start-up.
-XMNK  drive  first  lsk   vss   sg13_lv_nmos w=10u   l=2u    ng=1   $ half a load unit, about 5 uA in balance
+XMNK  vgh    first  lsk   vss   sg13_lv_nmos w=10u   l=2u    ng=1   $ half a load unit, about 5 uA in balance
 XRLK  lsk    vss    vss         rppd w=2u l=96u b=0                 $ twice XRL3
 
 * level shift
@@ -135,26 +142,36 @@ XRLK  lsk    vss    vss         rppd w=2u l=96u b=0                 $ twice XRL3
 * the zero-Vds value that the sections see. Its gate sits about 0.6 of that
 * Vds above vgh, which cancels most of it at every corner. The shift follows
 * the bridge because both are rppd strips carrying mirrored currents.
-XRH1  drive  h1     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
-XRH2  h1     h2     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
-XRH3  h2     h3     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
-XRH4  h3     h4     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
-XRH5  h4     h5     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
-XRH6  h5     h6     vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
-XRH7  h6     vgh    vss         rppd w=4u l=1.425u b=0              $ 7 strips at 29 uA
-XCV   vgh    vss    cap_cmim w=30u l=30u                            $ takes the first gate charge
+* Only about 0.1 V is left above lift at the slow corners, so the shift
+* current comes from a wide diode in weak inversion rather than from pbias,
+* whose units would leave saturation there.
+XMPW  wide   wide   vdd   vdd   sg13_lv_pmos w=40u   l=1u    ng=8   $ diode, weak inversion
+XMPH  lift   wide   vdd   vdd   sg13_lv_pmos w=80u   l=1u    ng=16  $ 2 units into the shift
+XRH1  lift   h1     vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH2  h1     h2     vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH3  h2     h3     vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH4  h3     h4     vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH5  h4     h5     vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH6  h5     h6     vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH7  h6     h7     vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH8  h7     h8     vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH9  h8     h9     vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH10 h9     h10    vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH11 h10    h11    vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
+XRH12 h11    vgh    vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
 
 * power-down clamps
 XMPU  pbias  bias_en vdd  vdd   sg13_lv_pmos w=1u    l=0.13u ng=1   $ turns every PMOS mirror off
+XMPV  wide   bias_en vdd  vdd   sg13_lv_pmos w=1u    l=0.13u ng=1   $ turns the shift source off
 XMNU  nbias  enb    vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1   $ turns every NMOS mirror off
 XMNF  first  enb    vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1   $ holds XMN5 off
 XMNR  ref    enb    vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1   $ start below the target
 XMPX  x      bias_en vdd  vdd   sg13_lv_pmos w=1u    l=0.13u ng=1   $ holds XMP off
-XMPD  drive  bias_en vdd  vdd   sg13_lv_pmos w=2u    l=0.13u ng=1   $ mute holds on vdd through the shift
+XMPD  vgh    bias_en vdd  vdd   sg13_lv_pmos w=2u    l=0.13u ng=1   $ mute holds on vdd
 
 * wire loads
 XCW1  vgh    vss    cparasitic c=50f
-XCW2  drive  vss    cparasitic c=20f
+XCW2  lift   vss    cparasitic c=10f
 XCW3  first  vss    cparasitic c=5f
 XCW4  ref    vss    cparasitic c=5f
 XCW5  sense  vss    cparasitic c=5f
@@ -162,11 +179,12 @@ XCW6  target vss    cparasitic c=5f
 XCW7  pbias  vss    cparasitic c=10f
 XCW8  x      vss    cparasitic c=5f
 XCW9  feed   vss    cparasitic c=10f
+XCW10 wide   vss    cparasitic c=5f
 .ends ron_loop_core
 
 * ---------------------------------------------------------------- ron_loop
-* The core brings out the replica gate apart from the follower output, so
-* that the ron_loop testbench can cut the loop there.
+* The core brings out the top of the level shift apart from the replica
+* gate, so that the ron_loop testbench can cut the loop there.
 .subckt ron_loop bias_en vgh vdd vss
-XCORE bias_en vgh vdd vss drive drive ron_loop_core
+XCORE bias_en vgh vdd vss gate gate ron_loop_core
 .ends ron_loop
