@@ -144,7 +144,9 @@ XRLK  lsk    vss    vss         rppd w=2u l=96u b=0                 $ twice XRL3
 * the bridge because both are rppd strips carrying mirrored currents.
 * Only about 0.1 V is left above lift at the slow corners, so the shift
 * current comes from a wide diode in weak inversion rather than from pbias,
-* whose units would leave saturation there.
+* whose units would leave saturation there. At ss, 85 C with best-case
+* resistors lift sits 36 mV under vdd and the shift falls to about half,
+* which leaves Ron 2 % low there.
 XMPW  wide   wide   vdd   vdd   sg13_lv_pmos w=40u   l=1u    ng=8   $ diode, weak inversion
 XMPH  lift   wide   vdd   vdd   sg13_lv_pmos w=80u   l=1u    ng=16  $ 2 units into the shift
 XRH1  lift   h1     vss         rppd w=4u l=1.425u b=0              $ 12 strips at 2 units
