@@ -3,14 +3,15 @@ ron_loop: Ron replica loop gain and phase margin, Tian probe at the replica gate
 * ron_loop.sp  Ron replica loop gain, chain and gate drivers loaded
 * ----------------------------------------------------------------------------
 .include ../cells/ocatten.sp
+.include ../build/layout/chain_coils.sp
 
 * ---------------------------------------------------------------- loads
 * The chain with its coils and six gate drivers powered from vgh, wired as
 * in ocatten, with the RF ports at 0 V through 50 Ohm.
 .subckt ron_load vgh att vss
 xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 vss att_chain
-xl8      l8     n8    coil l=0.572n
-xl16     l16    n16   coil l=2.93n
+xl8      l8     n8    vss  coil l={l8_coil} w={l8_track}
+xl16     l16    n16   vss  coil l={l16_coil} w={l16_track}
 xgd5     att    gs5   gp5  vgh vss gate_drv
 xgd4     att    gs4   gp4  vgh vss gate_drv
 xgd3     att    gs3   gp3  vgh vss gate_drv

@@ -3,6 +3,7 @@ ron_start: Ron replica loop start from power-down and gate-charge droop of a cod
 * ron_start.sp  Ron loop start and code-change droop
 * ----------------------------------------------------------------------------
 .include ../cells/ocatten.sp
+.include ../build/layout/chain_coils.sp
 
 * supply ramp
 vdd      vdd    0     pwl(0 0 1n 0 2n {vdd})
@@ -21,8 +22,8 @@ ratt     code   att   100
 * chain with its coils and gate drivers, wired as in ocatten
 * The RF ports sit at 0 V through 50 Ohm, as the chain does in the channel.
 xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 0 att_chain
-xl8      l8     n8    coil l=0.572n
-xl16     l16    n16   coil l=2.93n
+xl8      l8     n8    0    coil l={l8_coil} w={l8_track}
+xl16     l16    n16   0    coil l={l16_coil} w={l16_track}
 xgd5     att    gs5   gp5  vgh 0 gate_drv
 xgd4     att    gs4   gp4  vgh 0 gate_drv
 xgd3     att    gs3   gp3  vgh 0 gate_drv
