@@ -201,3 +201,7 @@ Each coil became a spiral estimate with its winding capacitance and half its sub
 ## 43 Trimming the shunt bits at one frequency tilted the band
 
 With no mismatch the refined 16 dB bit read 0.16 dB heavy at ss_cold and 0.20 dB at ss_cold_bcs, and the 1 dB bit 0.18 dB light at ss_cold (mc_bits at both corners). Trimming each at 2.4 GHz brought every bit within 0.09 dB, but the RMS amplitude error at ff_hot rose from 0.447 to 0.477 dB, because a shunt bit on rfout weighs the driver's input impedance, which falls from about 59 to 33 Ohm across the band, so the 1 dB bit read 0.39 dB heavy at 1 GHz and 0.08 dB light at 4 GHz (states at ff_hot). The shunt arms and their phase capacitors were then refit by the sizer over the band (97.5 Ohm with 60.1 fF and 207 Ohm with 27.0 fF), keeping the 16 dB trim. The bits then read within 0.096 dB at ss_cold and ss_cold_bcs (mc_bits), and the RMS errors were 0.33 to 0.43 dB and 3.5 to 4.0 deg at tt, ss_hot, ff_hot and ss_cold_bcs (states).
+
+## 44 vgh drooped under a code change
+
+With the gate drivers on vgh, which hung from the Ron loop's regulated node through the level shift with 1.35 pF of its own, every bit released or engaged at once pulled vgh down by 128 to 149 mV (15.7 % at ss_hot, ron_start with the chain and gate drivers as its load). The gate charge is 0.94 pC for 63 to 0 and 0.40 pC for 0 to 63, with 0.35 pC in the first nanosecond, before the pass device turns on, and the droop scaled about as the inverse square root of the capacitance, so 10.8 pF outside the loop still gave 5.7 % at ff_hot. vgh is now the loop's regulated node, driven by the follower with 9.4 pF inside the loop, and the shift moved to the replica's side as a weak-inversion PMOS source into a string of strips. Attempts that failed on the way: a shift source from a mirror unit gave only 70 % of its current at ss_hot; with no standing sink on vgh the pass device starved and the loop gain fell from 49 to 24 dB at ff_hot; 0.6 pF on the compare node cut the margin from 66 to 41 deg and slowed the start at tt to 163 ns; 0.15 pF from vgh to the pass gate raised the droop; the follower's bulk on vdd slowed the start at ss_hot to 89 ns; no shift at all left the Ron error at -3.9 to -9.7 %; and a wider follower or fewer sink units sped the cold start but took the ss_hot_bcs and ff_cold_wcs starts past 100 ns. The droop is now 2.8 to 4.1 % with recovery in 3.3 to 13.6 ns at the five corners, and Ron sigma is 1.82 % (ron_start, ron_loop with 30 samples at ss_cold_bcs). At ss, 1.08 V, 85 C with best-case passives vgh sits 47 mV under vdd, the shift source runs out of headroom and the droop is 5.11 %, and at ff, 1.32 V, -40 C with worst-case passives the recovery takes 25.8 ns.
