@@ -27,10 +27,11 @@ XGD2   att2  gs2   gp2  vgh vss gate_drv
 XGD1   att1  gs1   gp1  vgh vss gate_drv
 XGD0   att0  gs0   gp0  vgh vss gate_drv
 
-* driver input coil, 1.3 nH
-* Makes the driver's input capacitance one half of a 50 Ohm low-pass
-* section. It is a lumped model outside the drawn core, like the Pi coils.
-XLIN   chain drvin vss   coil l=1.3n
+* driver input coil, 1.9 nH
+* Resonates part of the driver's input capacitance near 4 GHz, which gives
+* the channel about 0.4 dB of gain there. It is a lumped model outside the
+* drawn core, like the Pi coils.
+XLIN   chain drvin vss   coil l=1.9n
 
 * driver and its bias
 XAMP   drvin rfout vbp  vdd vss drv_amp
