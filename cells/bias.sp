@@ -8,7 +8,7 @@ XMIP  enb    bias_en vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 XMIN  enb    bias_en vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * PMOS mirror
-* Same L as the driver load, which is 150 times XMP0, so each branch
+* Same L as the driver load, which is 160 times XMP0, so each branch
 * carries about 95 uA.
 XMP0  vbp    vbp   vdd   vdd  sg13_lv_pmos w=4u    l=0.35u ng=1
 XMP1  compare vbp  vdd   vdd  sg13_lv_pmos w=4u    l=0.35u ng=1
