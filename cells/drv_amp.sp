@@ -49,10 +49,10 @@ XRB   vbp    pgate  vssd  rhigh w=1u  l=1.25u b=0
 XCGP  pgate  vddd   vssd  cap_rfcmim w=56u l=56u
 
 * output network
-* Five 65 um units of cap_rfcmim, bottom plates on the output side. The
-* driver has no series output resistor. With the 1.9 nH input coil, mu is
-* set near 0.1 GHz by this capacitor and near 5 GHz by the input, and the
-* 3.7 Ohm that was here cost 0.4 dB of channel gain for no mu above 1.1.
+* Five 65 um units of cap_rfcmim, bottom plates on the output side. Mu is
+* lowest near 0.1 GHz, where this capacitor sets it, and near 5 GHz, and
+* it stays above 1.1 without a series output resistor. The 3.7 Ohm that
+* held mu near 12 GHz cost about 0.4 dB of channel gain, so it is left out.
 XCOUT1 drain  out   vss   cap_rfcmim w=65u l=65u
 XCOUT2 drain  out   vss   cap_rfcmim w=65u l=65u
 XCOUT3 drain  out   vss   cap_rfcmim w=65u l=65u
@@ -63,8 +63,7 @@ XCOUT5 drain  out   vss   cap_rfcmim w=65u l=65u
 * About 50 pH of wiring in each rail back to the macro's vss and vdd,
 * estimated until the driver is drawn. The local decoupling holds the
 * rails at low frequency. About 14 Ohm in series keeps it off the RF path,
-* because at 2.5 Ohm it tied the two returns into one loop with the
-* sources of both devices and cost 0.3 dB of channel gain at 4 GHz.
+* because at 2.5 Ohm it cost 0.3 dB of channel gain at 4 GHz.
 LRS   vssd   vss    50p
 LRD   vddd   vdd    50p
 XCD1  vddd   damp   vssd  cap_rfcmim w=70u l=70u
