@@ -28,9 +28,9 @@ XGD1   att1  gs1   gp1  vgh vss gate_drv
 XGD0   att0  gs0   gp0  vgh vss gate_drv
 
 * driver input coil, 1.9 nH
-* Resonates part of the driver's input capacitance near 4 GHz, which gives
-* the channel about 0.4 dB of gain there. It is a lumped model outside the
-* drawn core, like the Pi coils.
+* Tunes out part of the driver's input capacitance, which gives the
+* channel 0.2 to 0.45 dB more gain at 4 GHz than 1.3 nH. It is a lumped
+* model outside the drawn core, like the Pi coils.
 XLIN   chain drvin vss   coil l=1.9n
 
 * driver and its bias
