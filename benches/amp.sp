@@ -14,7 +14,7 @@ ren      enable    bias_en  100
 * The input coil is the one the channel top places ahead of the driver, so
 * S11 and mu are those of the matched input.
 xbias    bias_en   vbp  vdd  0  bias
-xlin     in_port   in_coil   0    coil l=1.9n
+xlin     in_port   in_coil   0    coil l=1.3n
 xdriver  in_coil   out_port  vbp  vdd  0  drv_amp
 
 * 50 Ohm ports

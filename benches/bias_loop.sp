@@ -22,7 +22,7 @@ ren1     enable    bias_en1  100
 xcore1   bias_en1  vbp1 vdd 0 compare1 sense1 bias_core
 vprobe1  sense1    compare1  dc 0 ac 1
 iprobe1  0         compare1  dc 0 ac 0
-xlin1    in1       in_coil1  0  coil l=1.9n
+xlin1    in1       in_coil1  0  coil l=1.3n
 xdriver1 in_coil1  out1  vbp1  vdd  0  drv_amp
 rin1     in1       0   50
 rout1    out1      0   50
@@ -32,7 +32,7 @@ ren2     enable    bias_en2  100
 xcore2   bias_en2  vbp2 vdd 0 compare2 sense2 bias_core
 vprobe2  sense2    compare2  dc 0 ac 0
 iprobe2  0         compare2  dc 0 ac 1
-xlin2    in2       in_coil2  0  coil l=1.9n
+xlin2    in2       in_coil2  0  coil l=1.3n
 xdriver2 in_coil2  out2  vbp2  vdd  0  drv_amp
 rin2     in2       0   50
 rout2    out2      0   50

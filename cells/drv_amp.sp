@@ -17,25 +17,24 @@ XCIN3 gate   in     vss   cap_rfcmim w=65u l=65u
 * The PMOS load takes no input, because its gate capacitance would sit on
 * the input. L=0.35u holds its output conductance near 2 mS at tt, against
 * 7 mS for a 0.13u load, and 640u keeps its Vdsat near 0.4 V. The stage
-* and its bias draw 16.6 mA at tt, which the active-power limit allows.
-* The NMOS is 450u, in moderate inversion, because gm per mA sets both the
-* gain and how far Rf can pull the input resistance down. The 1.9 nH input
-* coil carries its larger gate capacitance, and its lower Vgs lowers the
-* drain, which gives the load more headroom at 1.08 V. The fingers stay
-* 5 um wide, because the kit's model leaves out the gate resistance.
-XMN   drain  gate   vssd  vssd sg13_lv_nmos w=450u l=0.13u ng=90
+* and its bias draw 16.5 mA at tt, which the active-power limit allows.
+* The NMOS stays 270u. A 450u device with a lower Rf brought the input
+* resistance down to 35 to 52 Ohm, but its spread over the corners moved
+* the shunt bits on rfout by up to 0.65 dB RMS at ss_cold_bcs. The fingers
+* stay 5 um wide, because the kit's model leaves out the gate resistance.
+XMN   drain  gate   vssd  vssd sg13_lv_nmos w=270u l=0.13u ng=54
 XMP   drain  pgate  vddd  vddd sg13_lv_pmos w=640u l=0.35u ng=128
 
 * feedback
-* Rf of about 200 Ohm with the 450u NMOS sets the input resistance at
-* 1 GHz near 43 Ohm at tt and at most 53 Ohm at the low-current corner
-* (ff, 85 C, 1.08 V, wcs), where gm falls and rppd rises together. A lower
-* Rf buys more of the reference-input budget at about 0.08 dB of channel
-* gain per Ohm. About 1 mA from XMSH through Rf holds the drain some 0.2 V
-* under Vgs, which keeps the load in saturation at 1.08 V. Rf stays DC
-* coupled, because a high-value DC path behind an AC-coupled Rf set the
-* gate with a 100 ns time constant on XCIN.
-XRF   drain  gate   vssd  rppd w=4.8u l=3.4u  b=0
+* Rf of about 238 Ohm sets the input resistance at 1 GHz near 57 Ohm at
+* tt and at most 70 Ohm at the low-current corner (ff, 85 C, 1.08 V, wcs),
+* where gm falls and rppd rises together. A lower Rf buys more of the
+* reference-input budget at about 0.08 dB of channel gain per Ohm. About
+* 1 mA from XMSH through Rf holds the drain some 0.2 V under Vgs, which
+* keeps the load in saturation at 1.08 V. Rf stays DC coupled, because a
+* high-value DC path behind an AC-coupled Rf set the gate with a 100 ns
+* time constant on XCIN.
+XRF   drain  gate   vssd  rppd w=4u   l=3.4u  b=0
 XMSH  gate   pgate  vddd  vddd sg13_lv_pmos w=47u l=0.35u ng=8
 
 * load gate filter

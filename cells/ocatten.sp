@@ -29,14 +29,12 @@ XGD2   att2  gs2   gp2  vgh vss gate_drv
 XGD1   att1  gs1   gp1  vgh vss gate_drv
 XGD0   att0  gs0   gp0  vgh vss gate_drv
 
-* driver input coil, 1.9 nH
-* Tunes out part of the driver's input capacitance, which gives the
-* channel 0.2 to 0.45 dB more gain at 4 GHz than 1.3 nH. It also trades
-* the chain's RMS amplitude error against its phase error. At tt, 1.7 nH
-* (with Rf at 207 Ohm) gave 0.44 dB and 6.7 deg, 1.9 nH 0.50 dB and
-* 5.4 deg, and 2.1 nH 0.55 dB and 4.5 deg. It is a lumped model outside
-* the drawn core, like the Pi coils.
-XLIN   chain drvin vss   coil l=1.9n
+* driver input coil, 1.3 nH
+* Makes the driver's input capacitance one half of a 50 Ohm low-pass
+* section. A larger coil gives more gain at 4 GHz and less RMS phase, but
+* at 1.9 nH the RMS amplitude error reached 0.65 dB at ss_cold_bcs. It is
+* a lumped model outside the drawn core, like the Pi coils.
+XLIN   chain drvin vss   coil l=1.3n
 
 * driver and its bias
 XAMP   drvin rfout vbp  vdd vss drv_amp
