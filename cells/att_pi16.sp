@@ -24,7 +24,7 @@ XR2_4  r2_3   lc     vss  rppd w=10u l=1.895u b=0
 * grows as (w R2 Coff) squared, so the width is no larger than the loss needs.
 XMSE   in     gsg    out  vss  sg13_lv_nmos w=120u l=0.13u ng=48  $ 9.2 Ohm at held Ron
 
-* gate resistors, 10 kOhm
-XRGS   gs     gsg    vss  rhigh w=0.5u l=3.27u b=0
-XRGP   gp     gpg    vss  rhigh w=0.5u l=3.27u b=0
+* gate resistors, 1.5 ns on every gate
+XRGS   gs     gsg    vss  rhigh w=0.5u l=2.63u b=0  $ 8.1 kOhm, 185 fF of gate and wiring
+XRGP   gp     gpg    vss  rhigh w=0.5u l=2.4u b=0   $ 7.4 kOhm, 202 fF of gate and wiring
 .ends att_pi16

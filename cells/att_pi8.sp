@@ -22,7 +22,7 @@ XR2_2  r2_1   lc     vss  rppd w=10u l=1.1u b=0
 * grows as (w R2 Coff) squared, so the width is no larger than the loss needs.
 XMSE   in     gsg    out  vss  sg13_lv_nmos w=180u l=0.13u ng=72  $ 6.1 Ohm at held Ron
 
-* gate resistors, 10 kOhm
-XRGS   gs     gsg    vss  rhigh w=0.5u l=3.27u b=0
-XRGP   gp     gpg    vss  rhigh w=0.5u l=3.27u b=0
+* gate resistors, 1.5 ns on every gate
+XRGS   gs     gsg    vss  rhigh w=0.5u l=1.74u b=0  $ 5.5 kOhm, 275 fF of gate and wiring
+XRGP   gp     gpg    vss  rhigh w=0.5u l=3.88u b=0  $ 11.8 kOhm, 127 fF of gate and wiring
 .ends att_pi8

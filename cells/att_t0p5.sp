@@ -31,7 +31,7 @@ XCPH   mid    drain  cap_cmim w=2.84u l=2.84u
 * Kept small: its Ron is comparable to the two arms, and its junctions load the line.
 XMSE   in     gsg    out  vss  sg13_lv_nmos w=30u l=0.13u ng=12  $ 36.7 Ohm at held Ron
 
-* gate resistors, 10 kOhm
-XRGS   gs     gsg    vss  rhigh w=0.5u l=3.27u b=0
-XRGP   gp     gpg    vss  rhigh w=0.5u l=3.27u b=0
+* gate resistors, 1.5 ns on every gate
+XRGS   gs     gsg    vss  rhigh w=0.5u l=9.68u b=0  $ 29.0 kOhm, 51 fF of gate and wiring
+XRGP   gp     gpg    vss  rhigh w=0.5u l=44.16u b=0 $ 131 kOhm, 9.3 fF of gate and wiring
 .ends att_t0p5

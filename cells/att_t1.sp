@@ -33,7 +33,7 @@ XCPH   mid    drain  cap_cmim w=4.76u l=4.76u
 * Kept small: its Ron is comparable to the two arms, and its junctions load the line.
 XMSE   in     gsg    out  vss  sg13_lv_nmos w=45u l=0.13u ng=18  $ 24.4 Ohm at held Ron
 
-* gate resistors, 10 kOhm
-XRGS   gs     gsg    vss  rhigh w=0.5u l=3.27u b=0
-XRGP   gp     gpg    vss  rhigh w=0.5u l=3.27u b=0
+* gate resistors, 1.5 ns on every gate
+XRGS   gs     gsg    vss  rhigh w=0.5u l=6.73u b=0  $ 20.2 kOhm, 74 fF of gate and wiring
+XRGP   gp     gpg    vss  rhigh w=0.5u l=26.06u b=0 $ 77 kOhm, 18 fF of gate and wiring
 .ends att_t1

@@ -26,7 +26,7 @@ XCPH   mid    drain  cap_cmim w=8.86u l=8.86u
 * bypass switch
 XMSE   in     gsg    out  vss  sg13_lv_nmos w=130u l=0.13u ng=52  $ 8.5 Ohm at held Ron
 
-* gate resistors, 10 kOhm
-XRGS   gs     gsg    vss  rhigh w=0.5u l=3.27u b=0
-XRGP   gp     gpg    vss  rhigh w=0.5u l=3.27u b=0
+* gate resistors, 1.5 ns on every gate
+XRGS   gs     gsg    vss  rhigh w=0.5u l=2.42u b=0  $ 7.5 kOhm, 201 fF of gate and wiring
+XRGP   gp     gpg    vss  rhigh w=0.5u l=26.49u b=0 $ 79 kOhm, 18 fF of gate and wiring
 .ends att_t2

@@ -20,12 +20,14 @@ XL16   l16   n16   coil l=2.93n
 * gate drivers, bit 0 is 0.5 dB
 * Their high level is vgh from the Ron loop, so every switch's on-resistance
 * follows the rppd sheet. In power-down vgh returns to vdd and mute holds.
-XGD5   att5  gs5   gp5  vgh vss gate_drv
-XGD4   att4  gs4   gp4  vgh vss gate_drv
-XGD3   att3  gs3   gp3  vgh vss gate_drv
-XGD2   att2  gs2   gp2  vgh vss gate_drv
-XGD1   att1  gs1   gp1  vgh vss gate_drv
-XGD0   att0  gs0   gp0  vgh vss gate_drv
+* Each bit's output stages are sized for its own gate load, so that every
+* section crosses at the same time whatever its switch width.
+XGD5   att5  gs5   gp5  vgh vss gate_drv gs_nw=2.77u gs_pw=1.52u gp_nw=1.72u gp_nl=0.13u gp_pw=6.27u
+XGD4   att4  gs4   gp4  vgh vss gate_drv gs_nw=5.20u gs_pw=2.54u gp_nw=1.10u gp_nl=0.13u gp_pw=2.88u
+XGD3   att3  gs3   gp3  vgh vss gate_drv gs_nw=3.09u gs_pw=1.68u gp_nw=0.40u gp_nl=0.13u gp_pw=0.91u
+XGD2   att2  gs2   gp2  vgh vss gate_drv gs_nw=3.09u gs_pw=1.68u gp_nw=0.15u gp_nl=0.27u gp_pw=0.88u
+XGD1   att1  gs1   gp1  vgh vss gate_drv gs_nw=1.10u gs_pw=0.63u gp_nw=0.15u gp_nl=0.27u gp_pw=0.89u
+XGD0   att0  gs0   gp0  vgh vss gate_drv gs_nw=0.84u gs_pw=0.49u gp_nw=0.15u gp_nl=0.33u gp_pw=1.18u
 
 * driver input coil, 1.3 nH
 * Makes the driver's input capacitance one half of a 50 Ohm low-pass
