@@ -33,7 +33,7 @@ XCR2  vss  release_up   vss  vss    sg13_lv_nmos w=2u l=1u ng=1
 * outputs, gs = not att and gp = att
 * Each output device turns on as its gate ramps through threshold, so the
 * current into the section's gate resistor starts smoothly. A step of that
-* current put the switching charge into the band at 2.4 GHz, 5 dB above the
+* current put the switching charge into the band at 2.4 GHz, 6 dB above the
 * signal in the 31.5 dB state. The sizes in ocatten.sp set every section's
 * gates to cross half of vgh 2.5 ns after att rises and 2.85 ns after it
 * falls at tt, so a code change engages slightly ahead of its release.
