@@ -12,12 +12,12 @@ ron_loop: Ron replica loop gain and phase margin, Tian probe at the replica gate
 xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 vss att_chain
 xl8      l8     n8    vss  coil l={l8_coil} w={l8_track}
 xl16     l16    n16   vss  coil l={l16_coil} w={l16_track}
-xgd5     att    gs5   gp5  vgh vss gate_drv
-xgd4     att    gs4   gp4  vgh vss gate_drv
-xgd3     att    gs3   gp3  vgh vss gate_drv
-xgd2     att    gs2   gp2  vgh vss gate_drv
-xgd1     att    gs1   gp1  vgh vss gate_drv
-xgd0     att    gs0   gp0  vgh vss gate_drv
+xgd5     att    gs5   gp5  vgh vss gate_drv gs_nw=2.77u gs_pw=1.52u gp_nw=1.72u gp_nl=0.13u gp_pw=6.27u
+xgd4     att    gs4   gp4  vgh vss gate_drv gs_nw=5.20u gs_pw=2.54u gp_nw=1.10u gp_nl=0.13u gp_pw=2.88u
+xgd3     att    gs3   gp3  vgh vss gate_drv gs_nw=3.09u gs_pw=1.68u gp_nw=0.40u gp_nl=0.13u gp_pw=0.91u
+xgd2     att    gs2   gp2  vgh vss gate_drv gs_nw=3.09u gs_pw=1.68u gp_nw=0.15u gp_nl=0.27u gp_pw=0.88u
+xgd1     att    gs1   gp1  vgh vss gate_drv gs_nw=1.10u gs_pw=0.63u gp_nw=0.15u gp_nl=0.27u gp_pw=0.89u
+xgd0     att    gs0   gp0  vgh vss gate_drv gs_nw=0.84u gs_pw=0.49u gp_nw=0.15u gp_nl=0.33u gp_pw=1.18u
 rin      rfin   vss   50
 rout     rfout  vss   50
 .ends ron_load

@@ -24,12 +24,12 @@ ratt     code   att   100
 xchain   rfin rfout l8 n8 l16 n16 gs5 gs4 gs3 gs2 gs1 gs0 gp5 gp4 gp3 gp2 gp1 gp0 0 att_chain
 xl8      l8     n8    0    coil l={l8_coil} w={l8_track}
 xl16     l16    n16   0    coil l={l16_coil} w={l16_track}
-xgd5     att    gs5   gp5  vgh 0 gate_drv
-xgd4     att    gs4   gp4  vgh 0 gate_drv
-xgd3     att    gs3   gp3  vgh 0 gate_drv
-xgd2     att    gs2   gp2  vgh 0 gate_drv
-xgd1     att    gs1   gp1  vgh 0 gate_drv
-xgd0     att    gs0   gp0  vgh 0 gate_drv
+xgd5     att    gs5   gp5  vgh 0 gate_drv gs_nw=2.77u gs_pw=1.52u gp_nw=1.72u gp_nl=0.13u gp_pw=6.27u
+xgd4     att    gs4   gp4  vgh 0 gate_drv gs_nw=5.20u gs_pw=2.54u gp_nw=1.10u gp_nl=0.13u gp_pw=2.88u
+xgd3     att    gs3   gp3  vgh 0 gate_drv gs_nw=3.09u gs_pw=1.68u gp_nw=0.40u gp_nl=0.13u gp_pw=0.91u
+xgd2     att    gs2   gp2  vgh 0 gate_drv gs_nw=3.09u gs_pw=1.68u gp_nw=0.15u gp_nl=0.27u gp_pw=0.88u
+xgd1     att    gs1   gp1  vgh 0 gate_drv gs_nw=1.10u gs_pw=0.63u gp_nw=0.15u gp_nl=0.27u gp_pw=0.89u
+xgd0     att    gs0   gp0  vgh 0 gate_drv gs_nw=0.84u gs_pw=0.49u gp_nw=0.15u gp_nl=0.33u gp_pw=1.18u
 rin      rfin   0     50
 rout     rfout  0     50
 

@@ -13,6 +13,6 @@ XMSH   drain  gpg    vss  vss  sg13_lv_nmos w=5u l=0.13u ng=2  $ 220 Ohm at held
 * Gives the engaged arm the reactance that the open switch gives the reference.
 XCPH   line   drain  cap_cmim w=4.19u l=4.19u
 
-* gate resistor, 10 kOhm
-XRGP   gp     gpg    vss  rhigh w=0.5u l=3.27u b=0
+* gate resistor, 1.5 ns on the gate
+XRGP   gp     gpg    vss  rhigh w=0.5u l=44.16u b=0 $ 131 kOhm, 9.3 fF of gate and wiring
 .ends att_t0p5

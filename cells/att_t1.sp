@@ -13,6 +13,6 @@ XMSH   drain  gpg    vss  vss  sg13_lv_nmos w=10u l=0.13u ng=4  $ 110 Ohm at hel
 * Gives the engaged arm the reactance that the open switch gives the reference.
 XCPH   line   drain  cap_cmim w=6.275u l=6.275u
 
-* gate resistor, 10 kOhm
-XRGP   gp     gpg    vss  rhigh w=0.5u l=3.27u b=0
+* gate resistor, 1.5 ns on the gate
+XRGP   gp     gpg    vss  rhigh w=0.5u l=26.06u b=0 $ 77 kOhm, 18 fF of gate and wiring
 .ends att_t1
