@@ -100,7 +100,7 @@ mc50-bcs: build layout
 # mismatch. Four runs side by side, each in its own folder. Misses and failed
 # runs are kept in the record as printed.
 CROSSINGS        := ss_cold_bcs ss_hot_bcs ff_cold_bcs ff_cold_wcs ff_hot_lowv_wcs ss_cold_highv_wcs tt_bcs tt_wcs
-CROSSING_BENCHES := amp bias_loop ron_loop ron_start startup chain states mc_bits
+CROSSING_BENCHES := amp bias_loop ron_loop ron_start startup chain states mc_bits glitch
 
 crossings: build layout
 	rm -rf build/crossings
