@@ -42,15 +42,15 @@ build/sizer/driver_%.s2p: cells/drv_amp.sp cells/bias.sp cells/coil.sp benches/a
 	  signoff sim $$config amp --corner $* --out build/sizer/amp_$*
 	cp build/sizer/amp_$*/spec/amp/$*/amp.s2p $@
 
-size: build/sizer/switch.json $(CHAIN_EXT) \
+size: build/sizer/switch.json $(CHAIN_MERGED) \
 		$(foreach corner,$(SIZER_CORNERS) $(SIZER_CROSSINGS),build/sizer/driver_$(corner).s2p)
 	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer --json build/sizer/solved.json \
-	  --extracted $(CHAIN_EXT)
+	  --extracted $(CHAIN_MERGED)
 
 # The committed cells judged on the same inputs, with no refit
-size-cells: build/sizer/switch.json $(CHAIN_EXT) \
+size-cells: build/sizer/switch.json $(CHAIN_MERGED) \
 		$(foreach corner,$(SIZER_CORNERS) $(SIZER_CROSSINGS),build/sizer/driver_$(corner).s2p)
-	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer --extracted $(CHAIN_EXT) --cells cells
+	$(PYTHON) -m ocatten.sizer --switch build/sizer/switch.json --drivers build/sizer --extracted $(CHAIN_MERGED) --cells cells
 
 # ---------------------------------------------------------------- channel
 # The whole channel with its sequencer, codes applied through the logic.
@@ -100,7 +100,7 @@ mc50-bcs: build layout
 # mismatch. Four runs side by side, each in its own folder. Misses and failed
 # runs are kept in the record as printed.
 CROSSINGS        := ss_cold_bcs ss_hot_bcs ff_cold_bcs ff_cold_wcs ff_hot_lowv_wcs ss_cold_highv_wcs tt_bcs tt_wcs
-CROSSING_BENCHES := amp bias_loop ron_loop ron_start startup chain states mc_bits
+CROSSING_BENCHES := amp bias_loop ron_loop ron_start startup chain states mc_bits glitch
 
 crossings: build layout
 	rm -rf build/crossings

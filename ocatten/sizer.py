@@ -25,6 +25,22 @@ F_WEIGHT = 2.4e9
 F_PHASE = 3.0e9
 COIL_Q = 10.0
 COIL_Q_FREQUENCY = 2.4e9
+# spiral of TopMetal2 at a 2 um gap, as cells/coil.sp estimates it
+COIL_TRACK_M = 0.985e-3
+COIL_TRACK_POWER = 0.668
+COIL_TRACK_WIDTH_POWER = 0.226
+COIL_TURNS = 3.12
+COIL_TURNS_POWER = 0.352
+COIL_TURNS_WIDTH_POWER = -0.252
+COIL_RESISTANCE_WIDTH_POWER = -0.774
+COIL_CROSSING_F_M2 = 12.97e-6
+COIL_SIDEWALL_F_M = 58.4e-12
+COIL_AREA_F_M2 = 3.233e-6
+COIL_EDGE_F_M = 62.35e-12
+COIL_REFERENCE_W_UM = 10.0
+# The Pi coils sit in series with R2, so their Q hardly matters, and a 3 um
+# track carries about 40 % less substrate capacitance than a 10 um one.
+PHASE_COIL_W_UM = 3.0
 ORDER = (8.0, 2.0, 16.0, 4.0, 1.0, 0.5)
 BITS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 
@@ -148,6 +164,12 @@ def ideal_pi(weight_db):
     return Z0 * (k + 1) / (k - 1), Z0 * (k * k - 1) / (2 * k)
 
 
+def ideal_shunt(weight_db):
+    """Shunt arm across a line between two Z0 ports, with no R1."""
+    k = 10 ** (weight_db / 20)
+    return 0.0, Z0 / (2 * (k - 1))
+
+
 # ---------------------------------------------------------------- nodal two-port
 class Network:
     """Admittance stamps on numbered nodes. Node 0 is ground, 1 and 2 the ports."""
@@ -177,14 +199,19 @@ class Network:
     def inductor(self, a, b, henries, ohms):
         self.admittance(a, b, 1 / (ohms + 1j * self.omega * henries))
 
-    def rppd(self, a, b, arm, device):
-        """An arm of series strips (each of parallel copies): body on the sheet corner, heads fixed, end capacitance."""
+    def rppd(self, a, b, arm, device, stamp=True):
+        """An arm of series strips (each of parallel copies): body on the sheet corner, heads fixed.
+
+        The kit's end capacitance is stamped unless an extracted netlist,
+        which counts each strip's capacitance once, gives it instead.
+        """
         ohms = (arm.ohms - arm.head_ohms) * device.body_scale + arm.head_ohms * device.head_scale
         ends = [a] + [self.node() for _ in range(arm.series - 1)] + [b]
         for first, second in zip(ends, ends[1:]):
             self.resistor(first, second, ohms / arm.series)
             for node in (first, second):
-                self.capacitor(node, 0, arm.parallel * arm.end_farads)
+                if stamp:
+                    self.capacitor(node, 0, arm.parallel * arm.end_farads)
 
     def switch(self, drain, source, width_um, on, device):
         if on:
@@ -205,6 +232,15 @@ class Network:
         c = full[:, inner][:, :, :2]
         d = full[:, inner][:, :, inner]
         return a - b @ np.linalg.solve(d, c)
+
+
+def s_from_abcd(abcd, z_load=Z0):
+    """S21 and S11 into a given load, with the source at Z0."""
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    z_load = np.asarray(z_load, complex)
+    z_in = (a * z_load + b) / (c * z_load + d)
+    s21 = 2 * z_load / (a * z_load + b + Z0 * (c * z_load + d))
+    return s21, (z_in - Z0) / (z_in + Z0)
 
 
 def s_from_y(y, z_source=Z0, z_load=Z0):
@@ -277,17 +313,20 @@ class Section:
     shunt_um: float
     r1: float = 0.0
     r2: float = 0.0
-    extra: float = 0.0  # phase capacitor (T) or coil inductance (Pi)
-    width_um: float = 2.0  # every strip (Pi), the shunt arm (T)
+    extra: float = 0.0  # phase capacitor (T, shunt) or coil inductance (Pi)
+    width_um: float = 2.0  # every strip (Pi), the shunt arm (T, shunt)
     r1_strips: int = 1  # series strips of the Pi shunt arms
     r2_strips: int = 1
     t_length_um: float = 0.5  # T series strips
 
     @property
     def name(self):
-        return f"{'t' if self.form == 'T' else 'pi'}{self.weight_db:g}".replace(".", "p")
+        prefix = {"T": "t", "Pi": "pi", "shunt": "s"}[self.form]
+        return f"{prefix}{self.weight_db:g}".replace(".", "p")
 
     def arms(self):
+        if self.form == "shunt":
+            return {"r2": Arm(self.r2, self.width_um, self.r2_strips)}
         if self.form == "T":
             r1 = parallel_arm(self.r1, self.t_length_um)
         else:
@@ -295,14 +334,27 @@ class Section:
         return {"r1": r1, "r2": Arm(self.r2, self.width_um, self.r2_strips)}
 
     def y(self, frequency, engaged, device, wire=None):
+        stamp = not wire
         wire = wire or {}
         arms = self.arms()
+        if self.form == "shunt":
+            # line 1, spare port 2, drain 3, with in and out both on the line
+            net = Network(3, frequency)
+            net.rppd(1, 3, arms["r2"], device, stamp)
+            if self.extra:
+                net.capacitor(1, 3, self.extra * device.c_scale)
+            net.switch(3, 0, self.shunt_um, engaged, device)
+            for name, node in (("in", 1), ("out", 1), ("drain", 3)):
+                farads = wire.get(name, WIRE_F / 2 if name != "drain" else 0.0)
+                if farads:
+                    net.capacitor(node, 0, farads)
+            return net.two_port()
         if self.form == "T":
             # in 1, out 2, middle 3, shunt drain 4
             net = Network(4, frequency)
-            net.rppd(1, 3, arms["r1"], device)
-            net.rppd(3, 2, arms["r1"], device)
-            net.rppd(3, 4, arms["r2"], device)
+            net.rppd(1, 3, arms["r1"], device, stamp)
+            net.rppd(3, 2, arms["r1"], device, stamp)
+            net.rppd(3, 4, arms["r2"], device, stamp)
             if self.extra:
                 net.capacitor(3, 4, self.extra * device.c_scale)
             net.switch(1, 2, self.series_um, not engaged, device)
@@ -311,12 +363,16 @@ class Section:
         else:
             # in 1, out 2, coil end 3, shunt drains 4 and 5
             net = Network(5, frequency)
-            net.rppd(1, 4, arms["r1"], device)
-            net.rppd(2, 5, arms["r1"], device)
+            net.rppd(1, 4, arms["r1"], device, stamp)
+            net.rppd(2, 5, arms["r1"], device, stamp)
             net.switch(4, 0, self.shunt_um, engaged, device)
             net.switch(5, 0, self.shunt_um, engaged, device)
-            net.rppd(1, 3, arms["r2"], device)
+            net.rppd(1, 3, arms["r2"], device, stamp)
             net.inductor(3, 2, self.extra, coil_resistance(self.extra))
+            winding, substrate = coil_capacitance(self.extra)
+            net.capacitor(3, 2, winding)
+            net.capacitor(3, 0, substrate / 2)
+            net.capacitor(2, 0, substrate / 2)
             net.switch(1, 2, self.series_um, not engaged, device)
             nodes = {"in": 1, "out": 2, "lc": 3, "draina": 4, "drainb": 5}
         for name, node in nodes.items():
@@ -326,20 +382,46 @@ class Section:
         return net.two_port()
 
 
-def coil_resistance(henries):
-    return 2 * math.pi * COIL_Q_FREQUENCY * henries / COIL_Q
+def section_abcd(section, frequency, engaged, device, wire=None):
+    """ABCD of a section. A shunt section's Y has no series part, so it is built from its input admittance."""
+    y = section.y(frequency, engaged, device, wire)
+    if section.form != "shunt":
+        return abcd_from_y(y)
+    abcd = np.zeros_like(y)
+    abcd[:, 0, 0] = abcd[:, 1, 1] = 1.0
+    abcd[:, 1, 0] = y[:, 0, 0]
+    return abcd
+
+
+def coil_resistance(henries, width_um=PHASE_COIL_W_UM):
+    """Q of 10 at 2.4 GHz for a 10 um track, more squares for a narrower one."""
+    narrow = (width_um / COIL_REFERENCE_W_UM) ** COIL_RESISTANCE_WIDTH_POWER
+    return 2 * math.pi * COIL_Q_FREQUENCY * henries / COIL_Q * narrow
+
+
+def coil_capacitance(henries, width_um=PHASE_COIL_W_UM):
+    """Winding and total substrate capacitance of the spiral in cells/coil.sp."""
+    scale = henries / 1e-9
+    ratio = width_um / COIL_REFERENCE_W_UM
+    width = width_um * 1e-6
+    track = COIL_TRACK_M * scale ** COIL_TRACK_POWER * ratio ** COIL_TRACK_WIDTH_POWER
+    turns = COIL_TURNS * scale ** COIL_TURNS_POWER * ratio ** COIL_TURNS_WIDTH_POWER
+    winding = turns * COIL_CROSSING_F_M2 * width ** 2 + COIL_SIDEWALL_F_M * track / turns ** 2
+    return winding, (COIL_AREA_F_M2 * width + COIL_EDGE_F_M) * track
 
 
 def relative(section, frequency, device, z_load=Z0):
     """Attenuation in dB and phase in degrees of the engaged state against the reference state."""
-    s21_ref, _ = s_from_y(section.y(frequency, False, device), z_load=z_load)
-    s21_att, s11_att = s_from_y(section.y(frequency, True, device), z_load=z_load)
+    s21_ref, _ = s_from_abcd(section_abcd(section, frequency, False, device), z_load)
+    s21_att, s11_att = s_from_abcd(section_abcd(section, frequency, True, device), z_load)
     ratio = s21_att / s21_ref
     return -20 * np.log10(np.abs(ratio)), np.degrees(np.angle(ratio)), s11_att
 
 
 def solve(section, device):
     """Weight and match at 2.4 GHz, and equal phase near 3 GHz where the section has a phase element."""
+    if section.form == "shunt":
+        return solve_shunt(section, device)
     if section.form == "T":
         r1, r2 = ideal_t(section.weight_db)
     else:
@@ -363,14 +445,32 @@ def solve(section, device):
     return dataclasses.replace(section, r1=values[0], r2=values[1], extra=values[2] if phased else 0.0)
 
 
+def solve_shunt(section, device):
+    """Weight at 2.4 GHz and equal phase near 3 GHz. A lone shunt arm cannot be matched."""
+    _, r2 = ideal_shunt(section.weight_db)
+    r2 = max(r2 - device.ron_ohm_um / section.shunt_um, 0.2 * r2)
+    scale = np.array([r2, 1e-13])
+
+    def residuals(x):
+        trial = dataclasses.replace(section, r1=0.0, r2=x[0] * scale[0], extra=x[1] * scale[1])
+        weight = relative(trial, F_WEIGHT, device)[0]
+        phase = relative(trial, F_PHASE, device)[1]
+        return [(weight[0] - section.weight_db) * 100, phase[0] / 2]
+
+    fit = least_squares(residuals, [1.0, 0.2], bounds=(1e-3, 1e3), xtol=1e-12, ftol=1e-12)
+    return dataclasses.replace(section, r1=0.0, r2=fit.x[0] * scale[0], extra=fit.x[1] * scale[1])
+
+
 # ---------------------------------------------------------------- switch sizes
 # Bypass widths trade reference loss against the junctions that load the
 # line. With Ron held, the shunt switches no longer need a small Ron share,
 # so they are kept narrow because their off capacitance hangs on the line in
 # the reference state.
+# The 0.5 and 1 dB bits are shunt arms alone, because their T arms and small
+# bypass switches carried a quarter of the reference path's resistance.
 SWITCHES = {
-    0.5:  ("T",  30.0,  5.0),
-    1.0:  ("T",  45.0, 10.0),
+    0.5:  ("shunt", 0.0,  5.0),
+    1.0:  ("shunt", 0.0, 10.0),
     2.0:  ("T", 130.0, 10.0),
     4.0:  ("T", 130.0, 20.0),
     8.0:  ("Pi", 180.0, 40.0),
@@ -393,6 +493,7 @@ PI_WIDTH_UM = {8.0: 7.5, 16.0: 6.0}
 PI_WIDTHS_UM = (5.0, 6.0, 7.0, 7.5, 8.0, 9.0, 10.0, 11.0, 12.0)
 PI_AREA_MIN_UM2 = 13.0
 T_SHUNT_WIDTH_UM = {0.5: 2.0, 1.0: 2.0, 2.0: 3.0, 4.0: 4.0}
+SHUNT_WIDTHS_UM = (1.0, 1.5, 2.0, 3.0, 4.0)
 STRIP_MIN_L_UM = 0.5
 STRIP_MAX_W_UM = 20.0
 T_LENGTHS_UM = (0.5, 0.6, 0.75, 0.9, 1.0, 1.25, 1.5, 2.0)
@@ -431,6 +532,10 @@ def layout_options(section):
             for r1_strips in range(1, SERIES_MAX + 1):
                 for r2_strips in range(1, SERIES_MAX + 1):
                     found.append(dataclasses.replace(section, width_um=width, r1_strips=r1_strips, r2_strips=r2_strips))
+    elif section.form == "shunt":
+        for width in SHUNT_WIDTHS_UM:
+            for r2_strips in range(1, 2 * SERIES_MAX + 1):
+                found.append(dataclasses.replace(section, width_um=width, r2_strips=r2_strips))
     else:
         for r2_strips in range(1, SERIES_MAX + 1):
             for length in T_LENGTHS_UM:
@@ -444,6 +549,8 @@ def feasible(section):
         return False
     if section.form == "Pi":
         return min(arm.series * arm.width_um * arm.length_um for arm in arms.values()) >= PI_AREA_MIN_UM2
+    if section.form == "shunt":
+        return True
     return arms["r1"].parallel <= T_PARALLEL_MAX
 
 
@@ -460,23 +567,54 @@ def choose_layout(section, device):
 
 
 # ---------------------------------------------------------------- chain
-def chain_states(solved, frequency, device, z_load=Z0, wire=None):
-    """S21 of the chain for every code 0 to 63, cascaded through ABCD, shape (64, frequencies)."""
+def chain_abcd(solved, frequency, device, wire=None, codes=range(64)):
+    """ABCD of the chain for each code, cascaded in signal order, shape (codes, frequencies, 2, 2)."""
     frequency = np.atleast_1d(frequency)
     wire = wire or {}
-    blocks = {(weight, engaged): abcd_from_y(solved[weight].y(frequency, engaged, device, wire.get(weight)))
+    blocks = {(weight, engaged): section_abcd(solved[weight], frequency, engaged, device, wire.get(weight))
               for weight in ORDER for engaged in (False, True)}
-    z_l = np.broadcast_to(np.asarray(z_load, complex), frequency.shape)
-    result = np.zeros((64, len(frequency)), complex)
-    for code in range(64):
+    result = np.zeros((len(codes), len(frequency), 2, 2), complex)
+    for row, code in enumerate(codes):
         total = blocks[ORDER[0], bool(code >> BITS.index(ORDER[0]) & 1)]
         for weight in ORDER[1:]:
             total = total @ blocks[weight, bool(code >> BITS.index(weight) & 1)]
-        a, b = total[:, 0, 0], total[:, 0, 1]
-        c, d = total[:, 1, 0], total[:, 1, 1]
-        # Load voltage over half the source EMF.
-        result[code] = 2 * z_l / (a * z_l + b + Z0 * (c * z_l + d))
+        result[row] = total
     return result
+
+
+def chain_states(solved, frequency, device, z_load=Z0, wire=None):
+    """S21 of the chain for every code 0 to 63, shape (64, frequencies)."""
+    frequency = np.atleast_1d(frequency)
+    total = chain_abcd(solved, frequency, device, wire)
+    z_l = np.broadcast_to(np.asarray(z_load, complex), frequency.shape)
+    a, b = total[..., 0, 0], total[..., 0, 1]
+    c, d = total[..., 1, 0], total[..., 1, 1]
+    # Load voltage over half the source EMF.
+    return 2 * z_l / (a * z_l + b + Z0 * (c * z_l + d))
+
+
+def chain_reflections(solved, frequency, device, z_load=Z0, wire=None):
+    """S11 at rfin of the chain into its load for every code, shape (64, frequencies)."""
+    frequency = np.atleast_1d(frequency)
+    total = chain_abcd(solved, frequency, device, wire)
+    z_l = np.broadcast_to(np.asarray(z_load, complex), frequency.shape)
+    z_in = (total[..., 0, 0] * z_l + total[..., 0, 1]) / (total[..., 1, 0] * z_l + total[..., 1, 1])
+    return (z_in - Z0) / (z_in + Z0)
+
+
+def reflection_distance(a, b):
+    """Distance between two reflections, |a - b| / |1 - conj(a) b|.
+
+    A source of reflection Gs moves the state of b against the state of a by
+    about 8.7 |Gs| times this distance in dB, and a lossless network ahead of
+    both leaves it unchanged."""
+    a, b = np.asarray(a, complex), np.asarray(b, complex)
+    return np.abs(a - b) / np.abs(1 - np.conj(a) * b)
+
+
+def reference_resistance(solved, device, wire=None):
+    """Series resistance of the reference path: the real part of the chain's B at 1 MHz."""
+    return float(chain_abcd(solved, np.array([1e6]), device, wire, codes=[0])[0, 0, 0, 1].real)
 
 
 def abcd_from_y(y):
@@ -514,15 +652,18 @@ class Condition:
     gain_db: object = None
 
 
-def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIGHT, bit_weight=BIT_WEIGHT):
+def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIGHT, bit_weight=BIT_WEIGHT, free=BITS,
+           held=()):
     """Solve all sections together in the chain, into the driver, over the band and every corner.
 
     Sized alone into 50 Ohm, every bit reads low at 4 GHz, because the
     reference state carries the switch capacitance and tilts down. Solving in
     the chain lets the coils and phase capacitors take the tilt as well. Each
     section's own match and sheet shift are held as well, so that the fit
-    cannot buy accuracy by bending a section away from 50 Ohm."""
-    names = [(weight, field) for weight in BITS for field in ("r1", "r2", "extra") if field != "extra" or solved[weight].extra]
+    cannot buy accuracy by bending a section away from 50 Ohm. Only the
+    bits in free are moved, and never a (bit, field) pair listed in held."""
+    names = [(weight, field) for weight in free for field in ("r1", "r2", "extra")
+             if getattr(solved[weight], field) and (weight, field) not in held]
     start = np.array([getattr(solved[weight], field) for weight, field in names])
     lower = np.array([max(T_R1_MIN / value, 0.6) if field == "r1" and solved[weight].form == "T" else 0.6
                       for (weight, field), value in zip(names, start)])
@@ -549,7 +690,8 @@ def refine(solved, device, frequency, conditions, wire=None, loss_weight=IL_WEIG
             # Reference loss at the band edges, so that the refinement does not buy accuracy with loss.
             if condition.signed_off:
                 found.append(loss_weight * -20 * np.log10(np.abs(s21[0, [0, -1]])))
-        for weight in BITS:
+        # A shunt section cannot be matched, and its sheet shift is set by its strips.
+        for weight in (bit for bit in BITS if trial[bit].form != "shunt"):
             found.append(np.abs(relative(trial[weight], F_WEIGHT, device)[2]) * MATCH_WEIGHT)
             found.append(np.atleast_1d(SHEET_WEIGHT * sheet_shift(trial[weight], device)))
         return np.concatenate(found)
@@ -627,9 +769,11 @@ def conditions_for(table, device, frequency, drivers=None, held=True):
 
 # ---------------------------------------------------------------- extracted wire
 # Per-net capacitance to vss of the extracted core, mapped onto the nodes that
-# Section.y knows. A net between two sections is split between them, and the
-# inner nodes of series strips go to the arm's first end.
-CHAIN_NETS = ("rfin", "n8", "n2", "n16", "n4", "n1", "rfout")
+# Section.y knows. A net is split evenly over the section ends on it, and
+# the inner nodes of series strips go to the arm's first end. The shunt
+# sections hang both their ends on rfout.
+SECTION_NETS = {8.0: ("rfin", "n8"), 2.0: ("n8", "n2"), 16.0: ("n2", "n16"), 4.0: ("n16", "rfout"),
+                1.0: ("rfout", "rfout"), 0.5: ("rfout", "rfout")}
 INSTANCES = {8.0: "xpi8", 2.0: "xt2", 16.0: "xpi16", 4.0: "xt4", 1.0: "xt1", 0.5: "xt0p5"}
 COIL_NETS = {8.0: "l8", 16.0: "l16"}
 GROUNDS = ("vss", "0", "gnd")
@@ -674,14 +818,17 @@ def net_capacitance(path):
 def section_wire(nets):
     """The per-section wire dictionary that chain_states takes, every node present."""
     wire = {}
-    for index, weight in enumerate(ORDER):
+    ends = [net for weight in ORDER for net in SECTION_NETS[weight]]
+    for weight in ORDER:
         prefix = INSTANCES[weight]
-        outer = {"in": CHAIN_NETS[index], "out": CHAIN_NETS[index + 1]}
-        inner = ("lc", "draina", "drainb") if weight in COIL_NETS else ("mid", "drain")
+        outer = dict(zip(("in", "out"), SECTION_NETS[weight]))
+        if weight in COIL_NETS:
+            inner = ("lc", "draina", "drainb")
+        else:
+            inner = ("drain",) if SWITCHES[weight][0] == "shunt" else ("mid", "drain")
         found = {}
         for name, net in outer.items():
-            ends = 1 if net in ("rfin", "rfout") else 2
-            found[name] = nets.get(net, 0.0) / ends
+            found[name] = nets.get(net, 0.0) / ends.count(net)
         for name in inner:
             found[name] = nets.get(f"{prefix}_{name}", 0.0)
         if weight in COIL_NETS:
@@ -689,7 +836,7 @@ def section_wire(nets):
         for net, farads in nets.items():
             strip = net[len(prefix) + 1:] if net.startswith(prefix + "_") else ""
             if strip.startswith(("r1a_", "r2_")) and strip.split("_")[-1].isdigit():
-                found["in" if weight in COIL_NETS else "mid"] += farads
+                found["in" if weight in COIL_NETS or "mid" not in found else "mid"] += farads
             elif strip.startswith("r1b_") and strip.split("_")[-1].isdigit():
                 found["out"] += farads
         wire[weight] = found
@@ -725,24 +872,39 @@ def drawn_strips(devices, prefix):
             if name.startswith(prefix) and device["model"] == "rppd"]
 
 
+def plate_farads(devices):
+    """The phase capacitor's value from its drawn plate, or zero without one."""
+    if "xcph" not in devices:
+        return 0.0
+    plate = devices["xcph"]["params"]
+    side = (plate["w"] * 1e6, plate["l"] * 1e6)
+    return CMIM_F_UM2 * side[0] * side[1] + CMIM_EDGE_F_UM * 2 * sum(side)
+
+
 def committed_sections(folder="cells"):
     """Sections as drawn in the cell files, with the coils from the channel top."""
     coils = cell_devices(Path(folder, "ocatten.sp"))
+    for name in COILS.values():
+        width = coils[name]["params"].get("w", COIL_REFERENCE_W_UM * 1e-6) * 1e6
+        if abs(width - PHASE_COIL_W_UM) > 1e-6:
+            raise ValueError(f"{name} in {folder}/ocatten.sp has a {width:g} um track, the sizer {PHASE_COIL_W_UM:g} um")
     found = {}
     for bit in BITS:
         devices = cell_devices(Path(folder, f"{CELLS[bit]}.sp"))
         section = new_section(bit)
         r1, r2 = drawn_strips(devices, "xr1a"), drawn_strips(devices, "xr2")
         r2_ohms = sum(rppd_ohms(width, length) for width, length in r2)
-        series = devices["xmse"]["params"]["w"] * 1e6
-        if section.form == "T":
-            plate = devices["xcph"]["params"]
-            side = (plate["w"] * 1e6, plate["l"] * 1e6)
+        if "xmse" not in devices:
             found[bit] = dataclasses.replace(
-                section, series_um=series, shunt_um=devices["xmsh"]["params"]["w"] * 1e6,
+                section, form="shunt", series_um=0.0, shunt_um=devices["xmsh"]["params"]["w"] * 1e6,
+                r1=0.0, r2=r2_ohms, r2_strips=len(r2), width_um=r2[0][0], extra=plate_farads(devices))
+            continue
+        series = devices["xmse"]["params"]["w"] * 1e6
+        if "xmsh" in devices:
+            found[bit] = dataclasses.replace(
+                section, form="T", series_um=series, shunt_um=devices["xmsh"]["params"]["w"] * 1e6,
                 r1=rppd_ohms(*r1[0]) / len(r1), t_length_um=r1[0][1],
-                r2=r2_ohms, r2_strips=len(r2), width_um=r2[0][0],
-                extra=CMIM_F_UM2 * side[0] * side[1] + CMIM_EDGE_F_UM * 2 * sum(side))
+                r2=r2_ohms, r2_strips=len(r2), width_um=r2[0][0], extra=plate_farads(devices))
         else:
             found[bit] = dataclasses.replace(
                 section, series_um=series, shunt_um=devices["xmsa"]["params"]["w"] * 1e6,
@@ -778,6 +940,21 @@ def chain_figures(solved, condition, wire, middle):
             "loss_50": loss_50.max(), "loss_load": loss_load.max(), "gain": gain}
 
 
+def source_match(solved, condition, wire):
+    """Reference path resistance, driver resistance at 1 GHz and the largest reflection distance."""
+    reflection = chain_reflections(solved, BAND_HZ, condition.device, condition.z_load, wire)
+    distance = reflection_distance(reflection[0], reflection[1:])
+    code, point = np.unravel_index(np.argmax(distance), distance.shape)
+    z_load = np.broadcast_to(np.asarray(condition.z_load, complex), BAND_HZ.shape)
+    loss = loss_into(chain_states(solved, BAND_HZ, condition.device, condition.z_load, wire)[0], condition.z_load)
+    gain = condition.gain_db - loss if condition.gain_db is not None else np.full(BAND_HZ.shape, np.nan)
+    return {"series": reference_resistance(solved, condition.device, wire), "driver": z_load[0].real,
+            "distance": distance[code, point], "code": code + 1, "frequency": BAND_HZ[point],
+            "s11_ref": 20 * np.log10(np.abs(reflection[0])).max(),
+            "loss_4g": -20 * np.log10(np.abs(chain_states(solved, BAND_HZ[-1:], condition.device, Z0, wire)[0, 0])),
+            "gain_4g": gain[-1]}
+
+
 def report(table, drivers=None, wire=None, out=sys.stdout, given=None):
     """Solve and print the sections, or only print the chain of given sections."""
     if given:
@@ -801,8 +978,9 @@ def report(table, drivers=None, wire=None, out=sys.stdout, given=None):
         arms = section.arms()
         weight, _, s11 = relative(section, F_WEIGHT, device)
         extra = f"{section.extra * 1e9:.3f} nH" if section.form == "Pi" else f"{section.extra * 1e15:.1f} fF"
+        r1_strips = describe_arm(arms["r1"]) if "r1" in arms else "-"
         print(f"{bit:5g} {section.series_um:6.0f} {section.shunt_um:5.0f} {section.r1:8.2f} {section.r2:8.2f} {extra:>10} "
-              f"{describe_arm(arms['r1']):>18} {describe_arm(arms['r2']):>16} {weight[0]:8.3f} "
+              f"{r1_strips:>18} {describe_arm(arms['r2']):>16} {weight[0]:8.3f} "
               f"{sheet_shift(section, device):+8.3f} {bit_sigma_db(section, device):8.4f} "
               f"{20 * np.log10(abs(s11[0])):7.1f}", file=out)
 
@@ -816,6 +994,16 @@ def report(table, drivers=None, wire=None, out=sys.stdout, given=None):
         print(f"{condition.name:17s} {condition.device.ron_ohm_um:5.0f} {found['amplitude']:6.3f} {found['phase']:6.2f} "
               f"{' '.join(f'{value:+.3f}' for value in found['bits']):>41} {found['loss_50']:7.2f} {found['loss_load']:6.2f} {found['gain']:5.2f} "
               f"{moved[0]['amplitude']:7.3f} {moved[1]['amplitude']:7.3f} {max(m['phase'] for m in moved):7.2f}", file=out)
+
+    # source match at each corner and crossing
+    # db_g0p2 is how far a source of reflection 0.2 can move the worst state, 8.7 |Gs| d.
+    print(f"{'corner':17s} {'rser':>5} {'rdrv':>5} {'s11ref':>6} {'d_max':>5} {'code':>4} {'at_ghz':>6} "
+          f"{'db_g0p2':>7} {'il50_4g':>7} {'gain_4g':>7}", file=out)
+    for condition in conditions:
+        found = source_match(solved, condition, wire)
+        print(f"{condition.name:17s} {found['series']:5.1f} {found['driver']:5.1f} {found['s11_ref']:6.1f} "
+              f"{found['distance']:5.3f} {found['code']:4d} {found['frequency'] / 1e9:6.1f} "
+              f"{8.686 * 0.2 * found['distance']:7.3f} {found['loss_4g']:7.2f} {found['gain_4g']:7.2f}", file=out)
 
     # an unheld switch, for comparison
     typical = next(c for c in conditions if c.name == "tt")
