@@ -205,3 +205,11 @@ With no mismatch the refined 16 dB bit read 0.16 dB heavy at ss_cold and 0.20 dB
 ## 44 vgh drooped under a code change
 
 With the gate drivers on vgh, which hung from the Ron loop's regulated node through the level shift with 1.35 pF of its own, every bit released or engaged at once pulled vgh down by 128 to 149 mV (15.7 % at ss_hot, ron_start with the chain and gate drivers as its load). The gate charge is 0.94 pC for 63 to 0 and 0.40 pC for 0 to 63, with 0.35 pC in the first nanosecond, before the pass device turns on, and the droop scaled about as the inverse square root of the capacitance, so 10.8 pF outside the loop still gave 5.7 % at ff_hot. vgh is now the loop's regulated node, driven by the follower with 9.4 pF inside the loop, and the shift moved to the replica's side as a weak-inversion PMOS source into a string of strips. Attempts that failed on the way: a shift source from a mirror unit gave only 70 % of its current at ss_hot; with no standing sink on vgh the pass device starved and the loop gain fell from 49 to 24 dB at ff_hot; 0.6 pF on the compare node cut the margin from 66 to 41 deg and slowed the start at tt to 163 ns; 0.15 pF from vgh to the pass gate raised the droop; the follower's bulk on vdd slowed the start at ss_hot to 89 ns; no shift at all left the Ron error at -3.9 to -9.7 %; and a wider follower or fewer sink units sped the cold start but took the ss_hot_bcs and ff_cold_wcs starts past 100 ns. The droop is now 2.8 to 4.1 % with recovery in 3.3 to 13.6 ns at the five corners, and Ron sigma is 1.82 % (ron_start, ron_loop with 30 samples at ss_cold_bcs). At ss, 1.08 V, 85 C with best-case passives vgh sits 47 mV under vdd, the shift source runs out of headroom and the droop is 5.11 %, and at ff, 1.32 V, -40 C with worst-case passives the recovery takes 25.8 ns.
+
+## 45 A lower driver input resistance moved the shunt bits
+
+With its parasitics in place the driver gave 7.2 dB at 4 GHz at tt and the channel 2.34 dB at ss_hot, under the 3 dB of gain_margin. A 450u NMOS with Rf near 200 Ohm and a 1.9 nH input coil brought the input resistance at 1 GHz from 50 to 71 Ohm down to 35 to 52 Ohm and met gain_margin at every corner and crossing (amp at every corner and crossing, states at seven), and the trade was measured from Rf 238 down to 95 Ohm, about 0.08 dB of channel gain for each ohm. On the sections re-solved with the coils' parasitics that driver left 0.61 to 1.01 dB of RMS amplitude error (states at four corners), because the shunt bits on rfout weigh the driver's input impedance, which then spread 35 to 52 Ohm over the corners, and neither a sizer refit nor a 1.3 or 1.5 nH coil brought ss_cold_bcs under 0.65 dB. The committed driver keeps the 270u NMOS, Rf of 238 Ohm and the 1.3 nH coil, with that work's other changes: no series output resistor, a 4.7 pF load gate filter behind 1.9 kOhm, 14 Ohm of damping in the decoupling and a 640u load. It gives 6.8 to 9.1 dB at 4 GHz, mu of 1.108 or more over 0.1 to 20 GHz at every corner and crossing, and 3.6 to 4.8 dB of channel gain at tt, ss_hot, ff_hot and ss_cold_bcs with 0.29 to 0.40 dB and 3.1 to 3.6 deg of RMS error (amp, states). Attempts that failed on the way: a 500u NMOS dipped mu to 1.091 near 5 GHz at ff, 1.32 V, -40 C, wcs; more current with the 270u NMOS cost load headroom at ss, 1.08 V, 85 C, bcs; shorter loads lost gain hot; and 1 to 2.5 Ohm for mu cost 0.15 to 0.45 dB.
+
+## 46 Code changes overshot, and equal gate RC did not stop it
+
+The glitch bench steps codes through the sequencer with the bias on. On the cells of run C6 the carry 31 to 32 rose 4.93 dB above the larger settled level at tt and 32 to 31 fell 5.67 dB below the band, and 63 to 0 left the band by 15.97 dB (glitch at tt), so the bench catches the fault of DR-27. A run with no tone showed why: at 63 to 0 the switching charge coupled into the line at -50.7 dBV at 2.4 GHz, 5.8 dB above the signal in the 31.5 dB state. Equal gate RC of 2 ns with the old inverters still left 16.3 dB, and a release delayed by about 0.7 ns through an RC and a NOR turned the overshoots into 5 dB holes (7.4 dB with a longer delay). The gate drive now turns each output device on through its own 0.8 ns RC and off at once, every gate resistor is scaled for a 1.5 ns gate RC with the extracted wiring, and the output devices are sized per bit so that every gate crosses half of vgh 2.5 ns after att rises and 2.85 ns after it falls at tt. That brings the worst excursion to 1.85 dB at tt, 1.91 dB at ss_cold and 3.04 dB at ff_hot (glitch at three corners, before the shunt-only bits and the new Ron loop were merged), where the 16 dB carry errs on both sides for every engaging lead from 0.3 to 0.6 ns and the faster edges at ff_hot bring the switching charge back. An ideal vgh raised the excursion from 3.7 to 7.2 dB on an earlier driver, because the droop softens the edges. The soft drivers doubled the run time of the wake and function benches (15.8 and 9.9 minutes at tt). A deck's own subcircuit named gate_drv is replaced by the listed cell under `signoff sim`, so trial drivers must take other names.
