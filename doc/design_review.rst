@@ -187,7 +187,72 @@ The landed first cut was read by a reviewer who had no part in it, and each fail
      - mc_monotonic_bcs and mc_bit_error_bcs, rows of the project's own with the same figures and limits, run 50 samples at ss_cold_bcs.
      - Those rows (run C6): mc_monotonic_bcs is met at 0.423 dB and mc_bit_error_bcs at 0.177 dB.
 
-4 Changes since the plan
+4 Review of the built channel
+============================
+
+The channel that met every row of the specification on the extracted core was reviewed again, and each failing case was run on a clean clone. The findings DR-26 to DR-35 are kept below. Run C8 is the clean-clone CI run whose figures fill the README and the datasheet. Every other figure names its bench and corner, run by `signoff sim`, and the attempts are items 39 to 46 of doc/failures.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR-26
+     - From a source of reflection 0.2 at its worst phase, the RMS amplitude error was 0.63 dB at tt and 0.84 dB at ss_hot, and the RMS phase error 5.0 to 5.5 deg, because the reference state's input reflection differs from the engaged states'.
+     - serious
+     - The states post step cascades a source of each reflection and phase onto the 64 S-parameter sets and finds the largest reflection that holds 0.5 dB and 5 deg (src_gamma_max). The 0.5 and 1 dB bits are shunt-only sections, which took the reference path's series resistance from 40 to 25 to 29 Ohm.
+     - Row src_match at every corner, tests/test_measure.py (a matched two-port and one mismatched state against their closed forms). Open: 0.16 at tt against 0.2 (states at tt), pending src_match.
+   * - DR-27
+     - A code change overshot: 31 to 32 rose 4.8 dB above both states at tt, and vgh fell from 0.91 to 0.76 V.
+     - serious
+     - The glitch bench steps the codes through the sequencer, and the gate drive was rebuilt with soft output stages, gate RC alike on every section and an engaging lead. vgh is the Ron loop's regulated node with 9.4 pF inside the loop.
+     - Rows glitch, glitch_settle, ron_droop and ron_recover at every corner. The bench gave 15.97 dB on the old drive and 1.9 dB at tt, 3.0 dB at ff_hot on the new one (glitch, before the merge). Open: glitch and glitch_settle, pending.
+   * - DR-28
+     - The extracted core counted the rppd capacitance twice, and the pending row that blamed the tool was wrong.
+     - serious
+     - layout/merge_fingers.py folds each resistor's floating body into its ends and zeroes the model's own capacitance, and both configurations take that netlist through their extracted key. The tool row is gone.
+     - tests/test_merge_fingers.py (a one-strip extraction against the kit's formula in ngspice), chain and states at every corner (run C8).
+   * - DR-29
+     - The gain and mu margins rested on a driver with no substrate capacitance, no return inductance and ideal coils.
+     - serious
+     - cap_rfcmim units, 50 pH supply returns with damped decoupling, and coils with winding and substrate capacitance from a spiral estimate (cells/coil.sp). The phase coils are 3 um tracks, and the sizer solves the sections with the coils' capacitance.
+     - Rows gain_margin and amp_margin at every corner (run C8), amp at every crossing (mu 1.108 or more).
+   * - DR-30
+     - ron_start judged made-up switch loads, and mismatch samples could pass on a loop that never settled.
+     - minor
+     - The Ron loop benches hold the drawn chain and the gate drivers as the channel does, and mc_bits prints each sample's Ron error.
+     - Rows ron_start, ron_droop, ron_recover and mc_ron_error (50 samples at ss_cold and ss_cold_bcs, run C8).
+   * - DR-31
+     - Series resistance in the reference path and the driver's input resistance set a floor on the input match.
+     - serious
+     - Shunt-only small bits, and the sizer's report of the path resistance, the driver's input resistance and the distance between states at every corner and crossing (make size-cells). A driver at 35 to 52 Ohm was built and measured, and left out (doc/failures.md item 45).
+     - The sizer's report and row src_match. Open, pending src_match.
+   * - DR-32
+     - A make-before-break sequence passes through the maximum attenuation for a clock.
+     - serious
+     - The glitch row bounds the envelope on both sides of the band, and the repair is in the gate drive, inside one clock.
+     - Row glitch, tests/test_glitch.py (a hole of known depth). Open, pending glitch.
+   * - DR-33
+     - Codes one clock apart or a moving bus bring the edge back.
+     - serious
+     - The glitch bench applies 31, 0, 32 and 15, 16, 32 on consecutive clocks and 16 codes from a fixed seed, and the datasheet states the code's setup and hold to clk from the routed sequencer.
+     - The glitch bench, seq_flow (code_setup_ns, code_hold_ns).
+   * - DR-34
+     - A coil at rfin cannot make the states' reflections alike.
+     - serious
+     - No coil at rfin. The sizer reports the distance between the reference state and every other state, which a lossless network leaves unchanged.
+     - tests/test_sizer.py (the distance is unchanged by a series reactance), the sizer's report.
+   * - DR-35
+     - Decoupling vgh outside the loop slows every wake.
+     - serious
+     - vgh is the regulated node, with its capacitor inside the loop, sized for droop and recovery together with the start.
+     - Rows ron_start, ron_droop, ron_recover, ron_margin and wake_time at every corner (run C8).
+
+5 Changes since the plan
 ========================
 
 The following changes were made while the channel was built, before the first cut was reviewed.

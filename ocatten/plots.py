@@ -2,7 +2,8 @@
 # plots.py  datasheet curves from a states run folder
 # ----------------------------------------------------------------------------
 """Draws the relative attenuation and phase of all 64 states, and the RMS
-errors against frequency, from the Touchstone files of one states run."""
+errors against frequency, from the Touchstone files of one states run, or
+the output envelope through one code change from glitch runs."""
 
 import argparse
 import sys
@@ -14,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import measure  # noqa: E402
+from . import glitch, measure  # noqa: E402
 
 
 def states(folder):
@@ -54,7 +55,44 @@ def draw(folder, target, title):
     return 0
 
 
+def change_envelope(path, codes):
+    """Envelope in dB around the first change that applies codes, from its clock edge."""
+    table = glitch.read_table(path)
+    centre, amplitude = glitch.envelope(table["time"], table["rfout"])
+    for change in glitch.changes(table):
+        if change["codes"] == codes:
+            edge = change["edge"]
+            inside = (centre > edge - 5e-9) & (centre < edge + 25e-9)
+            return (centre[inside] - edge) * 1e9, 20 * np.log10(amplitude[inside])
+    raise ValueError(f"{path}: no change through {codes}")
+
+
+def draw_change(runs, target, codes, title):
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=80)
+    for label, path in runs:
+        time_ns, level_db = change_envelope(path, codes)
+        axis.plot(time_ns, level_db, label=label, linewidth=0.9)
+    axis.set_xlabel("time from the clock edge (ns)")
+    axis.set_ylabel("output envelope (dBV)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target)
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "glitch":
+        parser = argparse.ArgumentParser(prog="ocatten.plots glitch")
+        parser.add_argument("target", help="PNG file to write")
+        parser.add_argument("runs", nargs="+", metavar="LABEL=FILE", help="glitch.txt of a glitch run and its label")
+        parser.add_argument("--codes", default="31,32", help="codes of the change, comma separated")
+        parser.add_argument("--title", default="code 31 to 32 at 2.4 GHz")
+        args = parser.parse_args(argv[1:])
+        runs = [run.split("=", 1) for run in args.runs]
+        return draw_change(runs, args.target, [int(code) for code in args.codes.split(",")], args.title)
     parser = argparse.ArgumentParser(prog="ocatten.plots")
     parser.add_argument("folder", help="run folder of the states bench")
     parser.add_argument("target", help="PNG file to write")
