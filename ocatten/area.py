@@ -34,7 +34,7 @@ KEEP_OUT_UM = 20.0        # clearance around each coil
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
-CAPACITORS = {"cap_cmim"}
+CAPACITORS = {"cap_cmim", "cap_rfcmim"}
 NO_AREA = {"cparasitic"}
 
 
@@ -58,16 +58,20 @@ def read_subckts(path):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
-    subckts, current = {}, None
+    # A size given as {name} takes the subcircuit's default for name.
+    subckts, current, defaults = {}, None, {}
     for line in lines:
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
             current = fields[1]
             subckts[current] = []
+            defaults = dict(field.split("=", 1) for field in fields[2:] if "=" in field)
         elif keyword == ".ends":
             current = None
         elif current and keyword.startswith("x"):
+            for key, text in defaults.items():
+                fields = [field.replace("{" + key + "}", text) for field in fields]
             subckts[current].append(fields)
     return subckts
 
@@ -122,9 +126,9 @@ def wheeler(turns, outer, inner):
     return WHEELER_K1 * MU0 * turns ** 2 * average / (1 + WHEELER_K2 * fill)
 
 
-def spiral_um(inductance):
+def spiral_um(inductance, track_um=TRACK_UM):
     """Outer side of the smallest hollow square spiral of that inductance."""
-    pitch = (TRACK_UM + GAP_UM) * 1e-6
+    pitch = (track_um + GAP_UM) * 1e-6
     best = None
     for half_turns in range(3, 20):
         turns = half_turns / 2
@@ -150,8 +154,8 @@ def estimate(cells, coils):
         subckts = read_subckts(path)
         devices = cell_um2(subckts, name, str(path))
         rows.append((name, count, devices, devices * ROUTING_FACTOR * count))
-    for label, inductance in coils:
-        side = spiral_um(inductance) + 2 * KEEP_OUT_UM
+    for label, inductance, track in coils:
+        side = spiral_um(inductance, track) + 2 * KEEP_OUT_UM
         rows.append((label, 1, side * side, side * side))
     return rows
 
@@ -161,7 +165,7 @@ def main(argv=None):
     parser.add_argument("--cell", action="append", default=[], metavar="FILE:NAME:COUNT",
                         help="a subcircuit, its file and how many the channel places")
     parser.add_argument("--coil", action="append", default=[], metavar="LABEL:HENRY",
-                        help="a coil and its inductance, for example l16:2.93n")
+                        help="a coil, its inductance and optionally its track in um, for example l16:2.944n:3")
     args = parser.parse_args(argv)
     try:
         cells = []
@@ -170,8 +174,8 @@ def main(argv=None):
             cells.append((path, name, int(count)))
         coils = []
         for item in args.coil:
-            label, text = item.split(":")
-            coils.append((label, value(text, item)))
+            label, text, *track = item.split(":")
+            coils.append((label, value(text, item), float(track[0]) if track else TRACK_UM))
         if not cells and not coils:
             raise AreaError("nothing to estimate")
         rows = estimate(cells, coils)

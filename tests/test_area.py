@@ -49,3 +49,7 @@ def test_missing_cell_fails(tmp_path):
     netlist.write_text(".subckt block a b\nXI1 a b absent\n.ends block\n")
     with pytest.raises(area.AreaError, match="no subcircuit absent"):
         area.cell_um2(area.read_subckts(netlist), "block", "test")
+
+
+def test_narrow_track_gives_a_smaller_spiral():
+    assert area.spiral_um(2.944e-9, 3.0) < 0.6 * area.spiral_um(2.944e-9)
