@@ -4,21 +4,20 @@ ocatten is a hard macro for the transmit channel of a beamforming radio on IHP S
 
 ## 1 Design
 
-The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB, so the large Pi bits see the source and the small T bits face the driver. The 8 and 16 dB Pi sections carry a series coil that equalises the insertion phase of both states, and a third coil of 1.3 nH matches the driver's input. All three are lumped models with a Q of 10, outside the drawn core.
+The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB, so the large Pi bits see the source. The 8 and 16 dB Pi sections carry a series coil of 3 um track that equalises the insertion phase of both states, the 2 and 4 dB bits are switched T sections, and the 0.5 and 1 dB bits are shunt-only sections on the chain's output, which keeps their series resistance out of the reference path. A third coil of 1.3 nH matches the driver's input. All three coils are lumped models outside the drawn core, with their winding and substrate capacitance (cells/coil.sp).
 
 ```
-          +------------------------- att_chain (drawn core) ---------------------------+
- rfin --+-| pi8 |--n8--| t2 |--n2--| pi16 |--n16--| t4 |--n4--| t1 |--n1--| t0p5 |--|-- chain --[1.3 nH]--+
-        | +--|-------------------------|-------------------------------------------+                  |
-    rbleed  l8-[coil]-n8           l16-[coil]-n16                                                        |
-                                                                                                         v
+          +------------------------- att_chain (drawn core) -------------------------+
+ rfin --+-| pi8 |--n8--| t2 |--n2--| pi16 |--n16--| t4 |--+-------+--------------------|-- chain --[1.3 nH]--+
+        | +--|-------------------------|----------------   |       |                    |                     |
+    rbleed  l8-[coil]-n8           l16-[coil]-n16       [s1 shunt] [s0p5 shunt]         |                     v
  code[5:0] --+                                 +-- vgh --> gate_drv x6 --gs/gp[5:0]--> switch gates
  en, clk --> sequencer --att[5:0]--------------+
- rst_n ---+      |                        ron_loop (replica switch against an rppd strip)
+ rst_n ---+      |                        ron_loop (regulates vgh, replica switch against rppd strips)
                  +--bias_en--> bias (Vgs over R) --vbp--> drv_amp (NMOS CS, PMOS load, Rf) --[Cout]--> rfout
 ```
 
-Every block is one hand-written SPICE subcircuit in cells/, and the sequencer is in rtl/. The switches' on-resistance would move 0.7 to 1.5 times over the corners, which no resistor values can cancel, so the gate drivers' high level vgh comes from a replica loop that holds a replica switch's Ron at that of an rppd strip (1100 Ohm um on the typical sheet). In power-down vgh returns to vdd, so mute holds. The sizer (ocatten/sizer.py) solves every section from the switched T and Pi equations with switch figures per micron from a drawn and extracted switch (ocatten/kitbench.py, layout/switch.tcl), models each rppd as a body that follows the sheet and fixed heads, and refines all sections together in the chain into the driver's input at every corner and crossing. The section chain is drawn in Magic by layout/att_chain.tcl, which reads every size from the cell netlists, so the layout follows the schematic (doc/att_chain.png).
+Every block is one hand-written SPICE subcircuit in cells/, and the sequencer is in rtl/. The switches' on-resistance would move 0.7 to 1.5 times over the corners, which no resistor values can cancel, so the gate drivers' high level vgh is the regulated node of a replica loop that holds a replica switch's Ron at that of an rppd strip (1100 Ohm um on the typical sheet), decoupled by 9.4 pF inside the loop so that a code change draws its gate charge without pulling vgh far down. In power-down vgh returns to vdd, so mute holds. The gate drivers turn their output devices on through their own RC, and every section's gate resistor gives its gate a 1.5 ns RC, so the sections switch at one rate with the engaging edge slightly ahead. The sizer (ocatten/sizer.py) solves every section from the switched T, Pi and shunt equations with switch figures per micron from a drawn and extracted switch (ocatten/kitbench.py, layout/switch.tcl), models each rppd as a body that follows the sheet and fixed heads and each coil with its capacitance, refines all sections together in the chain into the driver's input at every corner and crossing, and reports the reference path's resistance and the distance between the states' input reflections. The section chain is drawn in Magic by layout/att_chain.tcl, which reads every size from the cell netlists, so the layout follows the schematic (doc/att_chain.png), and its extraction is written with each capacitance counted once (layout/merge_fingers.py).
 
 ## 2 Results
 

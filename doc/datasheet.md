@@ -4,9 +4,9 @@
 
 ocatten is the amplitude control of one transmit channel of a beamforming radio on IHP SG13G2. A 6-bit passive step attenuator with a 0.5 dB LSB and a 31.5 dB range is followed by a resistive shunt-feedback driver. It works from 1 to 4 GHz on one 1.08 to 1.32 V supply over -40 to 85 C. A sequencer powers the channel down and mutes it between bursts, and brings it back within 300 ns of en.
 
-The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB. The 8 and 16 dB bits are switched Pi sections whose series arm carries a coil (0.572 and 2.93 nH, lumped models with a Q of 10 at 2.4 GHz, outside the drawn core), and the other four are switched T sections with a phase capacitor across the shunt resistor. Every switch is an sg13_lv_nmos whose gate is driven through a 10 kOhm rhigh resistor by a pair of CMOS inverters. The inverters run from vgh, which a replica loop sets so that a replica switch's on-resistance equals that of an rppd strip, so every switch's Ron follows the sections' own resistors over the corners. The chain sits at 0 V DC, held there by a 20 kOhm bleed resistor on rfin, and it is drawn as one hard core.
+The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB. The 8 and 16 dB bits are switched Pi sections whose series arm carries a coil (0.549 and 2.944 nH of 3 um TopMetal2 track, outside the drawn core), the 2 and 4 dB bits are switched T sections with a phase capacitor across the shunt resistor, and the 0.5 and 1 dB bits are shunt-only sections on rfout, each an rppd arm to a shunt switch with a phase capacitor across the arm. Every switch is an sg13_lv_nmos whose gate is driven through an rhigh resistor, scaled so that every gate has a 1.5 ns RC, by a gate driver whose output devices turn on softly and engage a section slightly ahead of the release of another. The drivers run from vgh, which a replica loop regulates so that a replica switch's on-resistance equals that of an rppd strip, with 9.4 pF of decoupling inside the loop, so every switch's Ron follows the sections' own resistors over the corners. The chain sits at 0 V DC, held there by a 20 kOhm bleed resistor on rfin, and it is drawn as one hard core.
 
-The driver is an NMOS common-source stage with a PMOS current-source load and an rppd feedback resistor of about 240 Ohm, matched to 50 Ohm by a 1.3 nH series coil ahead of it. Its bias is a Vgs over R reference at a quarter of the driver's current density, mirrored to the load, with a level-sensed start-up device, a nulling resistor in its compensation and a power-down switch.
+The driver is an NMOS common-source stage with a PMOS current-source load and an rppd feedback resistor of about 238 Ohm, matched toward 50 Ohm by a 1.3 nH series coil ahead of it. Its bias is a Vgs over R reference at a quarter of the driver's current density, mirrored to the load through a 4.7 pF gate filter, with a level-sensed start-up device, a nulling resistor in its compensation and a power-down switch.
 
 ## 2 Ports
 
