@@ -21,75 +21,72 @@ Every block is one hand-written SPICE subcircuit in cells/, and the sequencer is
 
 ## 2 Results
 
-Every figure below is from run C6, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit 978539d, which ran both configurations of signoff/ whole in 26.1 minutes on 8 cores. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF PASS for ocatten. The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml. All four planted faults were caught: the open vias of the 16 dB shunt arms by LVS, the exchanged 1 and 2 dB gate drives by rms_amplitude, the exchanged coil values by the model's RMS phase (model_phase) and bias_en cleared with mute by the sequencer's testbench (logic_bench).
+Every figure below is from run C8, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-24 at commit cf00c7d, which ran both configurations of signoff/ whole in 56.4 minutes on 8 cores. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF FAIL for ocatten, whose only failure not yet listed in signoff/pending was the new row mc_ron_error. That row now stands in signoff/pending with the other unmet rows, and no circuit changed after run C8. The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml, and every one of them is met. All four planted faults were caught: the open vias of the 16 dB shunt arms by LVS, the exchanged 1 and 2 dB gate drives by rms_amplitude, the exchanged coil values by the model's RMS phase (model_phase) and bias_en cleared with mute by the sequencer's testbench (logic_bench).
 
-The drawn core, extracted (signoff/att_chain.toml, with the series gates at vgh from the Ron loop), is given in the following table. DRC gave no error and LVS matched. The core measures 26517 um2, and the whole macro an estimated 196286 um2 (doc/datasheet.md, section 7).
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| chain_il | max 6 | 5.183 | 5.429 | 5.544 | 4.954 |  | dB | layout |
-
-Every row of signoff/ocatten.toml runs on the extracted section chain, with the driver, bias, Ron loop and gate drivers as schematics with the kit's junction areas and estimated wire loads. The extracted netlist has each switch's parallel fingers merged into one instance of m fingers (layout/merge_fingers.py), which the kit's model multiplies exactly, and KLU solves it. signoff's Netlist column reads schematic whenever any block of a run is a schematic, so it says schematic here too. Every locked row and every row of the project's own is given in the following table. Mismatch rows give the worst of their fixed-seed samples (50, or 30 for ron_sigma, whose figure is the sigma). An empty cell is a corner that the row does not ask for. The model rows compare the Verilog-A model, fitted at each corner to its own transistor runs, with those runs. The sequencer's rows come from its Icarus testbench and its routed block, at one corner (tt) because no corner bears on them.
+The drawn core, extracted with each capacitance counted once (signoff/att_chain.toml, with its coils and the series gates at vgh from the Ron loop), is given in the following table. DRC gave no error and LVS matched. The core measures 35145 um2 (doc/datasheet.md, section 7).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| chain_il | max 6 | 5.183 | 5.429 | 5.544 | 4.956 | 4.996 | dB | schematic |
-| channel_gain | min 2 | 3.302 | 3.425 | 2.117 | 2.631 | 3.212 | dB | schematic |
-| rms_amplitude | max 0.5 | 0.2444 | 0.2438 | 0.3625 | 0.3492 | 0.3027 | dB | schematic |
-| rms_phase | max 5 | 2.3 | 2.243 | 2.43 | 2.738 | 2.916 | deg | schematic |
-| mc_monotonic | min 0 |  | 0.3888 |  |  |  | dB | schematic |
-| mc_bit_error | max 0.3 |  | 0.2158 |  |  |  | dB | schematic |
-| wake_time | max 300 | 133.7 | 137.6 | 134.8 | 130.9 | 133.5 | ns | schematic |
-| powerdown_current | max 20 |  |  |  | 6.617 |  | uA | schematic |
-| active_power | max 21 | 18.69 |  |  |  |  | mW | schematic |
-| s11 | max -10 (stretch) | -7.497 | -7.478 | -7.082 | -7.477 | -7.79 | dB | schematic |
-| s22 | max -10 (stretch) | -8.202 | -8.089 | -8.459 | -8.261 | -6.893 | dB | schematic |
-| p1db | min -6 (stretch) | -4.779 | -5.222 | -4.709 | -5.316 | -5.074 | dBm | schematic |
-| function_tt | max 1 | 0.1415 |  |  |  |  | dB | schematic |
-| function | max 1 | 0.1415 | 0.2512 | 0.3721 | 0.1263 | 0.09705 | dB | schematic |
-| amp_stability | min 1 | 1.043 | 1.053 | 1.059 | 1.036 | 1.034 |  | schematic |
-| bias_start | max 100 | 39.63 | 63.55 | 44.43 | 22.24 | 36.94 | ns | schematic |
-| model_agreement | max 0.5 | 0.00608 | 0.005611 | 0.005705 | 0.002451 | 0.003695 | dB | schematic |
+| chain_il | max 6 | 3.807 | 3.98 | 4.08 | 3.637 |  | dB | layout |
+
+Every row of signoff/ocatten.toml runs on the same extracted section chain, with the driver, bias, Ron loop and gate drivers as schematics with the kit's junction areas and estimated wire loads, and the driver, its coils and its supply return with the parasitics of doc/datasheet.md, section 4.2. signoff's Netlist column reads schematic whenever any block of a run is a schematic, so it says schematic here too. Every locked row and every row of the project's own is given in the following table. Mismatch rows give the worst of their fixed-seed samples (50 at each of their corners, or 30 for ron_sigma, whose figure is the sigma). An empty cell is a corner that the row does not ask for. The model rows compare the Verilog-A model, fitted at each corner to its own transistor runs, with those runs. The sequencer's rows come from its Icarus testbench and its routed block, at one corner (tt) because no corner bears on them.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| chain_il | max 6 | 3.806 | 3.98 | 4.079 | 3.638 | 3.645 | dB | schematic |
+| channel_gain | min 2 | 4.689 | 4.996 | 3.611 | 3.868 | 4.766 | dB | schematic |
+| rms_amplitude | max 0.5 | 0.3117 | 0.2474 | 0.2882 | 0.4094 | 0.3664 | dB | schematic |
+| rms_phase | max 5 | 3.213 | 3.126 | 3.503 | 3.66 | 3.667 | deg | schematic |
+| mc_monotonic | min 0 |  | 0.2217 |  |  |  | dB | schematic |
+| mc_bit_error | max 0.3 |  | 0.1351 |  |  |  | dB | schematic |
+| wake_time | max 300 | 132 | 135.2 | 132.9 | 129.5 | 132.1 | ns | schematic |
+| powerdown_current | max 20 |  |  |  | 7.194 |  | uA | schematic |
+| active_power | max 21 | 20.36 |  |  |  |  | mW | schematic |
+| s11 | max -10 (stretch) | -7.084 | -6.556 | -6.465 | -7.74 | -7.612 | dB | schematic |
+| s22 | max -10 (stretch) | -6.747 | -6.628 | -6.809 | -6.846 | -5.918 | dB | schematic |
+| p1db | min -6 (stretch) | -5.938 | -5.856 | -5.572 | -6.565 | -5.697 | dBm | schematic |
+| function_tt | max 1 | 0.1412 |  |  |  |  | dB | schematic |
+| function | max 1 | 0.1412 | 0.1412 | 0.3128 | 0.2128 | 0.2993 | dB | schematic |
+| amp_stability | min 1 | 1.119 | 1.116 | 1.114 | 1.128 | 1.136 |  | schematic |
+| bias_start | max 100 | 45.82 | 74.92 | 55.56 | 26.12 | 45.22 | ns | schematic |
+| model_agreement | max 0.5 | 0.003258 | 0.002536 | 0.003242 | 0.004074 | 0.000516 | dB | schematic |
 | logic_bench | max 0 | 0 |  |  |  |  |  | configured |
 | logic_reset | max 0 | 0 |  |  |  |  |  | configured |
 | flow_setup | min 0 | 6.847 |  |  |  |  | ns | configured |
 | flow_hold | min 0 | 0.1446 |  |  |  |  | ns | configured |
 | flow_violations | max 0 | 0 |  |  |  |  |  | configured |
-| mc_monotonic_bcs | min 0 |  |  |  |  | 0.4226 | dB | schematic |
-| mc_bit_error_bcs | max 0.3 |  |  |  |  | 0.1772 | dB | schematic |
-| bias_margin | min 45 | 93.24 | 112.9 | 88.29 | 70.8 | 95.97 | deg | schematic |
-| ron_margin | min 45 | 69.15 | 74.21 | 78.25 | 67.5 | 69.57 | deg | schematic |
-| ron_error | max 3 | 0.1794 | 0.3207 | 0.07767 | 0.02832 | 0.4036 | % | schematic |
-| ron_sigma | max 3 |  |  |  |  | 2.186 | % | schematic |
-| ron_start | max 100 | 54.01 | 82.65 | 95.03 | 69.72 | 79.27 | ns | schematic |
-| reset_order | min 0 | 82.9 | 82.21 | 82.72 | 83.34 | 83 | ns | schematic |
-| reset_hold | min 80 | 85.12 | 85.13 | 85.13 | 85.12 | 85.13 | ns | schematic |
-| model_phase | max 5 | 2.263 | 2.187 | 2.345 | 2.719 | 2.923 | deg | schematic |
+| mc_monotonic_bcs | min 0 |  |  |  |  | 0.2392 | dB | schematic |
+| mc_ron_error | max 3 |  | 4.877 |  |  | 5.311 | % | schematic |
+| mc_bit_error_bcs | max 0.3 |  |  |  |  | 0.2059 | dB | schematic |
+| src_match | min 0.2 | 0.158 | 0.1825 | 0.1049 | 0.07308 | 0.1287 |  | schematic |
+| gain_margin | min 3 | 4.689 | 4.996 | 3.611 | 3.868 | 4.766 | dB | schematic |
+| amp_margin | min 1.1 | 1.119 | 1.116 | 1.114 | 1.128 | 1.136 |  | schematic |
+| glitch | max 1 | 1.883 | 2.096 | 1.768 | 3.966 | 5.743 | dB | schematic |
+| glitch_settle | max 20 | 17.38 | 20.71 | 17.79 | 15.27 | 16.98 | ns | schematic |
+| bias_margin | min 45 | 86.44 | 106.4 | 82.21 | 64.15 | 90.82 | deg | schematic |
+| ron_margin | min 45 | 65.93 | 72.3 | 77.48 | 66.31 | 68.75 | deg | schematic |
+| ron_error | max 3 | 0.06171 | 0.7361 | 0.4054 | 0.3563 | 1.079 | % | schematic |
+| ron_sigma | max 3 |  |  |  |  | 1.904 | % | schematic |
+| ron_start | max 100 | 55.56 | 92.46 | 62.09 | 66.57 | 93.67 | ns | schematic |
+| ron_droop | max 5 | 2.909 | 2.563 | 3.92 | 4.362 | 4.317 | % | schematic |
+| ron_recover | max 20 | 10.92 | 14.75 | 16.44 | 4.66 | 17.23 | ns | schematic |
+| reset_order | min 0 | 81.78 | 80.16 | 81.57 | 82.84 | 81.87 | ns | schematic |
+| reset_hold | min 80 | 85.11 | 85.13 | 85.13 | 85.12 | 85.13 | ns | schematic |
+| model_phase | max 5 | 3.157 | 3.075 | 3.425 | 3.571 | 3.597 | deg | schematic |
 
-The reference-state gain of the channel at three frequencies, from the same states runs, is given in the following table.
+The reference-state gain of the channel at three frequencies, and the RMS errors from a source of reflection 0.2 at its worst phase, from the same states runs, are given in the following table. The source reflection that the channel needs for 0.5 dB and 5 deg is src_match above.
 
-| Corner | 1 GHz (dB) | 2.4 GHz (dB) | 4 GHz (dB) |
-|---|---|---|---|
-| tt | 6.19 | 4.90 | 3.30 |
-| ss_cold | 6.51 | 5.10 | 3.43 |
-| ss_hot | 5.54 | 3.95 | 2.12 |
-| ff_hot | 5.27 | 4.11 | 2.63 |
-| ss_cold_bcs | 5.47 | 4.54 | 3.21 |
+| Corner | 1 GHz (dB) | 2.4 GHz (dB) | 4 GHz (dB) | RMS amplitude at 0.2 (dB) | RMS phase at 0.2 (deg) |
+|---|---|---|---|---|---|
+| tt | 7.61 | 6.27 | 4.69 | 0.554 | 5.38 |
+| ss_cold | 8.07 | 6.66 | 5.00 | 0.479 | 5.19 |
+| ss_hot | 6.99 | 5.39 | 3.61 | 0.700 | 5.99 |
+| ff_hot | 6.56 | 5.32 | 3.87 | 0.667 | 5.79 |
+| ss_cold_bcs | 7.09 | 6.10 | 4.77 | 0.600 | 5.34 |
 
-The corner crossings of process, supply, temperature and passives that the five corners do not pair were run by `make crossings` (run X2, runs/crossings.txt, on 2026-12-23 at commit cbe884d, whose circuits are those of run C6). Their worst figures are given in the following table. The channel gain misses 2 dB at two of them.
+The corner crossings were not rerun on these circuits. runs/crossings.txt (run X2) and the mismatch records in runs/ belong to the circuits of run C6, before the shunt-only bits, the parasitics, the regulated vgh and the soft gate drive.
 
-| Crossing | Chain loss (dB) | Gain (dB) | RMS amplitude (dB) | RMS phase (deg) | Bit error (dB) | Driver S11 (dB) | Driver mu | Bias margin (deg) | Ron margin (deg) | Ron error (%) | Ron start (ns) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_bcs | 4.996 | 3.212 | 0.3027 | 2.916 | 0.08242 | -13.22 | 1.034 | 95.97 | 69.57 | 0.4036 | 79.27 |
-| ss_hot_bcs | 5.108 | 1.959 | 0.3259 | 3.067 | 0.1337 | -16.89 | 1.037 | 84.19 | 76.99 | 0.09153 | 94.11 |
-| ff_cold_bcs | 4.857 | 4.014 | 0.3244 | 2.642 | 0.08477 | -13.25 | 1.032 | 96.77 | 51.07 | 0.2487 | 62.2 |
-| ff_cold_wcs | 5.285 | 3.503 | 0.2392 | 1.983 | 0.1264 | -14.59 | 1.052 | 106.2 | 59.19 | 0.1644 | 74.38 |
-| ff_hot_lowv_wcs | 5.389 | 1.857 | 0.3634 | 2.315 | 0.2191 | -12.87 | 1.059 | 77.78 | 76.58 | 0.2749 | 89.64 |
-| ss_cold_highv_wcs | 5.425 | 3.978 | 0.2357 | 2.202 | 0.1228 | -14.99 | 1.05 | 125.8 | 59.14 | 0.5399 | 86.31 |
-| tt_bcs | 4.971 | 3.477 | 0.328 | 2.79 | 0.09599 | -14.87 | 1.033 | 87.85 | 67.53 | 0.2061 | 52.09 |
-| tt_wcs | 5.402 | 3.056 | 0.2914 | 2.15 | 0.1459 | -15.57 | 1.053 | 97.44 | 70.9 | 0.149 | 57.69 |
-
-Every part of the specification is built. Every figure that is still unmet stands in signoff/pending with its reason and its recorded attempts, and doc/datasheet.md (section 6) lists them. Two of them, the chain loss and the channel gain at the two crossings, are not shown out of reach: shunt-only 0.5 and 1 dB bits met both on a hand-edited estimate of the extracted core (run A3, doc/failures.md item 38), and that form is not drawn yet.
+Every part of the specification is built. Every figure that is still unmet stands in signoff/pending with its reason and its recorded attempts, and doc/datasheet.md (section 6) lists them: the source match (src_match), the envelope of a code change (glitch and glitch_settle), the Ron error of single mismatch samples (mc_ron_error), the driver's own gain, the sheet and systematic bit targets, and the stretch rows.
 
 ## 3 Use
 
@@ -101,7 +98,7 @@ and the tests and the whole sign-off by
 
     make check
 
-`make build` compiles the model (build/model/ocatten.osdi), builds the sequencer's d_cosim view and kit-cell netlist, and runs the sequencer's OpenROAD flow into build/flow, whose routed netlist the power bench simulates. `make seq-rtl` runs the sequencer's self-checking testbench, `make touchstone CORNER=tt` writes the 64 states' S-parameters at one corner into build/touchstone/tt (generated, not committed), and `make model-grid` and `make model-temp` write the model's fine-grid and temperature records into runs/. `make layout` draws the core into build/layout/att_chain.gds and writes its extracted netlist with merged switch fingers (build/extracted/att_chain_m.spice), `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, `make size-cells` judges the committed cells on the same inputs without solving them, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. Run M3, `make mc300` on 2026-12-23 at commit cbe884d with the circuits of run C6, gave a largest bit error of 0.224 dB and a smallest step of 0.386 dB over 300 samples, in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit gave 0.177 and 0.423 dB at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
+`make build` compiles the model (build/model/ocatten.osdi), builds the sequencer's d_cosim view and kit-cell netlist, and runs the sequencer's OpenROAD flow into build/flow, whose routed netlist the power bench simulates. `make seq-rtl` runs the sequencer's self-checking testbench, `make touchstone CORNER=tt` writes the 64 states' S-parameters at one corner into build/touchstone/tt (generated, not committed), and `make model-grid` and `make model-temp` write the model's fine-grid and temperature records into runs/. `make layout` draws the core into build/layout/att_chain.gds and writes its extracted netlist with merged switch fingers and each resistor's capacitance counted once (build/extracted/att_chain_m.spice), `make size` reruns the kit bench on the drawn switch, the amp bench at every corner and crossing and the sizer against the extracted core, `make size-cells` judges the committed cells on the same inputs without solving them and reports the reference path's resistance, the driver's input resistance and the largest distance between the states' input reflections at every corner and crossing, and `make crossings` writes runs/crossings.txt. `make mc300` (300 mismatch samples at ss_cold) and `make mc50-bcs` (50 at the fifth corner) are records too long for CI. `python3 -m ocatten.plots glitch PNG LABEL=glitch.txt ...` draws the envelope through one code change from glitch runs. Run M3, `make mc300` on 2026-12-23 at commit cbe884d with the circuits of run C6 (not rerun since), gave a largest bit error of 0.224 dB and a smallest step of 0.386 dB over 300 samples, in runs/mc_bits_300.txt, and `make mc50-bcs` of the same commit gave 0.177 and 0.423 dB at ss_cold_bcs in runs/mc_bits_bcs_50.txt.
 
 The sign-off command `signoff` is a required tool, and it is not part of this repository. Only its last line SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The locked limits in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml are copies of the specification's, and are never edited here.
 
