@@ -205,27 +205,27 @@ The channel that met every row of the specification on the extracted core was re
      - From a source of reflection 0.2 at its worst phase, the RMS amplitude error was 0.63 dB at tt and 0.84 dB at ss_hot, and the RMS phase error 5.0 to 5.5 deg, because the reference state's input reflection differs from the engaged states'.
      - serious
      - The states post step cascades a source of each reflection and phase onto the 64 S-parameter sets and finds the largest reflection that holds 0.5 dB and 5 deg (src_gamma_max). The 0.5 and 1 dB bits are shunt-only sections, which took the reference path's series resistance from 40 to 25 to 29 Ohm.
-     - Row src_match at every corner, tests/test_measure.py (a matched two-port and one mismatched state against their closed forms). Open: 0.16 at tt against 0.2 (states at tt), pending src_match.
+     - Row src_match at every corner, tests/test_measure.py (a matched two-port and one mismatched state against their closed forms). Open: 0.073 to 0.182 against 0.2 (run C8), pending src_match.
    * - DR-27
      - A code change overshot: 31 to 32 rose 4.8 dB above both states at tt, and vgh fell from 0.91 to 0.76 V.
      - serious
      - The glitch bench steps the codes through the sequencer, and the gate drive was rebuilt with soft output stages, gate RC alike on every section and an engaging lead. vgh is the Ron loop's regulated node with 9.4 pF inside the loop.
-     - Rows glitch, glitch_settle, ron_droop and ron_recover at every corner. The bench gave 15.97 dB on the old drive and 1.9 dB at tt, 3.0 dB at ff_hot on the new one (glitch, before the merge). Open: glitch and glitch_settle, pending.
+     - Rows glitch, glitch_settle, ron_droop and ron_recover at every corner. The bench gave 15.97 dB on the old drive at tt, and 1.77 to 5.74 dB and 15.3 to 20.7 ns on the new one, with the droop at 2.6 to 4.4 % and recovery within 17.2 ns (run C8). Open: glitch and glitch_settle, pending.
    * - DR-28
      - The extracted core counted the rppd capacitance twice, and the pending row that blamed the tool was wrong.
      - serious
      - layout/merge_fingers.py folds each resistor's floating body into its ends and zeroes the model's own capacitance, and both configurations take that netlist through their extracted key. The tool row is gone.
-     - tests/test_merge_fingers.py (a one-strip extraction against the kit's formula in ngspice), chain and states at every corner (run C8).
+     - tests/test_merge_fingers.py (a one-strip extraction against the kit's formula in ngspice), chain and states at every corner: chain_il 3.64 to 4.08 dB (run C8), against 4.96 to 5.54 dB with the double count (run C6). Fixed.
    * - DR-29
      - The gain and mu margins rested on a driver with no substrate capacitance, no return inductance and ideal coils.
      - serious
      - cap_rfcmim units, 50 pH supply returns with damped decoupling, and coils with winding and substrate capacitance from a spiral estimate (cells/coil.sp). The phase coils are 3 um tracks, and the sizer solves the sections with the coils' capacitance.
-     - Rows gain_margin and amp_margin at every corner (run C8), amp at every crossing (mu 1.108 or more).
+     - Rows gain_margin and amp_margin at every corner: 3.61 dB and 1.114 at worst (run C8); amp at every crossing gave mu 1.108 or more. Met at the corners; the crossings as a whole were not rerun (pending crossings-record).
    * - DR-30
      - ron_start judged made-up switch loads, and mismatch samples could pass on a loop that never settled.
      - minor
      - The Ron loop benches hold the drawn chain and the gate drivers as the channel does, and mc_bits prints each sample's Ron error.
-     - Rows ron_start, ron_droop, ron_recover and mc_ron_error (50 samples at ss_cold and ss_cold_bcs, run C8).
+     - Rows ron_start, ron_droop, ron_recover and mc_ron_error (50 samples at ss_cold and ss_cold_bcs). In run C8 the first three are met, and 15 of 100 samples read a Ron error beyond 3 % (5.31 % at worst), the loop's own mismatch spread, pending mc_ron_error.
    * - DR-31
      - Series resistance in the reference path and the driver's input resistance set a floor on the input match.
      - serious
@@ -240,7 +240,7 @@ The channel that met every row of the specification on the extracted core was re
      - Codes one clock apart or a moving bus bring the edge back.
      - serious
      - The glitch bench applies 31, 0, 32 and 15, 16, 32 on consecutive clocks and 16 codes from a fixed seed, and the datasheet states the code's setup and hold to clk from the routed sequencer.
-     - The glitch bench, seq_flow (code_setup_ns, code_hold_ns).
+     - The glitch bench, seq_flow (code setup 0.18 ns and hold 0.33 ns at the pins, run C8).
    * - DR-34
      - A coil at rfin cannot make the states' reflections alike.
      - serious
@@ -250,7 +250,7 @@ The channel that met every row of the specification on the extracted core was re
      - Decoupling vgh outside the loop slows every wake.
      - serious
      - vgh is the regulated node, with its capacitor inside the loop, sized for droop and recovery together with the start.
-     - Rows ron_start, ron_droop, ron_recover, ron_margin and wake_time at every corner (run C8).
+     - Rows ron_start, ron_droop, ron_recover, ron_margin and wake_time at every corner: 93.7 ns, 4.36 %, 17.2 ns, 65.9 deg and 135.2 ns at worst (run C8). Met.
 
 5 Changes since the plan
 ========================
