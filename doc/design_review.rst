@@ -9,7 +9,7 @@ ocatten design review
 1 Plan review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. The figures of its last column are from the first cut (runs S1 and M1). The current figures of the same benches are those of run C6 in the README, and the repairs since the first cut are the findings DR-13 to DR-25 of section 3. Every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
+The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. The figures of its last column are from the first cut (runs S1 and M1). The current figures of the same benches are those of run C8 in the README, and the repairs since the first cut are the findings DR-13 to DR-35 of sections 3 and 4. Every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ A second reading of the plan and the specification gave three more cases, each w
 3 Review of the first cut
 =========================
 
-The landed first cut was read by a reviewer who had no part in it, and each failing case was run on it one bench at one corner. A second reviewer then read the revised plan. Their findings DR-13 to DR-25 are kept below. Run X2 is `make crossings` (runs/crossings.txt, its commit on its first line), run M3 is `make mc300` (runs/mc_bits_300.txt), and run C6 is the clean-clone CI run whose figures fill the README and the datasheet. Every row of run C6 runs on the extracted section chain. Runs A1 to A3 are the third attempts at the sheet shift, the sizer's agreement and the chain loss (doc/datasheet.md, section 8). Every other figure names its bench and corner, run by `signoff sim`.
+The landed first cut was read by a reviewer who had no part in it, and each failing case was run on it one bench at one corner. A second reviewer then read the revised plan. Their findings DR-13 to DR-25 are kept below. Run X2 is `make crossings` (runs/crossings.txt, its commit on its first line), run M3 is `make mc300` (runs/mc_bits_300.txt), and run C6 is the clean-clone CI run whose figures filled the README and the datasheet before the work of section 4. Every row of run C6 runs on the extracted section chain. Runs A1 to A3 are the third attempts at the sheet shift, the sizer's agreement and the chain loss (doc/datasheet.md, section 8). Every other figure names its bench and corner, run by `signoff sim`.
 
 .. list-table::
    :header-rows: 1
