@@ -220,7 +220,7 @@ The channel that met every row of the specification on the extracted core was re
      - The gain and mu margins rested on a driver with no substrate capacitance, no return inductance and ideal coils.
      - serious
      - cap_rfcmim units, 50 pH supply returns with damped decoupling, and coils with winding and substrate capacitance from a spiral estimate (cells/coil.sp). The phase coils are 3 um tracks, and the sizer solves the sections with the coils' capacitance.
-     - Rows gain_margin and amp_margin at every corner: 3.61 dB and 1.114 at worst (run C8); amp at every crossing gave mu 1.108 or more. Met at the corners; the crossings as a whole were not rerun (pending crossings-record).
+     - Rows gain_margin and amp_margin at every corner: 3.61 dB and 1.114 at worst (run C8); amp at every crossing gave mu 1.108 or more. Met at the corners; both met at every crossing (run X3).
    * - DR-30
      - ron_start judged made-up switch loads, and mismatch samples could pass on a loop that never settled.
      - minor

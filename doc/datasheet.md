@@ -158,7 +158,20 @@ Run C8 drew 50 fixed-seed mismatch samples at ss_cold and at ss_cold_bcs. The la
 
 ### 4.5 Corner crossings
 
-The crossings of process, supply, temperature and passives that the five corners do not pair were not rerun as a whole on the present circuits, and runs/crossings.txt (run X2) belongs to the circuits of run C6. On the present driver, the amp bench at each of the seven crossings gave mu of 1.108 or more and 6.8 to 9.1 dB at 4 GHz. On the present Ron loop before the soft gate drive, ron_loop and ron_start at each crossing held the margin at 48 deg or more, with the droop at 5.11 % at ss, 1.08 V, 85 C with best-case passives and the recovery at 25.8 ns at ff, 1.32 V, -40 C with worst-case passives.
+Each block's shortest bench and the glitch bench were run once with no mismatch at every crossing that the specification's ranges allow and the five corners do not pair, on the extracted core, by `make crossings` (run X3, runs/crossings.txt, on 2026-12-24 at commit 04fb644, whose circuits are those of run C8). The worst figure of each bench at each crossing is given below, where Bit error is the largest nominal bit error at 2.4 GHz.
+
+| Crossing | Chain loss (dB) | Gain (dB) | RMS amplitude (dB) | RMS phase (deg) | Bit error (dB) | Driver S11 (dB) | Driver mu | Bias margin (deg) | Ron margin (deg) | Ron error (%) | Ron start (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_bcs | 3.645 | 4.766 | 0.3664 | 3.667 | 0.1479 | -12.17 | 1.136 | 90.82 | 68.75 | 1.079 | 93.67 |
+| ss_hot_bcs | 3.72 | 3.47 | 0.4314 | 4.006 | 0.08041 | -14.55 | 1.137 | 78.21 | 88.11 | 1.955 | 97.71 |
+| ff_cold_bcs | 3.561 | 5.325 | 0.3654 | 3.355 | 0.08702 | -12.92 | 1.127 | 89.61 | 48.11 | 0.545 | 74.58 |
+| ff_cold_wcs | 3.897 | 4.896 | 0.2304 | 2.887 | 0.08257 | -13.61 | 1.108 | 99.87 | 57.08 | 1.051 | 88.64 |
+| ff_hot_lowv_wcs | 3.966 | 3.209 | 0.3404 | 3.247 | 0.2293 | -12.76 | 1.109 | 72.54 | 75.19 | 0.3964 | 70.96 |
+| ss_cold_highv_wcs | 3.996 | 5.446 | 0.2368 | 3.012 | 0.07408 | -14.3 | 1.11 | 116.2 | 52.87 | 0.133 | 49.77 |
+| tt_bcs | 3.642 | 4.826 | 0.3849 | 3.565 | 0.07599 | -14.04 | 1.13 | 80.47 | 65.58 | 0.09768 | 49.21 |
+| tt_wcs | 3.977 | 4.476 | 0.2549 | 3.123 | 0.129 | -14.67 | 1.11 | 91.03 | 66.24 | 0.2195 | 60.85 |
+
+Every row of the specification holds at every crossing, and the channel gain is 3.21 dB or more. The Ron loop's droop reaches 6.50 % at ss_hot_bcs, where vgh sits close to the supply and its shift source runs out of headroom, and its recovery takes 31.5 ns at ff_cold_wcs. The glitch bench gives 1.60 to 5.74 dB, and the 16 dB bit reads 0.23 dB heavy with no mismatch at ff_hot_lowv_wcs.
 
 ## 5 Sequencer
 
@@ -229,4 +242,4 @@ signoff noted that some operating points of the states, mc_bits, wake, function 
 
 Every other figure names its bench and corner, run by `signoff sim` with no mismatch while the circuits were designed (doc/failures.md items 39 to 46). The glitch bench on the gate drive of run C6 ran at tt on those cells, and its envelope is the earlier curve of section 3.
 
-Not run on the present circuits: the corner crossings as a whole (make crossings), the 300-sample mismatch record, the model's fine-grid and temperature records, noise, the channel's transients with the model in place of the transistors, a layout of the driver, bias, Ron loop, gate drivers and coils, whose areas are estimates, and a gate-level simulation of the routed sequencer outside the power bench.
+Run X3 (`make crossings` at commit 04fb644, circuits of run C8) made section 4.5. Not run on the present circuits: the 300-sample mismatch record, the model's fine-grid and temperature records, noise, the channel's transients with the model in place of the transistors, a layout of the driver, bias, Ron loop, gate drivers and coils, whose areas are estimates, and a gate-level simulation of the routed sequencer outside the power bench.
