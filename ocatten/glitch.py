@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from .measure import MeasureError, read_text
+
 TONE_HZ = 2.4e9
 BIT_COUNT = 6
 MIN_POINTS_PER_PERIOD = 20
@@ -42,16 +44,10 @@ def read_table(path):
     """Columns of a wrdata file with a header line, by their short names."""
     path = Path(path)
     try:
-        lines = path.read_text(encoding="ascii").splitlines()
-    except FileNotFoundError:
-        raise GlitchError(f"{path}: file not found") from None
-    except UnicodeDecodeError:
-        raise GlitchError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise GlitchError(f"{path}: cannot read ({error.strerror})") from None
-    lines = [line for line in lines if line.strip()]
-    if not lines:
-        raise GlitchError(f"{path}: file is empty")
+        text = read_text(path)
+    except MeasureError as error:
+        raise GlitchError(str(error)) from None
+    lines = [line for line in text.splitlines() if line.strip()]
 
     names = [_column_key(name) for name in lines[0].split()]
     if not names or names[0] != "time":

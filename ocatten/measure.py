@@ -51,7 +51,7 @@ class MeasureError(Exception):
 # readers
 # ----------------------------------------------------------------------------
 
-def _read_text(path):
+def read_text(path):
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
@@ -79,7 +79,7 @@ def _number(token, path, line_number):
 def read_touchstone(path):
     """Return (frequency in Hz, S of shape (n, 2, 2)) from a wrs2p file."""
     path = Path(path)
-    text = _read_text(path)
+    text = read_text(path)
 
     # own pass over the file, because skrf accepts some garbage silently
     option_seen = False
@@ -135,7 +135,7 @@ def read_touchstone(path):
 
 
 def _read_rows(path, columns):
-    text = _read_text(path)
+    text = read_text(path)
     lines = [(number, line.split()) for number, line
              in enumerate(text.splitlines(), start=1) if line.strip()]
     header_number, header = lines[0]
@@ -174,7 +174,7 @@ def read_plain(path, names):
 
 
 def read_facts(path):
-    text = _read_text(path)
+    text = read_text(path)
     facts = {}
     for number, line in enumerate(text.splitlines(), start=1):
         tokens = line.split()

@@ -283,7 +283,7 @@ def write_parameters(path, parameters, caption):
 
 
 def read_parameters(path):
-    text = measure._read_text(path)
+    text = measure.read_text(path)
     parameters = {}
     for number, line in enumerate(text.splitlines(), start=1):
         match = re.fullmatch(r"\+\s*(\w+)\s*=\s*(\S+)\s*", line)
@@ -317,9 +317,9 @@ def channel_top(top_cell, netlist):
     The netlist already holds the listed blocks (the drawn core among them),
     so including their own files again would give two definitions each."""
     top_cell = Path(top_cell).resolve()
-    supplied = subcircuit_names(measure._read_text(netlist))
+    supplied = subcircuit_names(measure.read_text(netlist))
     lines = []
-    for line in measure._read_text(top_cell).splitlines():
+    for line in measure.read_text(top_cell).splitlines():
         match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if not match:
             lines.append(line)
@@ -662,7 +662,7 @@ def sweep(parameter_file, folder, points):
 
 
 def _parameter_supply(parameter_file):
-    caption = measure._read_text(parameter_file).splitlines()[0]
+    caption = measure.read_text(parameter_file).splitlines()[0]
     match = re.search(r",\s*(\S+) V,", caption)
     if not match:
         raise MeasureError(f"{parameter_file}: no supply in the caption line")
@@ -693,7 +693,7 @@ def plot_grid(folder, target, title):
 
 def read_figures(path):
     figures = {}
-    for number, line in enumerate(measure._read_text(path).splitlines(), start=1):
+    for number, line in enumerate(measure.read_text(path).splitlines(), start=1):
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
         if not match:
             raise MeasureError(f"{path}:{number}: not 'name = number'")
