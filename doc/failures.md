@@ -213,3 +213,11 @@ With its parasitics in place the driver gave 7.2 dB at 4 GHz at tt and the chann
 ## 46 Code changes overshot, and equal gate RC did not stop it
 
 The glitch bench steps codes through the sequencer with the bias on. On the cells of run C6 the carry 31 to 32 rose 4.93 dB above the larger settled level at tt and 32 to 31 fell 5.67 dB below the band, and 63 to 0 left the band by 15.97 dB (glitch at tt), so the bench catches the fault of DR-27. A run with no tone showed why: at 63 to 0 the switching charge coupled into the line at -50.7 dBV at 2.4 GHz, 5.8 dB above the signal in the 31.5 dB state. Equal gate RC of 2 ns with the old inverters still left 16.3 dB, and a release delayed by about 0.7 ns through an RC and a NOR turned the overshoots into 5 dB holes (7.4 dB with a longer delay). The gate drive now turns each output device on through its own 0.8 ns RC and off at once, every gate resistor is scaled for a 1.5 ns gate RC with the extracted wiring, and the output devices are sized per bit so that every gate crosses half of vgh 2.5 ns after att rises and 2.85 ns after it falls at tt. That brings the worst excursion to 1.85 dB at tt, 1.91 dB at ss_cold and 3.04 dB at ff_hot (glitch at three corners, before the shunt-only bits and the new Ron loop were merged), where the 16 dB carry errs on both sides for every engaging lead from 0.3 to 0.6 ns and the faster edges at ff_hot bring the switching charge back. An ideal vgh raised the excursion from 3.7 to 7.2 dB on an earlier driver, because the droop softens the edges. The soft drivers doubled the run time of the wake and function benches (15.8 and 9.9 minutes at tt). A deck's own subcircuit named gate_drv is replaced by the listed cell under `signoff sim`, so trial drivers must take other names.
+
+## 47 Single mismatch samples read the held Ron beyond 3 %
+
+The code table now prints the replica's Ron error in every mismatch sample (row mc_ron_error). In run C8, 15 of its 100 samples at ss_cold and ss_cold_bcs read beyond 3 %, at worst 5.31 %, with a mean of -0.96 % and a sigma of 1.91 % over the 100. Samples whose operating point came through ngspice's transient fallback and samples without it lie in the same spread, so the cause is the loop's own mismatch, not a loop that failed to settle, and the bit-error rows still hold (0.135 and 0.206 dB). The row was not yet in signoff/pending, so run C8 ended SIGNOFF FAIL on it alone. It stands there now as unmet, and a smaller loop offset (a larger pair or an offset count below one) is the next step.
+
+## 48 The clean-clone run took 56 minutes
+
+Run C8 took 56.4 minutes on 8 cores against the 30 minutes planned. The soft gate drive doubled the run time of the wake and function transients (15.8 and 9.9 minutes at tt, item 46), and the glitch bench adds a transient of about 10 minutes at each corner. No remedy was tried in this work, and the overrun stands in signoff/pending.
