@@ -27,7 +27,12 @@ bsin     qsin    0   v=v(rfout)*sin(2*3.14159265*2.4G*time)
 .control
 set num_threads=1
 setplot const
+* The sweep jumps from its small-signal point at -30 dBm to -20 dBm, where
+* compression is still under 0.02 dB, and stops at the first point that
+* compresses by 1 dB, because later points do not move the figure.
 let emf_dbm = -30
+let compression = 0
+let small_gain = 0
 echo "pin_dbm pout_dbm" > p1db.txt
 while emf_dbm < 9
   let emf_v = 2 * sqrt(2 * 50 * 1e-3 * 10^(emf_dbm / 10))
@@ -39,8 +44,18 @@ while emf_dbm < 9
   let amplitude = 2 / 5n * sqrt(in_phase^2 + quadrature^2)
   let pout = 10 * log10(amplitude^2 / 2 / 50 / 1e-3)
   echo "$&emf_dbm $&pout" >> p1db.txt
+  set output_dbm = "$&pout"
   destroy
-  let emf_dbm = emf_dbm + 2
+  if emf_dbm = -30
+    let small_gain = $output_dbm - emf_dbm
+    let emf_dbm = -20
+  else
+    let compression = small_gain - ($output_dbm - emf_dbm)
+    let emf_dbm = emf_dbm + 2
+  end
+  if compression >= 1
+    break
+  end
 end
 .endc
 .end
