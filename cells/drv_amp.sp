@@ -48,10 +48,11 @@ XRB   vbp    pgate  vssd  rhigh w=1u  l=1.25u b=0
 XCGP  pgate  vddd   vssd  cap_rfcmim w=56u l=56u
 
 * output network
-* Five 65 um units of cap_rfcmim, bottom plates on the output side. Mu is
-* lowest near 0.1 GHz, where this capacitor sets it, and near 5 GHz, and
-* it stays above 1.1 without a series output resistor. The 3.7 Ohm that
-* held mu near 12 GHz cost about 0.4 dB of channel gain, so it is left out.
+* Five 65 um units of cap_rfcmim, bottom plates on the output side. Half
+* of it left mu at 1.045 near 0.1 GHz, and with all five mu is lowest near
+* 15 GHz (1.119 at tt) and stays above 1.1 without a series output
+* resistor. The 3.7 Ohm that held mu near 12 GHz cost about 0.4 dB of
+* channel gain, so it is left out.
 XCOUT1 drain  out   vss   cap_rfcmim w=65u l=65u
 XCOUT2 drain  out   vss   cap_rfcmim w=65u l=65u
 XCOUT3 drain  out   vss   cap_rfcmim w=65u l=65u
