@@ -221,3 +221,7 @@ The code table now prints the replica's Ron error in every mismatch sample (row 
 ## 48 The clean-clone run took 56 minutes
 
 Run C8 took 56.4 minutes on 8 cores against the 30 minutes planned. The soft gate drive doubled the run time of the wake and function transients (15.8 and 9.9 minutes at tt, item 46), and the glitch bench adds a transient of about 10 minutes at each corner. No remedy was tried in this work, and the overrun stands in signoff/pending.
+
+## 49 The driver's output match costs gain or moves its input
+
+The channel's output return loss is -5.9 to -6.8 dB (run C8), against the -10 dB stretch row. The driver's output impedance is low rather than reactive (28 - j8 Ohm at 1 GHz and 20 - j10 Ohm at 4 GHz at tt), and Rf and gm set it just as they set the input impedance, so a lossless output network that changes the drain load also moves the input through Rf. Three remedies were run on the amp bench at the five corners, with the states bench at ss_hot and ss_cold_bcs for the last. A series output resistor of 12 Ohm met -10 dB on the driver alone but took 1.3 to 1.4 dB from S21 at 4 GHz, the channel gain at ss_hot fell to 2.46 dB against the 3 dB of gain_margin, and the channel still read -9.51 dB there (8 Ohm left -8.6 to -9.6 dB). A 200u NMOS with Rf of 4 by 3.0 um, holding the input resistance at 1 GHz, moved the output match by under 0.8 dB and cost 0.6 to 1.6 dB of gain. A low-pass output section inside the cell (a 1.3 nH coil on a 4 um track and a 20 by 20 um cap_rfcmim shunt returned through 5 Ohm) gave -10.6 to -13.7 dB on the driver alone with mu of 1.17 or more, but the input impedance at 4 GHz fell by 5 to 8 Ohm, so the RMS phase error at ss_hot rose from 3.50 to 4.96 deg, src_gamma_max fell from 0.105 to 0.003, and the channel still read -9.34 dB at ss_cold_bcs. A bare series coil reached -9.3 dB at tt with mu down to 1.05, an undamped shunt capacitor left mu at 1.03, and Rf taken after the coil was unstable. The driver is unchanged and the row stays open.
