@@ -225,3 +225,7 @@ Run C8 took 56.4 minutes on 8 cores against the 30 minutes planned. The soft gat
 ## 49 The driver's output match costs gain or moves its input
 
 The channel's output return loss is -5.9 to -6.8 dB (run C8), against the -10 dB stretch row. The driver's output impedance is low rather than reactive (28 - j8 Ohm at 1 GHz and 20 - j10 Ohm at 4 GHz at tt), and Rf and gm set it just as they set the input impedance, so a lossless output network that changes the drain load also moves the input through Rf. Three remedies were run on the amp bench at the five corners, with the states bench at ss_hot and ss_cold_bcs for the last. A series output resistor of 12 Ohm met -10 dB on the driver alone but took 1.3 to 1.4 dB from S21 at 4 GHz, the channel gain at ss_hot fell to 2.46 dB against the 3 dB of gain_margin, and the channel still read -9.51 dB there (8 Ohm left -8.6 to -9.6 dB). A 200u NMOS with Rf of 4 by 3.0 um, holding the input resistance at 1 GHz, moved the output match by under 0.8 dB and cost 0.6 to 1.6 dB of gain. A low-pass output section inside the cell (a 1.3 nH coil on a 4 um track and a 20 by 20 um cap_rfcmim shunt returned through 5 Ohm) gave -10.6 to -13.7 dB on the driver alone with mu of 1.17 or more, but the input impedance at 4 GHz fell by 5 to 8 Ohm, so the RMS phase error at ss_hot rose from 3.50 to 4.96 deg, src_gamma_max fell from 0.105 to 0.003, and the channel still read -9.34 dB at ss_cold_bcs. A bare series coil reached -9.3 dB at tt with mu down to 1.05, an undamped shunt capacitor left mu at 1.03, and Rf taken after the coil was unstable. The driver is unchanged and the row stays open.
+
+## 50 The settling tail sits in the section's own gate RC
+
+The 31, 0, 32 chain settles within 0.1 dB in 20.7 ns at ss_cold (glitch at ss_cold, 2.10 dB of excursion on the present cells), against the 20 ns of glitch_settle. Saving the 16 dB section's internal shunt gate in a scratch run at ss_cold showed the tail: after the 0 to 32 edge it approaches vgh with a time constant of about 2.8 ns, its shortfall halving every 2 ns (231, 112, 56 and 28 mV at 6, 8, 10 and 12 ns), while the driver's output gp5 is already within 5 to 12 mV of vgh. The gate RC is 1.5 ns at tt only, because the rhigh gate resistors read 39.2 kOhm at tt, 56.9 kOhm at ss_cold and 25.7 kOhm at ff_hot. Three changes of the gate driver were run at ss_cold and ff_hot on a scratch copy of the glitch deck that drives att 30 ps after the clock (20.69 ns and 2.08 dB at ss_cold on the present driver, against 20.71 ns and 2.10 dB from signoff). A second pull-up at three times the width behind a slower RC left the settling at 20.75 ns and raised the excursion to 2.47 dB and the vgh droop from 24 to 41 mV, because the driver's output was not the limit. An engaging capacitor at 0.7 and 0.5 times brought the settling to 20.30 and 19.91 ns but raised the excursion at ff_hot to 3.60 and 4.72 dB. All four driver capacitors at half gave 19.92 ns with 10.19 dB at ff_hot on 63 to 0. The driver is unchanged. A gate resistor with less spread than rhigh in the sections, which needs the chain redrawn, is the next step.
