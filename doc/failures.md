@@ -231,3 +231,7 @@ The channel's output return loss is -5.9 to -6.8 dB (run C8), against the -10 dB
 ## 50 The settling tail sits in the section's own gate RC
 
 The 31, 0, 32 chain settles within 0.1 dB in 20.7 ns at ss_cold (glitch at ss_cold, 2.10 dB of excursion on the present cells), against the 20 ns of glitch_settle. Saving the 16 dB section's internal shunt gate in a scratch run at ss_cold showed the tail: after the 0 to 32 edge it approaches vgh with a time constant of about 2.8 ns, its shortfall halving every 2 ns (231, 112, 56 and 28 mV at 6, 8, 10 and 12 ns), while the driver's output gp5 is already within 5 to 12 mV of vgh. The gate RC is 1.5 ns at tt only, because the rhigh gate resistors read 39.2 kOhm at tt, 56.9 kOhm at ss_cold and 25.7 kOhm at ff_hot. Three changes of the gate driver were run at ss_cold and ff_hot on a scratch copy of the glitch deck that drives att 30 ps after the clock (20.69 ns and 2.08 dB at ss_cold on the present driver, against 20.71 ns and 2.10 dB from signoff). A second pull-up at three times the width behind a slower RC left the settling at 20.75 ns and raised the excursion to 2.47 dB and the vgh droop from 24 to 41 mV, because the driver's output was not the limit. An engaging capacitor at 0.7 and 0.5 times brought the settling to 20.30 and 19.91 ns but raised the excursion at ff_hot to 3.60 and 4.72 dB. All four driver capacitors at half gave 19.92 ns with 10.19 dB at ff_hot on 63 to 0. The driver is unchanged. A gate resistor with less spread than rhigh in the sections, which needs the chain redrawn, is the next step.
+
+## 51 A quieter Ron loop started too slowly
+
+The Ron error of single mismatch samples (item 47) was split by running the ron_loop bench's 30 samples at ss_cold_bcs with the mismatch of one group of devices kept and every other device of the loop at mm_ok=0. The replica's four fingers gave a sigma of 1.26 %, the loads 1.09 % and the pair 0.84 %, against 0.25 % for the mirrors and 0.12 % or less for each strip string, the shift and the follower (1.90 % with every device). The replica term is large because the kit draws Vth and dl once for each instance, whatever its finger count, so only separate instances average. A replica of 32 separate fingers (four stacks of eight), a strip leg of 8 feed units that doubled the sense voltage to about 61 mV, a 160u/2u pair, 40u/2u loads with 85 mV of degeneration and a larger Miller capacitor brought the sigma to 0.89 % with a mean of -0.37 % (ron_loop, 30 samples at ss_cold_bcs), and 10 samples of the code table at ss_cold read 1.55 % at worst (mc_bits). It took 60 uA more, its nominal error spread to +2.1 % at tt and +2.2 % at ff_hot because the shift current does not follow the feed current, and the loop started in 103.7 ns at ss_cold_bcs, against 100 ns, with a recovery of 20.26 ns (ron_start), because vgh overshot towards vdd while the large gates on the first stage's output charged. Shorter second-stage devices (80u/1u and 20u/1u) started in 54.8 ns at ss_cold_bcs but in 106.5 ns at ss_hot and in 230 ns at ss, 1.08 V, 85 C with best-case passives (ron_start at the five corners and two crossings), where the loop on main starts in 97.7 ns, because the large load mirror then lagged. Lengths of 1.5 um gave 81.3 and 98.5 ns, too close to the limit, and a smaller Miller capacitor cost 10 deg of margin. The loop on main is kept, and a start-up pulse that precharges the load mirror, with a shift current taken from the feed current, is the next step.
