@@ -190,7 +190,7 @@ The landed first cut was read by a reviewer who had no part in it, and each fail
 4 Review of the built channel
 ============================
 
-The channel that met every row of the specification on the extracted core was reviewed again, and each failing case was run on a clean clone. The findings DR-26 to DR-35 are kept below. Run C8 is the clean-clone CI run whose figures fill the README and the datasheet. Every other figure names its bench and corner, run by `signoff sim`, and the attempts are items 39 to 46 of doc/failures.md.
+The channel that met every row of the specification on the extracted core was reviewed again, and each failing case was run on a clean clone. The findings DR-26 to DR-35 are kept below. Run C8 is the clean-clone CI run whose figures fill the README and the datasheet. Every other figure names its bench and corner, run by `signoff sim`, and the attempts are items 39 to 51 of doc/failures.md.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,7 @@ The channel that met every row of the specification on the extracted core was re
      - A code change overshot: 31 to 32 rose 4.8 dB above both states at tt, and vgh fell from 0.91 to 0.76 V.
      - serious
      - The glitch bench steps the codes through the sequencer, and the gate drive was rebuilt with soft output stages, gate RC alike on every section and an engaging lead. vgh is the Ron loop's regulated node with 9.4 pF inside the loop.
-     - Rows glitch, glitch_settle, ron_droop and ron_recover at every corner. The bench gave 15.97 dB on the old drive at tt, and 1.77 to 5.74 dB and 15.3 to 20.7 ns on the new one, with the droop at 2.6 to 4.4 % and recovery within 17.2 ns (run C8). Open: glitch and glitch_settle, pending.
+     - Rows glitch, glitch_settle, ron_droop and ron_recover at every corner. The bench gave 15.97 dB on the old drive at tt, and 1.77 to 5.74 dB and 15.3 to 20.7 ns on the new one, with the droop at 2.6 to 4.4 % and recovery within 17.2 ns (run C8). Open after three recorded attempts each (doc/failures.md items 46 and 50): glitch and glitch_settle, pending, since the settling tail is the 16 dB section's own gate RC, which the rhigh spread stretches at ss_cold.
    * - DR-28
      - The extracted core counted the rppd capacitance twice, and the pending row that blamed the tool was wrong.
      - serious
@@ -225,7 +225,7 @@ The channel that met every row of the specification on the extracted core was re
      - ron_start judged made-up switch loads, and mismatch samples could pass on a loop that never settled.
      - minor
      - The Ron loop benches hold the drawn chain and the gate drivers as the channel does, and mc_bits prints each sample's Ron error.
-     - Rows ron_start, ron_droop, ron_recover and mc_ron_error (50 samples at ss_cold and ss_cold_bcs). In run C8 the first three are met, and 15 of 100 samples read a Ron error beyond 3 % (5.31 % at worst), the loop's own mismatch spread, pending mc_ron_error.
+     - Rows ron_start, ron_droop, ron_recover and mc_ron_error (50 samples at ss_cold and ss_cold_bcs). In run C8 the first three are met, and 15 of 100 samples read a Ron error beyond 3 % (5.31 % at worst), the loop's own mismatch spread. A quieter loop halved the spread but started too slowly (doc/failures.md item 51), so mc_ron_error stays pending after three recorded attempts.
    * - DR-31
      - Series resistance in the reference path and the driver's input resistance set a floor on the input match.
      - serious
