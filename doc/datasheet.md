@@ -199,17 +199,17 @@ The following rows of the project's own and design targets are not met, and each
 |---|---|---|---|
 | Source match (src_match) | 0.2 | 0.073 at ff_hot, 0.18 at ss_cold | 3 |
 | Code-change envelope (glitch) | 1 dB | 1.77 dB at ss_hot, 5.74 dB at ss_cold_bcs | 3 |
-| Code-change settling (glitch_settle) | 20 ns | 20.7 ns at ss_cold | 1 |
-| Ron error of single mismatch samples (mc_ron_error) | 3 % | 5.31 %, 15 of 100 samples beyond 3 % | 1 |
+| Code-change settling (glitch_settle) | 20 ns | 20.7 ns at ss_cold | 3 |
+| Ron error of single mismatch samples (mc_ron_error) | 3 % | 5.31 %, 15 of 100 samples beyond 3 % | 3 |
 | Driver gain at 4 GHz | 11 dB at tt, 9.5 dB worst | 8.2 dB at tt, 6.8 dB worst (crossing) | 3 |
 | Bit error with no mismatch | 0.10 dB | 0.14 dB on the 4 dB bit at ss_cold_bcs | 3 |
 | Bit weight change, bcs to wcs sheet | 0.05 dB | 0.09 dB on the 1 dB shunt bit | 3 |
 | RMS amplitude with Ron unheld (sizer) | 0.3 dB at 0.7 and 1.5 times typical Ron | 0.77 dB, so Ron is held by the replica loop | 3 |
-| S11, S22 (stretch) | -10 dB | -7.74 and -6.85 dB | stretch rows |
+| S11, S22 (stretch) | -10 dB | -7.74 and -6.85 dB | 3 each |
 | Input P1dB (stretch) | -6 dBm | -6.57 dBm at ff_hot | stretch row |
 | Clean-clone CI time | 30 minutes | 56.4 minutes (run C8) | the soft gate drive doubled the transient benches |
 
-The source match is limited first by the RMS phase error that the channel already has from 50 Ohm (3.1 to 3.7 deg), and then by the spread of the driver's input impedance, which the shunt bits on rfout weigh. A driver with its input resistance at 35 to 52 Ohm met the gain margin but moved the shunt bits by up to 0.65 dB RMS, so it was not kept (doc/failures.md item 45). The glitch is set by the 16 dB carry, whose error takes both signs for any engaging lead, and by the switching charge at the fast corner (item 46). The Ron errors beyond 3 % are the replica loop's own mismatch, with samples reached through ngspice's transient fallback and without it in the same spread.
+The source match is limited first by the RMS phase error that the channel already has from 50 Ohm (3.1 to 3.7 deg), and then by the spread of the driver's input impedance, which the shunt bits on rfout weigh. A driver with its input resistance at 35 to 52 Ohm met the gain margin but moved the shunt bits by up to 0.65 dB RMS, so it was not kept (doc/failures.md item 45). The glitch is set by the 16 dB carry, whose error takes both signs for any engaging lead, and by the switching charge at the fast corner (item 46). The settling tail at ss_cold is the 16 dB section's own gate RC, which the rhigh gate resistors stretch to about 2.8 ns there, and every faster driver edge raised the glitch (item 50). The Ron errors beyond 3 % are the replica loop's own mismatch, mostly its four replica fingers, loads and pair. A loop with 32 separate replica fingers and twice the sense voltage halved the spread but started too slowly (item 51). The output match that reaches -10 dB on the driver alone costs the channel its gain margin or moves the driver's input impedance at 4 GHz (item 49).
 
 The chain loss (4.08 dB at worst against the 4.5 dB target) and the channel gain (3.61 dB at worst) are met, and the gain holds the 3 dB margin of row gain_margin at every corner.
 
