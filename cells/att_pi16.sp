@@ -25,7 +25,10 @@ XR2_4  r2_3   lc     vss  rppd w=7u l=1.58u b=0
 * grows as (w R2 Coff) squared, so the width is no larger than the loss needs.
 XMSE   in     gsg    out  vss  sg13_lv_nmos w=120u l=0.13u ng=48  $ 9.2 Ohm at held Ron
 
-* gate resistors, 1.5 ns on every gate
-XRGS   gs     gsg    vss  rhigh w=0.5u l=2.63u b=0  $ 8.1 kOhm, 185 fF of gate and wiring
-XRGP   gp     gpg    vss  rhigh w=0.5u l=2.4u b=0   $ 7.4 kOhm, 202 fF of gate and wiring
+* gate resistors, 1.6 ns on every gate
+* rppd keeps the resistance within 9 % of tt over the corners, where rhigh
+* moved it from 0.66 to 1.45 times. Lengths give rhigh's tt resistance
+* with the heads counted.
+XRGS   gs     gsg    vss  rppd  w=0.5u l=17.13u b=0 $ 8.84 kOhm, 185 fF of gate and wiring
+XRGP   gp     gpg    vss  rppd  w=0.5u l=15.66u b=0 $ 8.09 kOhm, 202 fF of gate and wiring
 .ends att_pi16

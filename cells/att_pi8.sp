@@ -23,7 +23,10 @@ XR2_3  r2_2   lc     vss  rppd w=12u l=0.91u b=0
 * grows as (w R2 Coff) squared, so the width is no larger than the loss needs.
 XMSE   in     gsg    out  vss  sg13_lv_nmos w=180u l=0.13u ng=72  $ 6.1 Ohm at held Ron
 
-* gate resistors, 1.5 ns on every gate
-XRGS   gs     gsg    vss  rhigh w=0.5u l=1.74u b=0  $ 5.5 kOhm, 275 fF of gate and wiring
-XRGP   gp     gpg    vss  rhigh w=0.5u l=3.88u b=0  $ 11.8 kOhm, 127 fF of gate and wiring
+* gate resistors, 1.6 ns on every gate
+* rppd keeps the resistance within 9 % of tt over the corners, where rhigh
+* moved it from 0.66 to 1.45 times. Lengths give rhigh's tt resistance
+* with the heads counted.
+XRGS   gs     gsg    vss  rppd  w=0.5u l=11.45u b=0 $ 5.96 kOhm, 275 fF of gate and wiring
+XRGP   gp     gpg    vss  rppd  w=0.5u l=25.1u b=0  $ 12.9 kOhm, 127 fF of gate and wiring
 .ends att_pi8

@@ -13,6 +13,15 @@ XMSH   drain  gpg    vss  vss  sg13_lv_nmos w=5u l=0.13u ng=2  $ 220 Ohm at held
 * Gives the engaged arm the reactance that the open switch gives the reference.
 XCPH   line   drain  cap_cmim w=4.19u l=4.19u
 
-* gate resistor, 1.5 ns on the gate
-XRGP   gp     gpg    vss  rhigh w=0.5u l=44.16u b=0 $ 131 kOhm, 9.3 fF of gate and wiring
+* gate resistor, 1.3 ns on the gate
+* rppd keeps the resistance within 9 % of tt over the corners, where rhigh
+* moved it from 0.66 to 1.45 times. The strips add their own
+* capacitance, so their length is set for the delay of the rhigh gate.
+XRGP_1 gp     rgp_1  vss  rppd  w=0.5u l=21.61u b=0 $ 77.8 kOhm in all, 5.7 fF of gate and wiring, 23 fF along the strips
+XRGP_2 rgp_1  rgp_2  vss  rppd  w=0.5u l=21.61u b=0
+XRGP_3 rgp_2  rgp_3  vss  rppd  w=0.5u l=21.61u b=0
+XRGP_4 rgp_3  rgp_4  vss  rppd  w=0.5u l=21.61u b=0
+XRGP_5 rgp_4  rgp_5  vss  rppd  w=0.5u l=21.61u b=0
+XRGP_6 rgp_5  rgp_6  vss  rppd  w=0.5u l=21.61u b=0
+XRGP_7 rgp_6  gpg    vss  rppd  w=0.5u l=21.61u b=0
 .ends att_t0p5

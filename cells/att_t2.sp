@@ -24,7 +24,14 @@ XCPH   mid    drain  cap_cmim w=11.22u l=11.22u
 * bypass switch
 XMSE   in     gsg    out  vss  sg13_lv_nmos w=130u l=0.13u ng=52  $ 8.5 Ohm at held Ron
 
-* gate resistors, 1.5 ns on every gate
-XRGS   gs     gsg    vss  rhigh w=0.5u l=2.42u b=0  $ 7.5 kOhm, 201 fF of gate and wiring
-XRGP   gp     gpg    vss  rhigh w=0.5u l=26.49u b=0 $ 79 kOhm, 18 fF of gate and wiring
+* gate resistors, 1.6 ns on every gate
+* rppd keeps the resistance within 9 % of tt over the corners, where rhigh
+* moved it from 0.66 to 1.45 times. The shunt gate's strips add their
+* own capacitance, so their length is set for the delay of the rhigh gate.
+XRGS   gs     gsg    vss  rppd  w=0.5u l=15.79u b=0 $ 8.16 kOhm, 201 fF of gate and wiring
+XRGP_1 gp     rgp_1  vss  rppd  w=0.5u l=25.32u b=0 $ 65.0 kOhm in all, 14 fF of gate and wiring, 19 fF along the strips
+XRGP_2 rgp_1  rgp_2  vss  rppd  w=0.5u l=25.32u b=0
+XRGP_3 rgp_2  rgp_3  vss  rppd  w=0.5u l=25.32u b=0
+XRGP_4 rgp_3  rgp_4  vss  rppd  w=0.5u l=25.32u b=0
+XRGP_5 rgp_4  gpg    vss  rppd  w=0.5u l=25.32u b=0
 .ends att_t2

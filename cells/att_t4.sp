@@ -20,7 +20,12 @@ XCPH   mid    drain  cap_cmim w=11.12u l=11.12u
 * bypass switch
 XMSE   in     gsg    out  vss  sg13_lv_nmos w=130u l=0.13u ng=52  $ 8.5 Ohm at held Ron
 
-* gate resistors, 1.5 ns on every gate
-XRGS   gs     gsg    vss  rhigh w=0.5u l=2.42u b=0  $ 7.5 kOhm, 201 fF of gate and wiring
-XRGP   gp     gpg    vss  rhigh w=0.5u l=14.73u b=0 $ 44 kOhm, 33 fF of gate and wiring
+* gate resistors, 1.6 ns on every gate
+* rppd keeps the resistance within 9 % of tt over the corners, where rhigh
+* moved it from 0.66 to 1.45 times. The shunt gate's strips add their
+* own capacitance, so their length is set for the delay of the rhigh gate.
+XRGS   gs     gsg    vss  rppd  w=0.5u l=15.79u b=0 $ 8.16 kOhm, 201 fF of gate and wiring
+XRGP_1 gp     rgp_1  vss  rppd  w=0.5u l=28.87u b=0 $ 44.4 kOhm in all, 29 fF of gate and wiring, 13 fF along the strips
+XRGP_2 rgp_1  rgp_2  vss  rppd  w=0.5u l=28.87u b=0
+XRGP_3 rgp_2  gpg    vss  rppd  w=0.5u l=28.87u b=0
 .ends att_t4

@@ -73,12 +73,11 @@ proc port_label {name layer x y} {
 }
 
 # ---------------------------------------------------------------- resistors
-# Generator offsets from the cell centre for a bare strip, a strip with its
-# guard ring, the ring's Metal1 and the Metal2 head. The rppd strips are
-# drawn without a ring, because a ring adds about 0.8 fF to each head of a
-# 20 um strip. Only rhigh keeps its ring.
+# Generator offsets from the cell centre for a bare strip, the ring's
+# Metal1 and the Metal2 head. The rppd strips are drawn without a ring,
+# because a ring adds about 0.8 fF to each head of a 20 um strip. Only the
+# rhigh bleed keeps its ring.
 proc strip_half {w l} { return [list [expr {$w / 2.0 + 0.2}] [expr {$l / 2.0 + 0.61}]] }
-proc res_half {w l} { return [list [expr {$w / 2.0 + 0.74}] [expr {$l / 2.0 + 1.17}]] }
 proc ring_half {w l} { return [list [expr {$w / 2.0 + 0.64}] [expr {$l / 2.0 + 1.07}]] }
 
 proc head {x y w l side} {
@@ -198,26 +197,63 @@ proc source_to_vss {sbus side xv} {
 }
 
 # ---------------------------------------------------------------- gate resistors
-# Each rhigh stands with its ring on the vss rail. The bottom head runs to
-# the cell edge as the gate port and the top head meets the gate line.
-proc gate_resistor {name x size port} {
+# A gate resistor is a series row of equal rppd strips just above the vss
+# rail, an odd count so that the chain ends on a top head. The last strip
+# stands at x under the gate line, and the others step away from it in
+# direction dir. The first strip's bottom head runs to the cell edge as the
+# gate port.
+# The strips stand 2.4 um apart, because at the 0.6 um of the section rows
+# their bodies couple to each other more than to their own heads, and
+# layout/merge_fingers.py cannot then tell which strip a body belongs to.
+proc gate_pitch {strips} {
+    lassign [lindex $strips 0] w l
+    lassign [strip_half $w $l] hx hy
+    return [expr {2 * $hx + 2.4}]
+}
+
+proc gate_span {strips} {
+    return [expr {([llength $strips] - 1) * [gate_pitch $strips]}]
+}
+
+proc gate_resistor {name x strips port dir} {
     global rail_top cell_bottom
-    lassign $size w l
-    lassign [ring_half $w $l] rx ry
-    set y [expr {$rail_top - 0.05 + $ry}]
-    resistor rhigh $name $x $y $w $l
-    lassign [head $x $y $w $l bottom] x1 y1 x2 y2
-    draw metal2 [expr {$x - 0.25}] $cell_bottom [expr {$x + 0.25}] $y2
-    port_label $port metal2 $x [expr {$cell_bottom + 0.3}]
+    set count [llength $strips]
+    if {$count % 2 == 0} { error "$name: gate resistor needs an odd strip count" }
+    lassign [lindex $strips 0] w l
+    foreach item $strips {
+        if {$item ne [list $w $l]} { error "$name: gate strips must match" }
+    }
+    lassign [strip_half $w $l] hx hy
+    set pitch [gate_pitch $strips]
+    set y [expr {$rail_top + 0.5 + $hy}]
+    set xlist {}
+    for {set k 0} {$k < $count} {incr k} {
+        set xs [expr {$x + $dir * ($count - 1 - $k) * $pitch}]
+        resistor rppd ${name}_$k $xs $y $w $l 0
+        lappend xlist $xs
+    }
+
+    # jumpers on top after even strips, on the bottom after odd ones
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set side [expr {$k % 2 == 0 ? "top" : "bottom"}]
+        lassign [head [lindex $xlist $k] $y $w $l $side] a1 b1 a2 b2
+        lassign [head [lindex $xlist [expr {$k + 1}]] $y $w $l $side] c1 d1 c2 d2
+        draw metal2 [expr {min($a1, $c1)}] $b1 [expr {max($a2, $c2)}] $b2
+    }
+
+    set xp [lindex $xlist 0]
+    lassign [head $xp $y $w $l bottom] x1 y1 x2 y2
+    draw metal2 [expr {$xp - 0.25}] $cell_bottom [expr {$xp + 0.25}] $y2
+    port_label $port metal2 $xp [expr {$cell_bottom + 0.3}]
     lassign [head $x $y $w $l top] x1 y1 x2 y2
     return $y1
 }
 
-proc gate_height {size} {
+proc gate_height {strips} {
     global rail_height
-    lassign $size w l
-    lassign [res_half $w $l] hx hy
-    return [expr {$rail_height + 2 * $hy + 1.0}]
+    lassign [lindex $strips 0] w l
+    lassign [strip_half $w $l] hx hy
+    return [expr {$rail_height + 0.5 + 2 * $hy + 1.0}]
 }
 
 # ---------------------------------------------------------------- line
@@ -360,9 +396,9 @@ proc pi_section {name x0} {
     set xe [gate_x $gbar $xc]
     set xa [gate_x $gate(msa) $xa]
     set xb [gate_x $gate(msb) $xb]
-    set yres [gate_resistor ${name}_rgs $xe $s(rgs) $s(gs)]
+    set yres [gate_resistor ${name}_rgs $xe $s(rgs) $s(gs) 1]
     gate_line $gbar $xe $yres
-    set yres [gate_resistor ${name}_rgp $xb $s(rgp) $s(gp)]
+    set yres [gate_resistor ${name}_rgp $xb $s(rgp) $s(gp) 1]
     gate_line $gate(msb) $xb $yres
     gate_line $gate(msa) $xa [expr {$yj - 0.25}]
     via 1 [expr {$xa - 0.2}] [expr {$yj - 0.2}] [expr {$xa + 0.2}] [expr {$yj + 0.2}]
@@ -482,12 +518,12 @@ proc t_section {name x0} {
     source_to_vss $sb 1 [expr {$xv + 0.3}]
     draw metal1 [expr {$xv - 0.3}] $cell_bottom [expr {$xv + 0.3}] [expr {[lindex $sb 3] - 0.1}]
 
-    # gate lines, gsg left of the axis and gpg on it
-    set xg [gate_x $gbar [expr {$xc - $core - 1.25}]]
+    # gate lines, gpg on the axis with its strips to the left, gsg beyond
     set xp [gate_x $g $xc]
-    set yres [gate_resistor ${name}_rgs $xg $s(rgs) $s(gs)]
+    set xg [gate_x $gbar [expr {min($xc - $core - 1.25, $xp - [gate_span $s(rgp)] - 3.3)}]]
+    set yres [gate_resistor ${name}_rgs $xg $s(rgs) $s(gs) -1]
     gate_line $gbar $xg $yres
-    set yres [gate_resistor ${name}_rgp $xp $s(rgp) $s(gp)]
+    set yres [gate_resistor ${name}_rgp $xp $s(rgp) $s(gp) -1]
     gate_line $g $xp $yres
 
     return [list $width [expr {min($yh - $mhy, $ybottom) - 0.5}]]
@@ -510,7 +546,11 @@ proc shunt_section {name x0} {
     if {[info exists s(cph)]} { set capw [expr {[lindex $s(cph) 0] + 1.2}] }
     set core [expr {max($hx2, $mhx + 3.0)}]
     set xc [expr {$x0 + $strap_half + 1.5 + $core}]
-    set width [expr {$xc - $x0 + $core + max(2.5, $capw + 1.5) + $strap_half + 1.0}]
+
+    # The gate strips run right from the axis, and the vss drop stands
+    # beyond them.
+    set xv [expr {max($xc + $mhx + 2.6, $xc + 0.5 + [gate_span $s(rgp)] + 1.5)}]
+    set width [expr {max($xc - $x0 + $core + max(2.5, $capw + 1.5), $xv - $x0 + 1.3) + $strap_half + 1.0}]
     line_stub $x0 [expr {$x0 + $width}]
 
     # shunt arm, top head tapped into the line
@@ -556,13 +596,12 @@ proc shunt_section {name x0} {
         set yv [stack $xcap [expr {[lindex $d 3] - 0.4}] 3 5 1]
         draw metal5 [expr {$xcap - 0.5}] [expr {$yv - 0.3}] [expr {$xcap + 0.5}] [expr {$yarm + 0.7}]
     }
-    set xv [expr {$xc + $mhx + 2.6}]
     source_to_vss $sb 1 [expr {$xv + 0.3}]
     draw metal1 [expr {$xv - 0.3}] $cell_bottom [expr {$xv + 0.3}] [expr {[lindex $sb 3] - 0.1}]
 
     # gate line on the axis, spare series gate pin left of it
     set xp [gate_x $g $xc]
-    set yres [gate_resistor ${name}_rgp $xp $s(rgp) $s(gp)]
+    set yres [gate_resistor ${name}_rgp $xp $s(rgp) $s(gp) 1]
     gate_line $g $xp $yres
     set xs [expr {$xc - $core}]
     draw metal2 [expr {$xs - 0.25}] $cell_bottom [expr {$xs + 0.25}] [expr {$cell_bottom + 1.0}]

@@ -101,6 +101,14 @@ def single(devices, name):
     return None if device is None else strip(device)
 
 
+def gate(devices, prefix, port, node):
+    """Gate resistor strips from the port to the gate, or None."""
+    pattern = re.compile(rf"^{prefix}(_\d+)?$", re.I)
+    if not any(pattern.match(d["name"]) for d in devices):
+        return None
+    return [item[:2] for item in chain(devices, prefix, port, node)]
+
+
 def tcl_list(items):
     return "{" + " ".join(tcl_list(i) if isinstance(i, (list, tuple)) else
                           (f"{i:.4g}" if isinstance(i, float) else str(i)) for i in items) + "}"
@@ -109,8 +117,8 @@ def tcl_list(items):
 def section(cell):
     ports, devices = read_subckt(CELLS / f"{cell}.sp", cell)
     out = {}
-    out["rgs"] = single(devices, "XRGS")
-    out["rgp"] = single(devices, "XRGP")
+    out["rgs"] = gate(devices, "XRGS", "gs", "gsg")
+    out["rgp"] = gate(devices, "XRGP", "gp", "gpg")
     if "line" in ports:
         out["kind"] = "shunt"
         out["r2"] = chain(devices, "XR2", "line", "drain")
