@@ -12,21 +12,21 @@ XMP2  attb          attn  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1
 
 * engaging gates, slow on at att rise, fast off at att fall
 XMP3  engage_feed   attn  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1
-XRE1  engage_feed   engage_up   vss rhigh w=0.5u l=12u b=0               $ 36 kOhm
+XRE1  engage_feed   engage_up   vss rppd  w=0.5u l=76.88u b=0             $ 39.2 kOhm at tt, rppd for its small spread
 XMN3  engage_up     attn  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XCE1  vss  engage_up    vss  vss    sg13_lv_nmos w=2u l=1u ng=1          $ about 0.8 ns with the rhigh
+XCE1  vss  engage_up    vss  vss    sg13_lv_nmos w=2u l=1u ng=1          $ about 0.8 ns with the strip
 XMP4  engage_down   attb  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1
-XRE2  engage_down   engage_sink vss rhigh w=0.5u l=12u b=0
+XRE2  engage_down   engage_sink vss rppd  w=0.5u l=76.88u b=0
 XMN4  engage_sink   attb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 XCE2  vss  engage_down  vss  vss    sg13_lv_nmos w=2u l=1u ng=1
 
 * releasing gates, slow on at att fall, fast off at att rise
 XMP5  release_down  attn  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1
-XRR1  release_down  release_sink vss rhigh w=0.5u l=12u b=0
+XRR1  release_down  release_sink vss rppd  w=0.5u l=76.88u b=0
 XMN5  release_sink  attn  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 XCR1  vss  release_down vss  vss    sg13_lv_nmos w=2u l=1u ng=1
 XMP6  release_feed  attb  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1
-XRR2  release_feed  release_up  vss rhigh w=0.5u l=12u b=0
+XRR2  release_feed  release_up  vss rppd  w=0.5u l=76.88u b=0
 XMN6  release_up    attb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 XCR2  vss  release_up   vss  vss    sg13_lv_nmos w=2u l=1u ng=1
 
