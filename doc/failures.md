@@ -235,3 +235,7 @@ The 31, 0, 32 chain settles within 0.1 dB in 20.7 ns at ss_cold (glitch at ss_co
 ## 51 A quieter Ron loop started too slowly
 
 The Ron error of single mismatch samples (item 47) was split by running the ron_loop bench's 30 samples at ss_cold_bcs with the mismatch of one group of devices kept and every other device of the loop at mm_ok=0. The replica's four fingers gave a sigma of 1.26 %, the loads 1.09 % and the pair 0.84 %, against 0.25 % for the mirrors and 0.12 % or less for each strip string, the shift and the follower (1.90 % with every device). The replica term is large because the kit draws Vth and dl once for each instance, whatever its finger count, so only separate instances average. A replica of 32 separate fingers (four stacks of eight), a strip leg of 8 feed units that doubled the sense voltage to about 61 mV, a 160u/2u pair, 40u/2u loads with 85 mV of degeneration and a larger Miller capacitor brought the sigma to 0.89 % with a mean of -0.37 % (ron_loop, 30 samples at ss_cold_bcs), and 10 samples of the code table at ss_cold read 1.55 % at worst (mc_bits). It took 60 uA more, its nominal error spread to +2.1 % at tt and +2.2 % at ff_hot because the shift current does not follow the feed current, and the loop started in 103.7 ns at ss_cold_bcs, against 100 ns, with a recovery of 20.26 ns (ron_start), because vgh overshot towards vdd while the large gates on the first stage's output charged. Shorter second-stage devices (80u/1u and 20u/1u) started in 54.8 ns at ss_cold_bcs but in 106.5 ns at ss_hot and in 230 ns at ss, 1.08 V, 85 C with best-case passives (ron_start at the five corners and two crossings), where the loop on main starts in 97.7 ns, because the large load mirror then lagged. Lengths of 1.5 um gave 81.3 and 98.5 ns, too close to the limit, and a smaller Miller capacitor cost 10 deg of margin. The loop on main is kept, and a start-up pulse that precharges the load mirror, with a shift current taken from the feed current, is the next step.
+
+## 52 Gate resistors in rppd held the gate RC over the corners
+
+The sections' gate resistors and the gate driver's four soft-on resistors were rhigh, which reads 39.2 kOhm at tt, 56.9 kOhm at ss_cold with worst-case passives and 25.7 kOhm at ff_hot, so the gate RC stretched at the cold corner (item 50) and shortened at the fast one, where the switching charge came back. With heads counted the sections' resistors were also about 9 % above their comments (a 1.6 ns gate RC at tt, not 1.5 ns). Every section gate resistor is now an rppd strip of the same resistance at tt (one 0.5 um strip, 11.45 to 25.1 um long, on the large gates, and 3 to 7 strips drawn as a meander on the small shunt gates, shortened until their delay with the strips' own capacitance matched the old gates within 1 to 4 %), and the driver's soft-on resistors are 0.5 by 76.88 um rppd strips. The drawn chain signed off clean with the open-via fault caught (att_chain), 14 % smaller at 30,107 um2, and the states and ron_start figures at tt and ss_hot moved within 0.07 deg and 0.05 ns. The section resistors alone made the 31 to 32 carry at ss_cold dip 3.27 dB, against 2.10 dB before, because the 16 dB series gate then crossed half of vgh 0.37 ns earlier than the other bits'. With the driver's resistors in rppd too the glitch bench gave 2.04, 3.47, 3.04, 1.96 and 2.76 dB of excursion and 17.4, 18.6, 17.8, 16.5 and 17.4 ns of settling at tt, ss_cold, ss_hot, ff_hot and ss_cold_bcs (glitch at the five corners), against 1.77 to 5.74 dB and 15.3 to 20.7 ns before, so glitch_settle is met and the worst excursion fell from 5.74 to 3.47 dB. The engaging lead is still tuned at tt, and a lead tuned for each bit at ss_cold is the next step on the glitch row.
