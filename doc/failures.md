@@ -238,4 +238,4 @@ The Ron error of single mismatch samples (item 47) was split by running the ron_
 
 ## 52 Gate resistors in rppd held the gate RC over the corners
 
-The sections' gate resistors and the gate driver's four soft-on resistors were rhigh, which reads 39.2 kOhm at tt, 56.9 kOhm at ss_cold with worst-case passives and 25.7 kOhm at ff_hot, so the gate RC stretched at the cold corner (item 50) and shortened at the fast one, where the switching charge came back. With heads counted the sections' resistors were also about 9 % above their comments (a 1.6 ns gate RC at tt, not 1.5 ns). Every section gate resistor is now an rppd strip of the same resistance at tt (one 0.5 um strip, 11.45 to 25.1 um long, on the large gates, and 3 to 7 strips drawn as a meander on the small shunt gates, shortened until their delay with the strips' own capacitance matched the old gates within 1 to 4 %), and the driver's soft-on resistors are 0.5 by 76.88 um rppd strips. The drawn chain signed off clean with the open-via fault caught (att_chain), 14 % smaller at 30,107 um2, and the states and ron_start figures at tt and ss_hot moved within 0.07 deg and 0.05 ns. The section resistors alone made the 31 to 32 carry at ss_cold dip 3.27 dB, against 2.10 dB before, because the 16 dB series gate then crossed half of vgh 0.37 ns earlier than the other bits'. With the driver's resistors in rppd too the glitch bench gave 2.04, 3.47, 3.04, 1.96 and 2.76 dB of excursion and 17.4, 18.6, 17.8, 16.5 and 17.4 ns of settling at tt, ss_cold, ss_hot, ff_hot and ss_cold_bcs (glitch at the five corners), against 1.77 to 5.74 dB and 15.3 to 20.7 ns before, so glitch_settle is met and the worst excursion fell from 5.74 to 3.47 dB. The engaging lead is still tuned at tt, and a lead tuned for each bit at ss_cold is the next step on the glitch row.
+The sections' gate resistors and the gate driver's four soft-on resistors were rhigh, which reads 39.2 kOhm at tt, 56.9 kOhm at ss_cold with worst-case passives and 25.7 kOhm at ff_hot, so the gate RC stretched at the cold corner (item 50) and shortened at the fast one, where the switching charge came back. With heads counted the sections' resistors were also about 9 % above their comments (a 1.6 ns gate RC at tt, not 1.5 ns). Every section gate resistor is now an rppd strip of the same resistance at tt (one 0.5 um strip, 11.45 to 25.1 um long, on the large gates, and 3 to 7 strips drawn as a meander on the small shunt gates, shortened until their delay with the strips' own capacitance matched the old gates within 1 to 4 %), and the driver's soft-on resistors are 0.5 by 76.88 um rppd strips. The drawn chain signed off clean with the open-via fault caught (att_chain), 14 % smaller at 30,107 um2, the RMS phase error at tt and ss_hot moved by 0.07 deg or less (states), and the Ron loop's start and recovery at ss_hot by under 0.5 ns (ron_start). The section resistors alone made the 31 to 32 carry at ss_cold dip 3.27 dB, against 2.10 dB before, because the 16 dB series gate then crossed half of vgh 0.37 ns earlier than the other bits'. With the driver's resistors in rppd too the glitch bench gave 2.04, 3.47, 3.04, 1.96 and 2.76 dB of excursion and 17.4, 18.6, 17.8, 16.5 and 17.4 ns of settling at tt, ss_cold, ss_hot, ff_hot and ss_cold_bcs (glitch at the five corners), against 1.77 to 5.74 dB and 15.3 to 20.7 ns before, so glitch_settle is met and the worst excursion fell from 5.74 to 3.47 dB. The engaging lead is still tuned at tt, and a lead tuned for each bit at ss_cold is the next step on the glitch row.
