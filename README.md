@@ -84,18 +84,18 @@ The reference-state gain of the channel at three frequencies, and the RMS errors
 | ff_hot | 6.56 | 5.32 | 3.87 | 0.667 | 5.79 |
 | ss_cold_bcs | 7.09 | 6.10 | 4.77 | 0.600 | 5.34 |
 
-The corner crossings of process, supply, temperature and passives that the five corners do not pair were run by `make crossings` (run X3, runs/crossings.txt, on 2026-12-24 at commit 04fb644, whose circuits are those of run C8). Their worst figures are given in the following table. Every row of the specification holds at every crossing, and the Ron loop misses its droop (6.50 % at ss_hot_bcs) and recovery (31.5 ns at ff_cold_wcs) rows there.
+The corner crossings of process, supply, temperature and passives that the five corners do not pair were run by `make crossings` (run X4, runs/crossings.txt, on 2026-12-24 at commit f129695, whose circuits are those of run C9). Their worst figures are given in the following table. Every row of the specification holds at every crossing, glitch_settle is met at every crossing (18.6 ns at worst), and the Ron loop misses its droop (6.05 % at ss_hot_bcs) and recovery (31.3 ns at ff_cold_wcs) rows there.
 
 | Crossing | Chain loss (dB) | Gain (dB) | RMS amplitude (dB) | RMS phase (deg) | Bit error (dB) | Driver S11 (dB) | Driver mu | Bias margin (deg) | Ron margin (deg) | Ron error (%) | Ron start (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_bcs | 3.645 | 4.766 | 0.3664 | 3.667 | 0.1479 | -12.17 | 1.136 | 90.82 | 68.75 | 1.079 | 93.67 |
-| ss_hot_bcs | 3.72 | 3.47 | 0.4314 | 4.006 | 0.08041 | -14.55 | 1.137 | 78.21 | 88.11 | 1.955 | 97.71 |
-| ff_cold_bcs | 3.561 | 5.325 | 0.3654 | 3.355 | 0.08702 | -12.92 | 1.127 | 89.61 | 48.11 | 0.545 | 74.58 |
-| ff_cold_wcs | 3.897 | 4.896 | 0.2304 | 2.887 | 0.08257 | -13.61 | 1.108 | 99.87 | 57.08 | 1.051 | 88.64 |
-| ff_hot_lowv_wcs | 3.966 | 3.209 | 0.3404 | 3.247 | 0.2293 | -12.76 | 1.109 | 72.54 | 75.19 | 0.3964 | 70.96 |
-| ss_cold_highv_wcs | 3.996 | 5.446 | 0.2368 | 3.012 | 0.07408 | -14.3 | 1.11 | 116.2 | 52.87 | 0.133 | 49.77 |
-| tt_bcs | 3.642 | 4.826 | 0.3849 | 3.565 | 0.07599 | -14.04 | 1.13 | 80.47 | 65.58 | 0.09768 | 49.21 |
-| tt_wcs | 3.977 | 4.476 | 0.2549 | 3.123 | 0.129 | -14.67 | 1.11 | 91.03 | 66.24 | 0.2195 | 60.85 |
+| ss_cold_bcs | 3.639 | 4.769 | 0.3668 | 3.612 | 0.147 | -12.17 | 1.136 | 90.82 | 68.72 | 1.079 | 93.6 |
+| ss_hot_bcs | 3.69 | 3.498 | 0.4236 | 3.927 | 0.09412 | -14.55 | 1.137 | 78.21 | 88.1 | 1.955 | 97.96 |
+| ff_cold_bcs | 3.555 | 5.328 | 0.3659 | 3.299 | 0.08637 | -12.92 | 1.127 | 89.61 | 48.07 | 0.545 | 75.38 |
+| ff_cold_wcs | 3.909 | 4.883 | 0.2359 | 2.837 | 0.08345 | -13.61 | 1.108 | 99.87 | 57 | 1.051 | 89.31 |
+| ff_hot_lowv_wcs | 3.959 | 3.216 | 0.3391 | 3.183 | 0.2273 | -12.76 | 1.109 | 72.54 | 75.17 | 0.3964 | 71.18 |
+| ss_cold_highv_wcs | 4.007 | 5.434 | 0.2437 | 2.958 | 0.075 | -14.3 | 1.11 | 116.2 | 52.82 | 0.133 | 49.94 |
+| tt_bcs | 3.623 | 4.843 | 0.3813 | 3.499 | 0.07443 | -14.04 | 1.13 | 80.47 | 65.56 | 0.09768 | 49.17 |
+| tt_wcs | 3.978 | 4.474 | 0.2576 | 3.065 | 0.1208 | -14.67 | 1.11 | 91.03 | 66.22 | 0.2195 | 60.26 |
 
 The 300-sample mismatch records in runs/ belong to the circuits of run C6 and were not rerun.
 
