@@ -9,7 +9,7 @@ ocatten design review
 1 Plan review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. The figures of its last column are from the first cut (runs S1 and M1). The current figures of the same benches are those of run C8 in the README, and the repairs since the first cut are the findings DR-13 to DR-35 of sections 3 and 4. Every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
+The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. The figures of its last column are from the first cut (runs S1 and M1). The current figures of the same benches are those of run C9 in the README, and the repairs since the first cut are the findings DR-13 to DR-35 of sections 3 and 4. Every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The landed first cut was read by a reviewer who had no part in it, and each fail
 4 Review of the built channel
 ============================
 
-The channel that met every row of the specification on the extracted core was reviewed again, and each failing case was run on a clean clone. The findings DR-26 to DR-35 are kept below. Run C8 is the clean-clone CI run whose figures fill the README and the datasheet. Every other figure names its bench and corner, run by `signoff sim`, and the attempts are items 39 to 51 of doc/failures.md.
+The channel that met every row of the specification on the extracted core was reviewed again, and each failing case was run on a clean clone. The findings DR-26 to DR-35 are kept below. Run C9 is the clean-clone CI run whose figures fill the README and the datasheet, and run C8 the one before the gate resistors became rppd. Every other figure names its bench and corner, run by `signoff sim`, and the attempts are items 39 to 51 of doc/failures.md.
 
 .. list-table::
    :header-rows: 1
@@ -205,27 +205,27 @@ The channel that met every row of the specification on the extracted core was re
      - From a source of reflection 0.2 at its worst phase, the RMS amplitude error was 0.63 dB at tt and 0.84 dB at ss_hot, and the RMS phase error 5.0 to 5.5 deg, because the reference state's input reflection differs from the engaged states'.
      - serious
      - The states post step cascades a source of each reflection and phase onto the 64 S-parameter sets and finds the largest reflection that holds 0.5 dB and 5 deg (src_gamma_max). The 0.5 and 1 dB bits are shunt-only sections, which took the reference path's series resistance from 40 to 25 to 29 Ohm.
-     - Row src_match at every corner, tests/test_measure.py (a matched two-port and one mismatched state against their closed forms). Open: 0.073 to 0.182 against 0.2 (run C8), pending src_match.
+     - Row src_match at every corner, tests/test_measure.py (a matched two-port and one mismatched state against their closed forms). Open: 0.077 to 0.188 against 0.2 (run C9), pending src_match.
    * - DR-27
      - A code change overshot: 31 to 32 rose 4.8 dB above both states at tt, and vgh fell from 0.91 to 0.76 V.
      - serious
-     - The glitch bench steps the codes through the sequencer, and the gate drive was rebuilt with soft output stages, gate RC alike on every section and an engaging lead. vgh is the Ron loop's regulated node with 9.4 pF inside the loop.
-     - Rows glitch, glitch_settle, ron_droop and ron_recover at every corner. The bench gave 15.97 dB on the old drive at tt, and 1.77 to 5.74 dB and 15.3 to 20.7 ns on the new one, with the droop at 2.6 to 4.4 % and recovery within 17.2 ns (run C8). Open after three recorded attempts each (doc/failures.md items 46 and 50): glitch and glitch_settle, pending, since the settling tail is the 16 dB section's own gate RC, which the rhigh spread stretches at ss_cold.
+     - The glitch bench steps the codes through the sequencer, and the gate drive was rebuilt with soft output stages, gate RC alike on every section and an engaging lead, with every gate and soft-on resistor in rppd so that the RC holds over the corners. vgh is the Ron loop's regulated node with 9.4 pF inside the loop.
+     - Rows glitch, glitch_settle, ron_droop and ron_recover at every corner. The bench gave 15.97 dB on the old drive at tt, 1.77 to 5.74 dB and 15.3 to 20.7 ns on the soft drive with rhigh gate resistors (run C8), and 1.96 to 3.47 dB and 16.5 to 18.6 ns with rppd (run C9), with the droop at 3.0 to 4.3 % and recovery within 17.9 ns. glitch_settle, ron_droop and ron_recover are met. Open: glitch, pending after the recorded attempts of doc/failures.md items 46, 50 and 52.
    * - DR-28
      - The extracted core counted the rppd capacitance twice, and the pending row that blamed the tool was wrong.
      - serious
      - layout/merge_fingers.py folds each resistor's floating body into its ends and zeroes the model's own capacitance, and both configurations take that netlist through their extracted key. The tool row is gone.
-     - tests/test_merge_fingers.py (a one-strip extraction against the kit's formula in ngspice), chain and states at every corner: chain_il 3.64 to 4.08 dB (run C8), against 4.96 to 5.54 dB with the double count (run C6). Fixed.
+     - tests/test_merge_fingers.py (a one-strip extraction against the kit's formula in ngspice), chain and states at every corner: chain_il 3.61 to 4.07 dB (run C9), against 4.96 to 5.54 dB with the double count (run C6). Fixed.
    * - DR-29
      - The gain and mu margins rested on a driver with no substrate capacitance, no return inductance and ideal coils.
      - serious
      - cap_rfcmim units, 50 pH supply returns with damped decoupling, and coils with winding and substrate capacitance from a spiral estimate (cells/coil.sp). The phase coils are 3 um tracks, and the sizer solves the sections with the coils' capacitance.
-     - Rows gain_margin and amp_margin at every corner: 3.61 dB and 1.114 at worst (run C8); amp at every crossing gave mu 1.108 or more. Met at the corners; both met at every crossing (run X3).
+     - Rows gain_margin and amp_margin at every corner: 3.62 dB and 1.114 at worst (run C9); amp at every crossing gave mu 1.108 or more. Met at the corners; both met at every crossing (run X4).
    * - DR-30
      - ron_start judged made-up switch loads, and mismatch samples could pass on a loop that never settled.
      - minor
      - The Ron loop benches hold the drawn chain and the gate drivers as the channel does, and mc_bits prints each sample's Ron error.
-     - Rows ron_start, ron_droop, ron_recover and mc_ron_error (50 samples at ss_cold and ss_cold_bcs). In run C8 the first three are met, and 15 of 100 samples read a Ron error beyond 3 % (5.31 % at worst), the loop's own mismatch spread. A quieter loop halved the spread but started too slowly (doc/failures.md item 51), so mc_ron_error stays pending after three recorded attempts.
+     - Rows ron_start, ron_droop, ron_recover and mc_ron_error (50 samples at ss_cold and ss_cold_bcs). In run C9 the first three are met, and 21 of 100 samples read a Ron error beyond 3 % (6.42 % at worst), the loop's own mismatch spread. A quieter loop halved the spread but started too slowly (doc/failures.md item 51), so mc_ron_error stays pending after three recorded attempts.
    * - DR-31
      - Series resistance in the reference path and the driver's input resistance set a floor on the input match.
      - serious
@@ -240,7 +240,7 @@ The channel that met every row of the specification on the extracted core was re
      - Codes one clock apart or a moving bus bring the edge back.
      - serious
      - The glitch bench applies 31, 0, 32 and 15, 16, 32 on consecutive clocks and 16 codes from a fixed seed, and the datasheet states the code's setup and hold to clk from the routed sequencer.
-     - The glitch bench, seq_flow (code setup 0.18 ns and hold 0.33 ns at the pins, run C8).
+     - The glitch bench, seq_flow (code setup 0.18 ns and hold 0.33 ns at the pins, run C9).
    * - DR-34
      - A coil at rfin cannot make the states' reflections alike.
      - serious
@@ -250,7 +250,7 @@ The channel that met every row of the specification on the extracted core was re
      - Decoupling vgh outside the loop slows every wake.
      - serious
      - vgh is the regulated node, with its capacitor inside the loop, sized for droop and recovery together with the start.
-     - Rows ron_start, ron_droop, ron_recover, ron_margin and wake_time at every corner: 93.7 ns, 4.36 %, 17.2 ns, 65.9 deg and 135.2 ns at worst (run C8). Met.
+     - Rows ron_start, ron_droop, ron_recover, ron_margin and wake_time at every corner: 93.6 ns, 4.26 %, 17.9 ns, 65.9 deg and 133.6 ns at worst (run C9). Met.
 
 5 Changes since the plan
 ========================

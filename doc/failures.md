@@ -222,7 +222,7 @@ The code table now prints the replica's Ron error in every mismatch sample (row 
 
 Run C8 took 56.4 minutes on 8 cores against the 30 minutes planned. The soft gate drive doubled the run time of the wake and function transients (15.8 and 9.9 minutes at tt, item 46), and the glitch bench adds a transient of about 10 minutes at each corner.
 
-In run C8 the spec check took 46 minutes for about 20,000 core-seconds of simulation: the 100 mismatch samples of mc_bits (6,000), wake (5,300), function (3,100), glitch (2,200), p1db (1,500) and power (1,300), with the five model runs and the states bench behind them. The faults took another 8 minutes, most of it the model refitted at five corners. The following remedies were run. The p1db sweep now jumps from its small-signal point at -30 dBm to -20 dBm and stops at the first point that compresses by 1 dB, which took the tt run from 335 to 142 s with the same P1dB (-5.938 dBm, p1db at tt). The glitch rows now come first among the project's own rows, because the benches started in the order of their first rows and the glitch transients ran last in run C8. Each of the 64 operating points of a mismatch sample needs ngspice's dynamic gmin stepping, about 390 Newton iterations at 1.4 ms, because the first iteration finds a singular matrix. A larger gmin factor, source stepping, no first iteration, the default sparse solver and a shunt resistance at every node were each no faster. Nodesets at the 20 nodes of the channel's top level, taken from the sample's own operating point, let every code converge directly (413 iterations for seven operating points against 2,721), but rounded values made it worse, and the sample's own values are known only after its first operating point. A looser truncation tolerance (trtol of 20) left the wake run at tt unchanged (112,806 points, 1,327 s), and a 20 ps step limit in the glitch transient took fewer points but no less time (463 against 470 s at tt). The two copies of the channel in the wake and function benches stay, because the static copy is the yardstick of the settled gain. So the run is still expected to take about 50 minutes, and the overrun stands in signoff/pending.
+In run C8 the spec check took 46 minutes for about 20,000 core-seconds of simulation: the 100 mismatch samples of mc_bits (6,000), wake (5,300), function (3,100), glitch (2,200), p1db (1,500) and power (1,300), with the five model runs and the states bench behind them. The faults took another 8 minutes, most of it the model refitted at five corners. The following remedies were run. The p1db sweep now jumps from its small-signal point at -30 dBm to -20 dBm and stops at the first point that compresses by 1 dB, which took the tt run from 335 to 142 s with the same P1dB (-5.938 dBm, p1db at tt). The glitch rows now come first among the project's own rows, because the benches started in the order of their first rows and the glitch transients ran last in run C8. Each of the 64 operating points of a mismatch sample needs ngspice's dynamic gmin stepping, about 390 Newton iterations at 1.4 ms, because the first iteration finds a singular matrix. A larger gmin factor, source stepping, no first iteration, the default sparse solver and a shunt resistance at every node were each no faster. Nodesets at the 20 nodes of the channel's top level, taken from the sample's own operating point, let every code converge directly (413 iterations for seven operating points against 2,721), but rounded values made it worse, and the sample's own values are known only after its first operating point. A looser truncation tolerance (trtol of 20) left the wake run at tt unchanged (112,806 points, 1,327 s), and a 20 ps step limit in the glitch transient took fewer points but no less time (463 against 470 s at tt). The two copies of the channel in the wake and function benches stay, because the static copy is the yardstick of the settled gain. Run C9 then took 60.0 minutes. Its wake, function and power runs took about 30 % longer than in run C8 (wake at tt 1,367 s against 1,038 s) while its glitch runs took about 10 % less (380 to 410 s against 430 to 460 s), although both benches hold the same gate drivers, and that difference was not traced. The overrun stands in signoff/pending.
 
 ## 49 The driver's output match costs gain or moves its input
 
