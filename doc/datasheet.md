@@ -235,7 +235,7 @@ The layout of the section chain, drawn by layout/att_chain.tcl, is shown below (
 
 ## 8 What was run
 
-Run C9 made every figure of sections 4.1 to 4.4 and 5 unless they name another run: `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-24 at commit f129695, which built the model, the sequencer's views and its routed block from source, ran the 192 tests, and ran both configurations of signoff/ whole at the five corners in 60.0 minutes on 8 cores. That covers 50 fixed-seed mismatch samples at ss_cold and at ss_cold_bcs, 30 samples of the Ron loop at ss_cold_bcs, the model bench and the glitch bench at every corner, the sequencer's testbench and route checks, and the four planted faults, which were all caught. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF OPEN for ocatten, whose failing rows (src_match, glitch and mc_ron_error) all stand in signoff/pending. The commits after it change records, documents and the reasons in signoff/pending only.
+Run C9 made every figure of sections 4.1 to 4.4 and 5 unless they name another run: `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-24 at commit f129695, which built the model, the sequencer's views and its routed block from source, ran the 192 tests, and ran both configurations of signoff/ whole at the five corners in 60.0 minutes on 8 cores. That covers 50 fixed-seed mismatch samples at ss_cold and at ss_cold_bcs, 30 samples of the Ron loop at ss_cold_bcs, the model bench and the glitch bench at every corner, the sequencer's testbench and route checks, and the four planted faults, which were all caught. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF OPEN for ocatten, whose failing rows (src_match, glitch and mc_ron_error) all stand in signoff/pending. The commits after it change records, documents and the reasons in signoff/pending only. Run C10, the same command at commit a45bda2, gave the same verdicts and figures in 49.8 minutes.
 
 signoff noted that some operating points of the states, mc_bits, wake, function, glitch and ron_loop benches converged only through ngspice's transient fallback. The mc_bits samples reached that way have Ron errors within the spread of the others (section 4.4).
 
