@@ -9,7 +9,7 @@ ocatten design review
 1 Plan review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. The figures of its last column are from the first cut (runs S1 and M1). The current figures of the same benches are those of run C9 in the README, and the repairs since the first cut are the findings DR-13 to DR-35 of sections 3 and 4. Every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
+The plan was reviewed before design work by reviewers who worked concrete failing cases through it by hand calculation. The table below keeps each finding with its fix and the test or run that covers it. The figures of its last column are from the first cut (runs S1 and M1). The current figures of the same benches are those of run C9 in the README, and the repairs since the first cut are the findings DR-13 to DR-36 of sections 3 and 4. Every open point is also a row of signoff/pending. Run S1 is `signoff run signoff/ocatten.toml -j 8` of 2026-12-22 at commit dfc5931 on the schematic, and run M1 is `make mc300` of the same day at commit e83eb1d (runs/mc_bits_300.txt), whose circuits are those of run S1.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The landed first cut was read by a reviewer who had no part in it, and each fail
 4 Review of the built channel
 ============================
 
-The channel that met every row of the specification on the extracted core was reviewed again, and each failing case was run on a clean clone. The findings DR-26 to DR-35 are kept below. Run C9 is the clean-clone CI run whose figures fill the README and the datasheet, and run C8 the one before the gate resistors became rppd. Every other figure names its bench and corner, run by `signoff sim`, and the attempts are items 39 to 51 of doc/failures.md.
+The channel that met every row of the specification on the extracted core was reviewed again, and each failing case was run on a clean clone. The findings DR-26 to DR-36 are kept below. Run C9 is the clean-clone CI run whose figures fill the README and the datasheet, and run C8 the one before the gate resistors became rppd. Every other figure names its bench and corner, run by `signoff sim`, and the attempts are items 39 to 51 of doc/failures.md.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +251,11 @@ The channel that met every row of the specification on the extracted core was re
      - serious
      - vgh is the regulated node, with its capacitor inside the loop, sized for droop and recovery together with the start.
      - Rows ron_start, ron_droop, ron_recover, ron_margin and wake_time at every corner: 93.6 ns, 4.26 %, 17.9 ns, 65.9 deg and 133.6 ns at worst (run C9). Met.
+   * - DR-36
+     - Documents omitted the power-up reset and monotonicity's frequency, and misdescribed the 0.5 to 4 dB bits.
+     - minor
+     - Stated in README and datasheet.
+     - make touchstone at tt (47 to 48 is -0.093 dB at 1 GHz), scratch Icarus power-up.
 
 5 Changes since the plan
 ========================

@@ -4,7 +4,7 @@ ocatten is a hard macro for the transmit channel of a beamforming radio on IHP S
 
 ## 1 Design
 
-The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB, so the large Pi bits see the source. The 8 and 16 dB Pi sections carry a series coil of 3 um track that equalises the insertion phase of both states, the 2 and 4 dB bits are switched T sections, and the 0.5 and 1 dB bits are shunt-only sections on the chain's output, which keeps their series resistance out of the reference path. A third coil of 1.3 nH matches the driver's input. All three coils are lumped models outside the drawn core, with their winding and substrate capacitance (cells/coil.sp).
+The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB, so the large Pi bits see the source. The 8 and 16 dB Pi sections carry a series coil of 3 um track that equalises the insertion phase of both states, and the 2 and 4 dB bits are switched T sections. The specification names switched T sections with rhigh gate resistors for the 0.5 to 4 dB bits. The 0.5 and 1 dB bits are shunt-only sections on the chain's output instead, to keep their series resistance out of the reference path, and every gate resistor is rppd, to hold the gate RC over the corners. A third coil of 1.3 nH matches the driver's input. All three coils are lumped models outside the drawn core, with their winding and substrate capacitance (cells/coil.sp).
 
 ```
           +------------------------- att_chain (drawn core) -------------------------+
@@ -17,7 +17,7 @@ The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB, so the large Pi bit
                  +--bias_en--> bias (Vgs over R) --vbp--> drv_amp (NMOS CS, PMOS load, Rf) --[Cout]--> rfout
 ```
 
-Every block is one hand-written SPICE subcircuit in cells/, and the sequencer is in rtl/. The switches' on-resistance would move 0.7 to 1.5 times over the corners, which no resistor values can cancel, so the gate drivers' high level vgh is the regulated node of a replica loop that holds a replica switch's Ron at that of an rppd strip (1100 Ohm um on the typical sheet), decoupled by 9.4 pF inside the loop so that a code change draws its gate charge without pulling vgh far down. In power-down vgh returns to vdd, so mute holds. The gate drivers turn their output devices on through their own RC, and every section's gate resistor gives its gate a 1.6 ns RC at tt, so the sections switch at one rate with the engaging edge slightly ahead. Those resistors are rppd strips, which hold the RC within about 10 % over the corners, where rhigh moved it 0.66 to 1.45 times. The sizer (ocatten/sizer.py) solves every section from the switched T, Pi and shunt equations with switch figures per micron from a drawn and extracted switch (ocatten/kitbench.py, layout/switch.tcl), models each rppd as a body that follows the sheet and fixed heads and each coil with its capacitance, refines all sections together in the chain into the driver's input at every corner and crossing, and reports the reference path's resistance and the distance between the states' input reflections. The section chain is drawn in Magic by layout/att_chain.tcl, which reads every size from the cell netlists, so the layout follows the schematic (doc/att_chain.png), and its extraction is written with each capacitance counted once (layout/merge_fingers.py).
+Every block is one hand-written SPICE subcircuit in cells/, and the sequencer is in rtl/. The switches' on-resistance would move 0.7 to 1.5 times over the corners, which no resistor values can cancel, so the gate drivers' high level vgh is the regulated node of a replica loop that holds a replica switch's Ron at that of an rppd strip (1100 Ohm um on the typical sheet), decoupled by 9.4 pF inside the loop so that a code change draws its gate charge without pulling vgh far down. In power-down vgh returns to vdd, so mute holds. The gate drivers turn their output devices on through their own RC, and every section's gate resistor gives its gate a 1.6 ns RC at tt, so the sections switch at one rate with the engaging edge slightly ahead. The rppd strips hold that RC within about 10 % over the corners, where rhigh moved it 0.66 to 1.45 times. The sizer (ocatten/sizer.py) solves every section from the switched T, Pi and shunt equations with switch figures per micron from a drawn and extracted switch (ocatten/kitbench.py, layout/switch.tcl), models each rppd as a body that follows the sheet and fixed heads and each coil with its capacitance, refines all sections together in the chain into the driver's input at every corner and crossing, and reports the reference path's resistance and the distance between the states' input reflections. The section chain is drawn in Magic by layout/att_chain.tcl, which reads every size from the cell netlists, so the layout follows the schematic (doc/att_chain.png), and its extraction is written with each capacitance counted once (layout/merge_fingers.py).
 
 ## 2 Results
 
@@ -29,7 +29,7 @@ The drawn core, extracted with each capacitance counted once (signoff/att_chain.
 |---|---|---|---|---|---|---|---|---|
 | chain_il | max 6 | 3.801 | 3.991 | 4.072 | 3.605 |  | dB | layout |
 
-Every row of signoff/ocatten.toml runs on the same extracted section chain, with the driver, bias, Ron loop and gate drivers as schematics with the kit's junction areas and estimated wire loads, and the driver, its coils and its supply return with the parasitics of doc/datasheet.md, section 4.2. signoff's Netlist column reads schematic whenever any block of a run is a schematic, so it says schematic here too. Every locked row and every row of the project's own is given in the following table. Mismatch rows give the worst of their fixed-seed samples (50 at each of their corners, or 30 for ron_sigma, whose figure is the sigma). An empty cell is a corner that the row does not ask for. The model rows compare the Verilog-A model, fitted at each corner to its own transistor runs, with those runs. The sequencer's rows come from its Icarus testbench and its routed block, at one corner (tt) because no corner bears on them.
+Every row of signoff/ocatten.toml runs on the same extracted section chain, with the driver, bias, Ron loop and gate drivers as schematics with the kit's junction areas and estimated wire loads, and the driver, its coils and its supply return with the parasitics of doc/datasheet.md, section 4.2. signoff's Netlist column reads schematic whenever any block of a run is a schematic, so it says schematic here too. Every locked row and every row of the project's own is given in the following table. Mismatch rows give the worst of their fixed-seed samples (50 at each of their corners, or 30 for ron_sigma, whose figure is the sigma), and mc_monotonic and mc_monotonic_bcs are the smallest step between adjacent codes at 2.4 GHz. An empty cell is a corner that the row does not ask for. The model rows compare the Verilog-A model, fitted at each corner to its own transistor runs, with those runs. The sequencer's rows come from its Icarus testbench and its routed block, at one corner (tt) because no corner bears on them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The corner crossings of process, supply, temperature and passives that the five 
 
 The 300-sample mismatch records in runs/ belong to the circuits of run C6 and were not rerun.
 
-Every part of the specification is built. Every figure that is still unmet stands in signoff/pending with its reason and its recorded attempts, and doc/datasheet.md (section 6) lists them: the source match (src_match), the envelope of a code change (glitch), the Ron error of single mismatch samples (mc_ron_error), the driver's own gain, the sheet and systematic bit targets, and the stretch rows.
+Every part of the specification is built, with the two departures of section 1. Every figure that is still unmet stands in signoff/pending with its reason and its recorded attempts, and doc/datasheet.md (section 6) lists them: the source match (src_match), the envelope of a code change (glitch), the Ron error of single mismatch samples (mc_ron_error), the driver's own gain, the sheet and systematic bit targets, and the stretch rows.
 
 ## 3 Use
 
@@ -127,7 +127,9 @@ The macro has the following ports.
 | rfout | output | RF output into 50 Ohm, AC coupled inside |
 | vdd, vss | supply | 1.08 to 1.32 V, one domain for analog and logic |
 | clk | input | sequencer clock, 100 MHz nominal, must keep running during power-down |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low, which must be held low for at least 9 periods of a running clk after power-up |
 | en | input | 1 wakes the channel, 0 mutes and powers it down |
 | code[5:0] | input | attenuation in 0.5 dB steps, bit 5 is 16 dB |
 | ready | output | high once the code is applied after wake-up |
+
+After power-up, rst_n must be held low for at least 9 periods of a running clk, because the state, count and bias_en flops have no reset. A reset without clock edges, or none, can leave the channel biased in OFF until en first rises.

@@ -4,7 +4,7 @@
 
 ocatten is the amplitude control of one transmit channel of a beamforming radio on IHP SG13G2. A 6-bit passive step attenuator with a 0.5 dB LSB and a 31.5 dB range is followed by a resistive shunt-feedback driver. It works from 1 to 4 GHz on one 1.08 to 1.32 V supply over -40 to 85 C. A sequencer powers the channel down and mutes it between bursts, and brings it back within 300 ns of en.
 
-The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB. The 8 and 16 dB bits are switched Pi sections whose series arm carries a coil (0.549 and 2.944 nH of 3 um TopMetal2 track, outside the drawn core), the 2 and 4 dB bits are switched T sections with a phase capacitor across the shunt resistor, and the 0.5 and 1 dB bits are shunt-only sections on rfout, each an rppd arm to a shunt switch with a phase capacitor across the arm. Every switch is an sg13_lv_nmos whose gate is driven through an rhigh resistor, scaled so that every gate has a 1.5 ns RC, by a gate driver whose output devices turn on softly and engage a section slightly ahead of the release of another. The drivers run from vgh, which a replica loop regulates so that a replica switch's on-resistance equals that of an rppd strip, with 9.4 pF of decoupling inside the loop, so every switch's Ron follows the sections' own resistors over the corners. The chain sits at 0 V DC, held there by a 20 kOhm bleed resistor on rfin, and it is drawn as one hard core.
+The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB. The 8 and 16 dB bits are switched Pi sections whose series arm carries a coil (0.549 and 2.944 nH of 3 um TopMetal2 track, outside the drawn core), the 2 and 4 dB bits are switched T sections with a phase capacitor across the shunt resistor, and the 0.5 and 1 dB bits are shunt-only sections on rfout, each an rppd arm to a shunt switch with a phase capacitor across the arm. The specification names switched T sections with rhigh gate resistors for the 0.5 to 4 dB bits. The 0.5 and 1 dB bits are shunt-only instead, to keep their series resistance out of the reference path, and every gate resistor is rppd, to hold the gate RC over the corners. Every switch is an sg13_lv_nmos whose gate is driven through an rppd strip, which gives every gate an RC of about 1.6 ns at tt, by a gate driver whose output devices turn on softly and engage a section slightly ahead of the release of another. The drivers run from vgh, which a replica loop regulates so that a replica switch's on-resistance equals that of an rppd strip, with 9.4 pF of decoupling inside the loop, so every switch's Ron follows the sections' own resistors over the corners. The chain sits at 0 V DC, held there by a 20 kOhm bleed resistor on rfin, and it is drawn as one hard core.
 
 The driver is an NMOS common-source stage with a PMOS current-source load and an rppd feedback resistor of about 238 Ohm, matched toward 50 Ohm by a 1.3 nH series coil ahead of it. Its bias is a Vgs over R reference at a quarter of the driver's current density, mirrored to the load through a 4.7 pF gate filter, with a level-sensed start-up device, a nulling resistor in its compensation and a power-down switch.
 
@@ -18,7 +18,7 @@ The macro has the following ports.
 | rfout | output | RF output into 50 Ohm, AC coupled inside |
 | vdd, vss | supply | 1.08 to 1.32 V, one domain for analog and logic |
 | clk | input | sequencer clock, 100 MHz nominal, must keep running during power-down |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low, which must be held low for at least 9 periods of a running clk after power-up (section 3) |
 | en | input | 1 wakes the channel, 0 mutes and powers it down |
 | code[5:0] | input | attenuation in 0.5 dB steps, bit 5 is 16 dB |
 | ready | output | high once the code is applied after wake-up |
@@ -40,7 +40,7 @@ The sequencer's timing is given in the following table, in periods of clk.
 
 The bias and the Ron loop start together with bias_en, and both settle within the 100 ns of SETTLE_CYCLES at the five corners (the Ron loop in 55 to 94 ns, run C9).
 
-A low level on rst_n mutes the attenuator at once and clears bias_en 8 to 9 clocks later through the clocked path, so the switches have reached mute long before the driver loses its bias. In the wake bench, rst_n falls with the channel on, and bias_en falls 85.1 ns after it, so the lead of mute over the bias is at least 80.9 ns at every corner (rows reset_order and reset_hold, run C9). After reset the sequencer is in OFF, and it follows en again from there.
+A low level on rst_n mutes the attenuator at once and clears bias_en 8 to 9 clocks later through the clocked path, so the switches have reached mute long before the driver loses its bias. In the wake bench, rst_n falls with the channel on, and bias_en falls 85.1 ns after it, so the lead of mute over the bias is at least 80.9 ns at every corner (rows reset_order and reset_hold, run C9). After reset the sequencer is in OFF, and it follows en again from there. After power-up, rst_n must be held low for at least 9 periods of a running clk, because the state, count and bias_en flops have no reset. A reset without clock edges, or none, can leave the channel biased in OFF until en first rises.
 
 The code is sampled on the rising edge of clk. At the macro's pins it must be stable from 0.18 ns before to 0.33 ns after that edge, the worst of the routed sequencer's slow and fast corners with a 5 % derate and the constraint's clock uncertainty (seq_flow, code_setup_ns and code_hold_ns, run C9). A bus sampled while it moves applies a code that nobody asked for.
 
@@ -75,7 +75,7 @@ The driver, the bias, the Ron loop, the gate drivers and the coils are not drawn
 | Driver input coil | 1.3 nH of 10 um track, 111 fF to substrate in all |
 | Wiring | estimated loads (the kit's cparasitic) on the driver, bias, Ron loop and gate-driver nodes |
 
-The following table gives every locked row and every row of the project's own. Mismatch rows give the worst of their fixed-seed samples (50 at each of their corners, or 30 for ron_sigma, whose figure is the sigma over the samples). An empty cell is a corner that the row does not ask for. The model's rows (model_agreement, model_phase) and the sequencer's (logic_bench to flow_violations) are described in sections 4.3 and 5.
+The following table gives every locked row and every row of the project's own. Mismatch rows give the worst of their fixed-seed samples (50 at each of their corners, or 30 for ron_sigma, whose figure is the sigma over the samples), and mc_monotonic and mc_monotonic_bcs are the smallest step between adjacent codes at 2.4 GHz. An empty cell is a corner that the row does not ask for. The model's rows (model_agreement, model_phase) and the sequencer's (logic_bench to flow_violations) are described in sections 4.3 and 5.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ The reference-state gain of the channel at three frequencies, and the RMS errors
 | ff_hot | 6.60 | 5.35 | 3.90 | 0.662 | 5.70 |
 | ss_cold_bcs | 7.09 | 6.10 | 4.77 | 0.600 | 5.28 |
 
-The relative attenuation and phase of all 64 states at tt, with the RMS errors over the 63 non-reference states, are plotted below (the states run at tt in run C9, drawn by `python3 -m ocatten.plots`).
+The relative attenuation and phase of all 64 states at tt, with the RMS errors over the 63 non-reference states, are plotted below (the states run at tt in run C9, drawn by `python3 -m ocatten.plots`). The channel is not monotonic at the low end of the band. With no mismatch the step from code 47 to 48, where the 8 dB bit engages as the 4, 2, 1 and 0.5 dB bits release, is negative at 1 GHz at tt, ss_hot and ff_hot.
 
 ![All 64 states at tt, extracted core](states_tt.png)
 
@@ -154,7 +154,7 @@ The fine-grid sweep (`make model-grid`, runs/model_grid.txt) and the temperature
 
 ### 4.4 Mismatch records
 
-Run C9 drew 50 fixed-seed mismatch samples at ss_cold and at ss_cold_bcs. The largest bit error was 0.168 and 0.235 dB and the smallest step 0.220 and 0.247 dB, so every sample is monotonic and within 0.3 dB. The replica's Ron error in those 100 samples has a mean of -1.28 % and a sigma of 2.09 %, and 21 samples lie beyond 3 %, at worst 6.42 % (row mc_ron_error, section 6). The Ron loop's own mismatch gives 2.02 % Ron sigma over 30 samples at ss_cold_bcs (row ron_sigma). The gate resistors added mismatch draws, so these samples are not the draws of run C8. `make mc50-bcs` at commit adc9077, on the circuits of run C9, wrote the same 50 samples at ss_cold_bcs into runs/mc_bits_bcs_50.txt. The 300-sample record of run M3 (runs/mc_bits_300.txt) belongs to the circuits of run C6, and its rerun on the present circuits was stopped when the gate resistors changed.
+Run C9 drew 50 fixed-seed mismatch samples at ss_cold and at ss_cold_bcs. The largest bit error was 0.168 and 0.235 dB and the smallest step 0.220 and 0.247 dB, so every sample is monotonic at 2.4 GHz and every bit is within 0.3 dB of its weight there. The replica's Ron error in those 100 samples has a mean of -1.28 % and a sigma of 2.09 %, and 21 samples lie beyond 3 %, at worst 6.42 % (row mc_ron_error, section 6). The Ron loop's own mismatch gives 2.02 % Ron sigma over 30 samples at ss_cold_bcs (row ron_sigma). The gate resistors added mismatch draws, so these samples are not the draws of run C8. `make mc50-bcs` at commit adc9077, on the circuits of run C9, wrote the same 50 samples at ss_cold_bcs into runs/mc_bits_bcs_50.txt. The 300-sample record of run M3 (runs/mc_bits_300.txt) belongs to the circuits of run C6, and its rerun on the present circuits was stopped when the gate resistors changed.
 
 ### 4.5 Corner crossings
 
