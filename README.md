@@ -21,7 +21,7 @@ Every block is one hand-written SPICE subcircuit in cells/, and the sequencer is
 
 ## 2 Results
 
-Every figure below is from run C9, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-24 at commit f129695, which ran both configurations of signoff/ whole in 60.0 minutes on 8 cores. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF OPEN for ocatten, whose only failures are the rows src_match, glitch and mc_ron_error, each listed in signoff/pending with its recorded attempts. The commits after f129695 change records, documents and the reasons in signoff/pending only, and run C10, the same command at commit a45bda2, gave the same verdicts and figures in 49.8 minutes. The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml, and every one of them is met. All four planted faults were caught: the open vias of the 16 dB shunt arms by LVS, the exchanged 1 and 2 dB gate drives by rms_amplitude, the exchanged coil values by the model's RMS phase (model_phase) and bias_en cleared with mute by the sequencer's testbench (logic_bench).
+Every figure below is from run C9, `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-24 at commit f129695, which ran both configurations of signoff/ whole in 60.0 minutes on 8 cores. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF OPEN for ocatten, whose only failures are the rows src_match, glitch and mc_ron_error, each listed in signoff/pending with its recorded attempts. The commits after f129695 change records, documents and the reasons in signoff/pending only, and run C10, the same command at commit a45bda2, gave the same verdicts and figures in 49.8 minutes, and run C11 at commit 31013ce did so in 64.2 minutes. The rows of the specification are locked in signoff/ocatten.limits.toml and signoff/att_chain.limits.toml, and every one of them is met. All four planted faults were caught: the open vias of the 16 dB shunt arms by LVS, the exchanged 1 and 2 dB gate drives by rms_amplitude, the exchanged coil values by the model's RMS phase (model_phase) and bias_en cleared with mute by the sequencer's testbench (logic_bench).
 
 The drawn core, extracted with each capacitance counted once (signoff/att_chain.toml, with its coils and the series gates at vgh from the Ron loop), is given in the following table. DRC gave no error and LVS matched. The core measures 30107 um2 (doc/datasheet.md, section 7).
 
@@ -132,4 +132,4 @@ The macro has the following ports.
 | code[5:0] | input | attenuation in 0.5 dB steps, bit 5 is 16 dB |
 | ready | output | high once the code is applied after wake-up |
 
-After power-up, rst_n must be held low for at least 9 periods of a running clk, because the state, count and bias_en flops have no reset. A reset without clock edges, or none, can leave the channel biased in OFF until en first rises.
+The reset is needed at power-up because the state, count and bias_en flops have no reset. A reset without clock edges, or none, can leave the channel biased in OFF until en first rises.

@@ -4,7 +4,7 @@
 
 ocatten is the amplitude control of one transmit channel of a beamforming radio on IHP SG13G2. A 6-bit passive step attenuator with a 0.5 dB LSB and a 31.5 dB range is followed by a resistive shunt-feedback driver. It works from 1 to 4 GHz on one 1.08 to 1.32 V supply over -40 to 85 C. A sequencer powers the channel down and mutes it between bursts, and brings it back within 300 ns of en.
 
-The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB. The 8 and 16 dB bits are switched Pi sections whose series arm carries a coil (0.549 and 2.944 nH of 3 um TopMetal2 track, outside the drawn core), the 2 and 4 dB bits are switched T sections with a phase capacitor across the shunt resistor, and the 0.5 and 1 dB bits are shunt-only sections on rfout, each an rppd arm to a shunt switch with a phase capacitor across the arm. The specification names switched T sections with rhigh gate resistors for the 0.5 to 4 dB bits. The 0.5 and 1 dB bits are shunt-only instead, to keep their series resistance out of the reference path, and every gate resistor is rppd, to hold the gate RC over the corners. Every switch is an sg13_lv_nmos whose gate is driven through an rppd strip, which gives every gate an RC of about 1.6 ns at tt, by a gate driver whose output devices turn on softly and engage a section slightly ahead of the release of another. The drivers run from vgh, which a replica loop regulates so that a replica switch's on-resistance equals that of an rppd strip, with 9.4 pF of decoupling inside the loop, so every switch's Ron follows the sections' own resistors over the corners. The chain sits at 0 V DC, held there by a 20 kOhm bleed resistor on rfin, and it is drawn as one hard core.
+The sections are placed in the order 8, 2, 16, 4, 1, 0.5 dB. The 8 and 16 dB bits are switched Pi sections whose series arm carries a coil (0.549 and 2.944 nH of 3 um TopMetal2 track, outside the drawn core), the 2 and 4 dB bits are switched T sections with a phase capacitor across the shunt resistor, and the 0.5 and 1 dB bits are shunt-only sections on rfout, each an rppd arm to a shunt switch with a phase capacitor across the arm. The specification names switched T sections with rhigh gate resistors for the 0.5 to 4 dB bits. The 0.5 and 1 dB bits are shunt-only instead, to keep their series resistance out of the reference path, and every gate resistor is an rppd strip, to hold the gate RC (about 1.6 ns at tt) over the corners. Every switch is an sg13_lv_nmos driven by a gate driver whose output devices turn on softly and engage a section slightly ahead of the release of another. The drivers run from vgh, which a replica loop regulates so that a replica switch's on-resistance equals that of an rppd strip, with 9.4 pF of decoupling inside the loop, so every switch's Ron follows the sections' own resistors over the corners. The chain sits at 0 V DC, held there by a 20 kOhm bleed resistor on rfin, and it is drawn as one hard core.
 
 The driver is an NMOS common-source stage with a PMOS current-source load and an rppd feedback resistor of about 238 Ohm, matched toward 50 Ohm by a 1.3 nH series coil ahead of it. Its bias is a Vgs over R reference at a quarter of the driver's current density, mirrored to the load through a 4.7 pF gate filter, with a level-sensed start-up device, a nulling resistor in its compensation and a power-down switch.
 
@@ -130,7 +130,7 @@ The reference-state gain of the channel at three frequencies, and the RMS errors
 | ff_hot | 6.60 | 5.35 | 3.90 | 0.662 | 5.70 |
 | ss_cold_bcs | 7.09 | 6.10 | 4.77 | 0.600 | 5.28 |
 
-The relative attenuation and phase of all 64 states at tt, with the RMS errors over the 63 non-reference states, are plotted below (the states run at tt in run C9, drawn by `python3 -m ocatten.plots`). The channel is not monotonic at the low end of the band. With no mismatch the step from code 47 to 48, where the 8 dB bit engages as the 4, 2, 1 and 0.5 dB bits release, is negative at 1 GHz at tt, ss_hot and ff_hot.
+The relative attenuation and phase of all 64 states at tt, with the RMS errors over the 63 non-reference states, are plotted below (the states run at tt in run C9, drawn by `python3 -m ocatten.plots`). The channel is not monotonic at the low end of the band. With no mismatch the step from code 47 to 48, where the 8 dB bit engages as the 4, 2, 1 and 0.5 dB bits release, is negative at 1 GHz at tt, ss_hot and ff_hot (run C11, section 8).
 
 ![All 64 states at tt, extracted core](states_tt.png)
 
@@ -235,7 +235,7 @@ The layout of the section chain, drawn by layout/att_chain.tcl, is shown below (
 
 ## 8 What was run
 
-Run C9 made every figure of sections 4.1 to 4.4 and 5 unless they name another run: `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-24 at commit f129695, which built the model, the sequencer's views and its routed block from source, ran the 192 tests, and ran both configurations of signoff/ whole at the five corners in 60.0 minutes on 8 cores. That covers 50 fixed-seed mismatch samples at ss_cold and at ss_cold_bcs, 30 samples of the Ron loop at ss_cold_bcs, the model bench and the glitch bench at every corner, the sequencer's testbench and route checks, and the four planted faults, which were all caught. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF OPEN for ocatten, whose failing rows (src_match, glitch and mc_ron_error) all stand in signoff/pending. The commits after it change records, documents and the reasons in signoff/pending only. Run C10, the same command at commit a45bda2, gave the same verdicts and figures in 49.8 minutes.
+Run C9 made every figure of sections 4.1 to 4.4 and 5 unless they name another run: `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-24 at commit f129695, which built the model, the sequencer's views and its routed block from source, ran the 192 tests, and ran both configurations of signoff/ whole at the five corners in 60.0 minutes on 8 cores. That covers 50 fixed-seed mismatch samples at ss_cold and at ss_cold_bcs, 30 samples of the Ron loop at ss_cold_bcs, the model bench and the glitch bench at every corner, the sequencer's testbench and route checks, and the four planted faults, which were all caught. Its verdicts were SIGNOFF PASS for att_chain and SIGNOFF OPEN for ocatten, whose failing rows (src_match, glitch and mc_ron_error) all stand in signoff/pending. The commits after it change records, documents and the reasons in signoff/pending only. Run C10, the same command at commit a45bda2, gave the same verdicts and figures in 49.8 minutes, and run C11 at commit 31013ce did so in 64.2 minutes. The states runs of run C11 give the step from code 47 to 48 at 1 GHz as -0.093, -0.263 and -0.194 dB at tt, ss_hot and ff_hot, and +0.037 and +0.229 dB at ss_cold and ss_cold_bcs, and every step is positive at 2.4 GHz.
 
 signoff noted that some operating points of the states, mc_bits, wake, function, glitch and ron_loop benches converged only through ngspice's transient fallback. The mc_bits samples reached that way have Ron errors within the spread of the others (section 4.4).
 
